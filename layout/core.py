@@ -1,0 +1,484 @@
+"""rebanto_core layout: places the kit's Magic-generated devices and wires them with named rectangles.
+
+Run by `make layout` with $PYTHON_EXE (which has klayout.db); Magic (on PATH) draws the device cells from the
+kit's generators (sky130A.tcl) into build/layout/devices.gds; this script places them, draws every wire as a
+named rectangle, labels one pin per port on metal in the top cell and writes build/layout/rebanto_core.gds,
+build/layout/wires.txt (every wire's name and box) and doc/layout.png.
+
+Floorplan (architecture, section 7): mirror-symmetric about x = 0, p side left, n side right, RF bottom to top
+in each half: dp/dn at the bottom edge into Cc, the gate network (Rb, Rg-Cg), the output device's four rows,
+the drain spine up through the resistor band (Rch, Rlf, Rd, Rs) to Cout, outp/outn and lfp/lfn at the top
+edge. The replica XMr sits on the centre line between the two output devices; the bias block fills the left
+inner column, its 2 pF vg capacitor the right one; Cd (vdd_d) and Cs (sx) are the outer columns with the vdd_d
+pin on the left side and the vdd pin on the right. A vss ring with substrate taps runs round the core.
+"""
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+
+# ---------------------------------------------------------------------------------------------------------------
+# Sizes, from cells/ (rebanto_output, rebanto_stab, rebanto_bias): a change there is a one-line edit here.
+UNIT = dict(w=2.0, l=0.15)           # output unit finger
+OUT_ROWS, OUT_NF = 4, 32             # XMp / XMn: 4 instances of nf=32 per side
+XMR_NF = 4                           # replica: 4 unit fingers, one dummy finger each side
+MIM_UNIT = 30.0                      # cap_mim_m3_1 unit side (um)
+N_COUT, N_CD, N_CS = 4, 5, 5         # Cout per side, Cd (vdd_d) and Cs (sx) units
+CG_SIDE = 10.0                       # Cg, one 10 um unit per side
+# name: (w, l, strips), per side where the device is per side. l = 0.51 where the schematic has 0.5: the
+# generator's strip at exactly 0.5 um fails Magic's own P+poly.1a (a 0.01 um sliver), at 0.51 it is clean.
+RES = {
+    "Rb": (0.35, 4.5, 1), "Rg": (5.73, 0.51, 1), "Rlf": (2.85, 0.51, 1),
+    "Rd": (5.73, 1.2, 3), "Rs": (5.73, 0.51, 3), "Rch": (5.73, 1.7, 2),
+    "Rf": (0.35, 9.08, 1), "Rpd": (0.35, 11.9, 1), "Rh": (0.35, 13.5, 1), "Rc": (0.35, 8.09, 1),
+    "Rt": (1.41, 13.61, 1),
+}
+BIAS_RES = [("Rf", "iref", "vb_tail"), ("Rpd", "pd", "pg"), ("Rh", "vdd", "sh"), ("Rc", "vb_casc", "vb_in"),
+            ("Rt", "ns", "vss")]
+# bias MOS: name, type, total w, l, nf, drain, gate, source, bulk
+BIAS_MOS = [
+    ("XMt", "n", 8, 0.5, 4, "iref", "iref", "vss", "vss"),
+    ("XMna", "n", 4, 0.5, 2, "pg", "iref", "vss", "vss"),
+    ("XMng2", "n", 4, 1, 1, "gs2", "lo", "vss", "vss"),
+    ("XMlo", "n", 4, 1, 1, "lo", "lo", "vss", "vss"),
+    ("XMng", "n", 4, 1, 1, "gs", "lo", "vss", "vss"),
+    ("XMnq", "n", 4, 1, 1, "vgo", "lo", "vss", "vss"),
+    ("XMin", "n", 1.5, 0.15, 1, "vb_in", "vb_in", "ns", "vss"),
+    ("XMpc", "n", 2, 1, 1, "vdd", "vdd", "vb_casc", "vss"),
+    ("XMpi", "n", 2, 2, 1, "vdd", "vdd", "vb_in", "vss"),
+    ("XMpr", "p", 32, 0.5, 8, "pd", "pg", "vdd", "vdd"),
+    ("XMpf", "p", 92, 0.5, 23, "x", "pg", "vdd", "vdd"),
+    ("XMb2", "p", 32, 0.5, 8, "vb_casc", "pg", "vdd", "vdd"),
+    ("XMs", "p", 40, 0.5, 8, "vgo", "gs", "x", "x"),
+    ("XMref", "p", 40, 0.5, 8, "gs", "gs", "vdd_d", "vdd_d"),
+    ("XMref2", "p", 40, 0.5, 8, "gs2", "gs2", "sh", "sh"),
+    ("XMs2", "p", 40, 0.5, 8, "vgo", "gs2", "x", "x"),
+    ("XMpl", "p", 8, 0.5, 2, "lo", "pg", "vdd", "vdd"),
+    ("XMb1", "p", 12, 0.5, 3, "vb_in", "pg", "vdd", "vdd"),
+]
+
+# ---------------------------------------------------------------------------------------------------------------
+# Layers (sky130 GDS numbers) and the via rules used here: cut size, cut space, enclosure by lower/upper metal.
+LY = {"li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "v1": (68, 44), "m2": (69, 20), "v2": (69, 44),
+      "m3": (70, 20), "v3": (70, 44), "m4": (71, 20), "bnd": (235, 4)}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+VIA = {"v1": ("m1", "m2", 0.15, 0.17, 0.055, 0.085), "v2": ("m2", "m3", 0.20, 0.20, 0.065, 0.085),
+       "v3": ("m3", "m4", 0.20, 0.20, 0.065, 0.09)}
+STACK = ["m1", "v1", "m2", "v2", "m3", "v3", "m4"]
+
+
+def magic_devices(specs):
+    """Draw every device cell with the kit's Magic generators (sky130A.tcl), one GDS each; returns cell names."""
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    tcl = [f"set out [open {OUT}/devices.txt w]"]
+    for key, (gen, params) in specs.items():
+        p = " ".join(f"{k} {v}" for k, v in params.items())
+        tcl += [f"set g [magic::gencell_makecell sky130::{gen} {p}]", f'puts $out "{key} $g"',
+                "load $g", f"gds write {OUT}/dev_$g.gds"]
+    for key, (length, _) in TAPS.items():
+        tcl += [f"cellname create {key}", f"load {key}", f"box 0um 0um {length}um 0.34um",
+                "sky130::subconn_draw", "sky130::mcon_draw horz", f'puts $out "{key} {key}"',
+                f"gds write {OUT}/dev_{key}.gds"]
+    tcl += ["close $out", "quit -noprompt"]
+    with open(os.path.join(OUT, "devices.tcl"), "w") as f:
+        f.write("\n".join(tcl) + "\n")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.join(OUT, "devices.tcl")],
+                       cwd=OUT, capture_output=True, text=True, timeout=600)
+    log = r.stdout + r.stderr
+    with open(os.path.join(OUT, "magic.log"), "w") as f:
+        f.write(log)
+    names = dict(line.split() for line in open(os.path.join(OUT, "devices.txt")))
+    if r.returncode != 0 or len(names) != len(specs) + len(TAPS):
+        sys.exit("error: Magic did not draw every device (build/layout/magic.log)")
+    # the generators print one stderr line when they clamp a size; anything on stderr stops the build
+    noise = ("RLIMIT_NOFILE", "snap setting", "may be removed", "change units", "Box tool must be present")
+    err = [ln for ln in r.stderr.splitlines() if ln.strip() and not any(n in ln for n in noise)]
+    if err:
+        sys.exit("error: Magic generator said: " + " | ".join(err[:5]))
+    return names
+
+
+def mos_spec(kind, w, l, nf, ring_sides="tb"):
+    gen = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    p = dict(w=w, l=l, nf=nf, guard=1, viagt=0, viagb=0, viagl=0, viagr=0)
+    for s in ring_sides:
+        p["viag" + s] = 100
+    return gen, p
+
+
+def res_spec(w, l, nx):
+    tag = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}[w]
+    return f"sky130_fd_pr__res_high_po_{tag}", dict(w=w, l=l, nx=nx, guard=1)
+
+
+def mim_spec(side):
+    return "sky130_fd_pr__cap_mim_m3_1", dict(w=side, l=side)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+class Layout:
+    """The top cell, its named wires and a few drawing helpers (um throughout)."""
+
+    def __init__(self, files):
+        self.ly = db.Layout()
+        for f in files:
+            self.ly.read(f)
+        self.dbu = self.ly.dbu
+        self.top = self.ly.create_cell("rebanto_core")
+        self.L = {k: self.ly.layer(*v) for k, v in LY.items()}
+        self.wires = []
+
+    def box(self, name, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (self.snap(v) for v in (x0, y0, x1, y1))
+        b = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self.L[layer]).insert(b)
+        self.wires.append((name, layer, b))
+        return b
+
+    def via(self, name, lo, hi, b):
+        """Metal pads on every layer from lo to hi over box b, with cut arrays filling b between them."""
+        i0, i1 = STACK.index(lo), STACK.index(hi)
+        for k in range(i0, i1 + 1):
+            lay = STACK[k]
+            if lay.startswith("v"):
+                self.cuts(lay, b)
+            else:
+                self.box(name, lay, b.left, b.bottom, b.right, b.top)
+
+    def cuts(self, v, b):
+        """Cut array filling b: enclosure e_max where the box allows it, else e_min on one axis only."""
+        _, _, s, sp, e_min, e_max = VIA[v]
+        ex = e_max if b.width() >= s + 2 * e_max - 1e-9 else e_min
+        ey = e_max if b.height() >= s + 2 * e_max - 1e-9 else e_min
+        if min(b.width() - 2 * ex, b.height() - 2 * ey) < s - 1e-9 or (ex < e_max and ey < e_max):
+            raise ValueError(f"{v} does not fit in {b}")
+        nx = int((b.width() - 2 * ex + sp) / (s + sp) + 1e-9)
+        ny = int((b.height() - 2 * ey + sp) / (s + sp) + 1e-9)
+        x0 = b.center().x - (nx * s + (nx - 1) * sp) / 2
+        y0 = b.center().y - (ny * s + (ny - 1) * sp) / 2
+        x0, y0 = round(x0 / 0.005) * 0.005, round(y0 / 0.005) * 0.005
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * (s + sp), y0 + j * (s + sp)
+                self.top.shapes(self.L[v]).insert(db.DBox(x, y, x + s, y + s))
+
+    def snap(self, v):
+        return round(v / 0.005) * 0.005
+
+    def label(self, text, layer, x, y):
+        self.top.shapes(self.ly.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+class Dev:
+    """A placed device cell and its terminals' metal in top-cell coordinates."""
+
+    def __init__(self, lay, cell, x, y, mirror=False, rot=0):
+        self.lay = lay
+        c = lay.ly.cell(cell)
+        code = {0: db.DTrans.R0, 90: db.DTrans.R90, 180: db.DTrans.R180, 270: db.DTrans.R270}[rot]
+        if mirror:
+            code = {0: db.DTrans.M90, 90: db.DTrans.M135, 180: db.DTrans.M0, 270: db.DTrans.M45}[rot]
+        self.t = db.DTrans(code, db.DVector(lay.snap(x), lay.snap(y)))
+        lay.top.insert(db.DCellInstArray(c.cell_index(), self.t))
+        self.cell = c
+
+    def boxes(self, layer):
+        r = db.Region(self.cell.begin_shapes_rec(self.lay.L[layer]) if layer in self.lay.L else
+                      self.cell.begin_shapes_rec(self.lay.ly.layer(*layer)))
+        r.merge()
+        return [p.bbox().to_dtype(self.lay.dbu) for p in r.each()]
+
+    def local_bbox(self, layer):
+        bb = db.DBox()
+        for b in self.boxes(layer):
+            bb += b
+        return bb
+
+    def T(self, b):
+        return self.t * b
+
+    @property
+    def bbox(self):
+        return self.T(self.cell.dbbox())
+
+
+class Mos(Dev):
+    """MOS from the kit generator: diffusion strips s0..s_nf (even: source, odd: drain), gate pads at the
+    top and bottom (alternating at l < 0.26 um), guard ring with metal on the sides asked for."""
+
+    def __init__(self, lay, cell, x, y, mirror=False, rot=0):
+        super().__init__(lay, cell, x, y, mirror, rot)
+        self.diff = self.local_bbox((65, 20))
+        m1 = self.boxes("m1")
+        d = self.diff
+        self.strips = sorted([b for b in m1 if b.bottom >= d.bottom - 0.05 and b.top <= d.top + 0.05
+                              and b.width() < 0.4], key=lambda b: b.left)
+        self.ring = self.local_bbox((65, 44))
+        r = self.ring
+        inner = [b for b in m1 if b not in self.strips and b.left > r.left + 0.3 and b.right < r.right - 0.3
+                 and b.bottom > r.bottom + 0.3 and b.top < r.top - 0.3]
+        self.top_pads = sorted([b for b in inner if b.bottom > d.top], key=lambda b: b.left)
+        self.bot_pads = sorted([b for b in inner if b.top < d.bottom], key=lambda b: b.left)
+        self.ring_m1 = [b for b in m1 if b not in self.strips + inner]
+        self.ring = self.local_bbox((65, 44))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Floorplan (um). The n half is drawn at x = +u, the p half mirrored at x = -u; y runs bottom (RF in) to top.
+XG, PX, GAP = 6.0, 33.0, 5.0         # half centre gap, MIM column pitch, gap for the vss strap
+C2 = XG                               # inner column: Cc, gate network, output device, resistor band, Cout
+C1 = C2 + PX + GAP                    # middle column: bias block (p half) or bias Cd (n half), Cout
+C0 = C1 + PX                          # outer column: Cd (p half, vdd_d) or Cs (n half, sx)
+RING_IN, RING_W = C0 + PX + 1.5, 3.0  # vss ring
+YT = 185.0                            # top edge
+Y_MIM = [20.5, 53.0, 85.5, 124.0, 156.5]          # unit centres of rows r1..r5
+Y_VG, Y_X = (36.45, 36.95), (37.35, 37.85)        # vg and x lines (m2), between Cc and the gate network
+Y_ROW0, ROW_PITCH = 53.2, 4.4         # output device rows
+Y_BUS = {"vdd_d": (101.6, 103.4), "vdd": (103.9, 105.7), "sx": (106.2, 107.2)}   # supply buses (m2)
+U_DRAIN = (C2 + 0.5, C2 + 3.5)        # drain spine (m3), inner side of the rows
+U_ROW = C2 + 5.0                      # rows' inner edge
+U_VSS = (C2 + PX + 1.0, C2 + PX + 4.7)   # source strap (m2 + m3) in the gap, down to the ring
+RING_C = RING_IN + RING_W / 2
+TAPS = {"tap_h": (round(2 * RING_C - 2.0, 2), 0), "tap_v": (round(YT - 5.0, 2), 0)}
+
+
+class Half:
+    """Draws one half; s = +1 (n side, right) or -1 (p side, left); every x is s * u."""
+
+    def __init__(self, lay, names, s):
+        self.lay, self.names, self.s = lay, names, s
+        self.k = "n" if s > 0 else "p"
+
+    def B(self, name, layer, u0, y0, u1, y1):
+        return self.lay.box(f"{name}_{self.k}", layer, self.s * u0, y0, self.s * u1, y1)
+
+    def V(self, name, lo, hi, u0, y0, u1, y1):
+        b = db.DBox(min(self.s * u0, self.s * u1), min(y0, y1), max(self.s * u0, self.s * u1), max(y0, y1))
+        self.lay.via(f"{name}_{self.k}", lo, hi, b)
+
+    def place(self, key, u, y, flip=False, rot=0, cls=Dev):
+        """flip mirrors the cell about its own vertical axis (before the half's mirror)."""
+        return cls(self.lay, self.names[key], self.s * u, y, mirror=(self.s < 0) != flip, rot=rot)
+
+    def u(self, x):
+        return self.s * x
+
+
+def mos_wire(lay, m, tag, bars, d_exit=None, s_exit=None, gate="straps", role_of=None):
+    """Strap a placed MOS: via1 from each diffusion strip to its bar (m2). bars: list of (role, y0, y1) in the
+    device's own coordinates, role 'S' or 'D' (even strips are sources, odd strips drains). Bars run from the
+    first to the last strip, extended to x d_exit / s_exit (top coordinates) where given. Gate pads are joined
+    by an m1 strap at the top and one at the bottom. Returns the drawn bars and straps in top coordinates."""
+    out = {"S": [], "D": [], "gt": None, "gb": None}
+    x0, x1 = m.strips[0].left - 0.2, m.strips[-1].right + 0.2
+    for role, y0, y1 in bars:
+        b = m.T(db.DBox(x0, y0, x1, y1))
+        ext = d_exit if role == "D" else s_exit
+        if ext is not None:
+            b = db.DBox(min(b.left, ext), b.bottom, max(b.right, ext), b.top)
+        out[role].append(lay.box(f"{tag}_{role.lower()}bar", "m2", b.left, b.bottom, b.right, b.top))
+        yc = (y0 + y1) / 2
+        for i, st in enumerate(m.strips):
+            r_i = role_of(i) if role_of else ("S" if i % 2 == 0 else "D")
+            if r_i != role:
+                continue
+            xc = st.center().x
+            p = m.T(db.DBox(xc - 0.145, yc - 0.16, xc + 0.145, yc + 0.16))
+            lay.box(f"{tag}_v1pad", "m1", p.left, p.bottom, p.right, p.top)
+            lay.cuts("v1", p)
+    if gate == "straps":
+        for key, pads in (("gt", m.top_pads), ("gb", m.bot_pads)):
+            if pads:
+                b = m.T(db.DBox(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top))
+                out[key] = lay.box(f"{tag}_{key}", "m1", b.left, b.bottom, b.right, b.top)
+    return out
+
+
+def mim_plates(d):
+    """(bottom plate m3 box, top plate m4 box, bottom contact m4 strip) of a placed MIM, top coordinates."""
+    m4 = sorted(d.boxes("m4"), key=lambda b: -b.area())
+    return d.T(d.local_bbox("m3")), d.T(m4[0]), d.T(m4[1])
+
+
+def draw_half(lay, names, s):
+    h = Half(lay, names, s)
+    k = h.k
+    net = lambda n: n + k                      # dp -> dpp / dpn is not wanted: nets are labelled at top only
+    # ---- Cc: bottom plate dp (m3), down to the bottom edge as the dp pin; top plate to the gate spine
+    cc = h.place("mim30", C2 + PX / 2, Y_MIM[0], flip=True)     # bottom contact strip on the inner side
+    cc_bot, cc_top, _ = mim_plates(cc)
+    h.B("dp_tab", "m3", C2 + 10, 0.0, C2 + 22, cc_bot.top - 1)
+    lay.label("d" + k, "m3", h.u(C2 + 16), 1.0)
+    # ---- output device: four rows of OUT_NF unit fingers
+    rows = []
+    for r in range(OUT_ROWS):
+        y = Y_ROW0 + r * ROW_PITCH
+        rows.append(h.place("out_row", U_ROW + 8.46, y, cls=Mos))
+    gsp = (C2 + 23.6, C2 + 24.6)          # gate spine (m1), outer side
+    for r, m in enumerate(rows):
+        w = mos_wire(lay, m, f"xm{k}{r}", [("S", 0.46, 0.9), ("D", -0.3, 0.3), ("S", -0.9, -0.46)],
+                     d_exit=h.u(U_DRAIN[1]), s_exit=h.u(U_VSS[0] + 1))
+        for key in ("gt", "gb"):
+            g = w[key]
+            h.B(f"g_strap{r}{key}", "m1", abs(g.left) if s > 0 else abs(g.right), g.bottom, gsp[1], g.top)
+        # drain bar doubled on m3 with via2 along it
+        d = w["D"][0]
+        h.B(f"d_bar3_{r}", "m3", U_DRAIN[0], d.bottom - 0.05, abs(d.right) if s > 0 else abs(d.left), d.top + 0.05)
+        lay.cuts("v2", db.DBox(d.left + 0.3, d.bottom, d.right - 0.3, d.top))
+        # ring (vss) top and bottom m1 to the source strap, through via1 patches on m2
+        for rb in m.ring_m1:
+            rb = m.T(rb)
+            y0, y1 = (rb.bottom - 0.1, rb.top) if rb.center().y > m.T(m.diff).center().y else (rb.bottom, rb.top + 0.1)
+            pad = h.B(f"ring_pad{r}", "m1", U_ROW + 15.5, y0, U_ROW + 16.3, y1)
+            lay.cuts("v1", pad)
+            h.B(f"ring_m2_{r}", "m2", U_ROW + 15.5, y0, U_VSS[0] + 1, y1)
+    top_g = rows[-1].T(rows[-1].top_pads[0]).top
+    h.B("g_spine", "m1", gsp[0], Y_MIM[0] + 22.0, gsp[1], top_g)
+    h.B("d_spine", "m3", U_DRAIN[0], Y_ROW0 - 2, U_DRAIN[1], Y_MIM[3] - 14)
+    h.B("vss_strap_m3", "m3", U_VSS[0], 0.5, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
+    h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
+    h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
+    # ---- gate network: Cg (10 um, bottom contact outward), Rg, Rb, just below the rows
+    cg = h.place("cg", C2 + 6.9, Y_MIM[0] + 23.9, flip=True)
+    cg_bot, cg_top, _ = mim_plates(cg)
+    rg = h.place("Rg", C2 + 17.6, Y_MIM[0] + 23.3)
+    rb = h.place("Rb", C2 + 27.2, Y_MIM[0] + 24.5)
+    # vss bar (m3) under the rows: Cg bottom plate to the source strap
+    h.B("vss_bar", "m3", abs(cg_bot.center().x) - 2, cg_bot.top - 1.0, U_VSS[1], cg_bot.top + 0.3)
+    heads = lambda d: sorted([d.T(b) for b in d.boxes("m1")], key=lambda b: b.center().y)
+    rg_lo, rg_hi = heads(rg)[0], heads(rg)[-1]
+    # Rg top head -> gate spine (m2), bottom head -> Cg top plate (m2 -> m4)
+    y = rg_hi.center().y
+    p = h.B("rg_gp_pad", "m1", abs(rg_hi.center().x) - 1, y - 0.4, abs(rg_hi.center().x) + 1, y + 0.4)
+    lay.cuts("v1", p)
+    h.B("rg_gp", "m2", abs(rg_hi.center().x) - 1, y - 0.4, gsp[1], y + 0.4)
+    h.V("rg_gp_v1", "m1", "m2", gsp[0], y - 0.4, gsp[1], y + 0.4)
+    y = rg_lo.center().y
+    p = h.B("rg_gx_pad", "m1", abs(rg_lo.center().x) - 1, y - 0.4, abs(rg_lo.center().x) + 1, y + 0.4)
+    lay.cuts("v1", p)
+    ucg = abs(cg_bot.center().x) + 6.3        # beyond Cg's bottom plate, towards Rg
+    h.B("rg_gx", "m2", ucg - 0.4, y - 0.4, abs(rg_lo.center().x) + 1, y + 0.4)
+    h.V("rg_gx_stack", "m2", "m4", ucg - 0.45, y - 0.45, ucg + 0.45, y + 0.45)
+    h.B("gx_m4", "m4", abs(cg_top.center().x), y - 0.45, ucg + 0.45, y + 0.45)
+    # Rb: top head -> gate spine, bottom head -> vg line
+    rb_lo, rb_hi = heads(rb)[0], heads(rb)[-1]
+    for nm, hd, tgt in (("rb_gp", rb_hi, "gp"), ("rb_vg", rb_lo, "vg")):
+        uc = abs(hd.center().x)
+        yc = hd.top - 0.3 if tgt == "gp" else hd.bottom + 0.3
+        p = h.B(nm + "_pad", "m1", uc - 0.16, yc - 0.2, uc + 0.16, yc + 0.2)
+        lay.cuts("v1", p)
+        if tgt == "gp":
+            h.B(nm, "m2", gsp[0], yc - 0.2, uc + 0.16, yc + 0.2)
+            h.V(nm + "_v1", "m1", "m2", gsp[0], yc - 0.2, gsp[1], yc + 0.2)
+        else:
+            h.B(nm, "m2", uc - 0.16, Y_VG[0], uc + 0.16, yc + 0.2)
+    # gate spine bottom -> Cc top plate (m1 .. m4)
+    yb = Y_MIM[0] + 22.0
+    h.V("cc_gp_stack", "m1", "m4", gsp[0] - 0.2, yb, gsp[1] + 0.2, yb + 1.0)
+    h.B("cc_gp_m4", "m4", gsp[0] - 0.2, cc_top.top - 1.0, gsp[1] + 0.2, yb + 1.0)
+    # vg line (m2) from this Rb to the centre; x line (m2) across the p half to the bias block
+    h.B("vg_line", "m2", 0.0, Y_VG[0], abs(rb_lo.center().x) + 0.16, Y_VG[1])
+    # ---- resistor band: Rch (drp - vdd_d), Rd (vdd_d - vdd), Rs (vdd - sx); m2 bars on the heads, m3 risers
+    # to the supply buses
+    risers = iter([C2 + 26.0 + 1.2 * i for i in range(6)])
+    res_rows = (("Rch", 74.6, "drp", "vdd_d"), ("Rd", 83.2, "vdd_d", "vdd"), ("Rs", 91.4, "vdd", "sx"))
+    for key, y, lo_net, hi_net in res_rows:
+        d = h.place(key, U_ROW + abs(lay.ly.cell(names[key]).dbbox().left), y)
+        hs = heads(d)
+        lo = [b for b in hs if b.center().y < y]
+        hi = [b for b in hs if b.center().y > y]
+        for grp, n in ((lo, lo_net), (hi, hi_net)):
+            yc = grp[0].center().y
+            us = [abs(b.left) for b in grp] + [abs(b.right) for b in grp]
+            if n == "drp":
+                u0, u1 = U_DRAIN[0], max(us)
+                bar = h.B(f"{key}_{n}_bar", "m2", u0, yc - 0.5, u1, yc + 0.5)
+                h.V(f"{key}_drp_v2", "m2", "m3", U_DRAIN[0], yc - 0.5, U_DRAIN[1], yc + 0.5)
+            else:
+                ur = next(risers)
+                h.B(f"{key}_{n}_bar", "m2", min(us), yc - 0.5, ur + 0.3, yc + 0.5)
+                h.V(f"{key}_{n}_v2", "m2", "m3", ur - 0.3, yc - 0.5, ur + 0.3, yc + 0.5)
+                yb = Y_BUS[n]
+                h.B(f"{key}_{n}_riser", "m3", ur - 0.3, yc - 0.5, ur + 0.3, yb[1])
+                h.V(f"{key}_{n}_bus_v2", "m2", "m3", ur - 0.3, yb[0], ur + 0.3, yb[1])
+            for b in grp:
+                lay.cuts("v1", db.DBox(b.left, yc - 0.5, b.right, yc + 0.5))
+    # ---- Cout: 2 x 2 units, bottom plates (m3) on drp joined to the drain spine, top plates (m4) on outp
+    units = {}
+    for col, u in (("c2", C2 + PX / 2), ("c1", C1 + PX / 2)):
+        for row, y in (("r4", Y_MIM[3]), ("r5", Y_MIM[4])):
+            units[col + row] = mim_plates(h.place("mim30", u, y))
+    for col, u in (("c2", C2 + PX / 2), ("c1", C1 + PX / 2)):
+        bot4, top4, _ = units[col + "r4"]
+        bot5, top5, _ = units[col + "r5"]
+        h.B(f"cout_{col}_m3_bridge", "m3", u - 4, bot4.top - 1, u + 4, bot5.bottom + 1)
+        h.B(f"cout_{col}_m4_bridge", "m4", u - 4, top4.top - 1, u + 4, top5.bottom + 1)
+        h.B(f"cout_{col}_m4_up", "m4", u - 4, top5.top - 1, u + 4, Y_MIM[4] + 18.0)
+    for row in ("r4", "r5"):
+        y = Y_MIM[3] if row == "r4" else Y_MIM[4]
+        h.B(f"cout_{row}_m3_join", "m3", C2 + PX - 1, y - 4, C1 + 1, y + 4)
+    y_out = (Y_MIM[4] + 16.0, Y_MIM[4] + 18.0)
+    h.B("outp_bus", "m4", C2 + PX / 2 - 4, y_out[0], C1 + PX / 2 + 4, y_out[1])
+    h.B("out_tab", "m4", C2 + PX / 2 - 3, y_out[0], C2 + PX / 2 + 3, YT)
+    lay.label("out" + k, "m4", h.u(C2 + PX / 2), YT - 1.0)
+    h.B("drp_tab", "m3", C2 + 1.0, Y_MIM[4] + 10, C2 + 4.0, YT)
+    lay.label("dr" + k, "m3", h.u(C2 + 2.5), YT - 1.0)
+    # Rlf (outp - lfp) in the top band
+    rl = h.place("Rlf", C1 + 8.0, YT - 6.4)
+    rl_lo, rl_hi = heads(rl)[0], heads(rl)[-1]
+    uc = abs(rl_lo.center().x)
+    h.V("rlf_outp_stack", "m1", "m4", uc - 1.0, rl_lo.center().y - 0.5, uc + 1.0, rl_lo.center().y + 0.5)
+    h.B("rlf_outp_m4", "m4", uc - 1.0, y_out[0], uc + 1.0, rl_lo.center().y + 0.5)
+    h.V("rlf_lfp_stack", "m1", "m3", uc - 1.0, rl_hi.center().y - 0.5, uc + 1.0, rl_hi.center().y + 0.5)
+    h.B("lfp_tab", "m3", uc - 1.0, rl_hi.center().y - 0.5, uc + 1.0, YT)
+    lay.label("lf" + k, "m3", h.u(uc), YT - 1.0)
+    return dict(rows=rows, cc=cc, rb=rb, gsp=gsp)
+
+
+def draw(lay, names):
+    halves = {s: draw_half(lay, names, s) for s in (-1, 1)}
+
+
+def build():
+    os.makedirs(OUT, exist_ok=True)
+    specs = {}
+    specs["out_row"] = mos_spec("n", UNIT["w"], UNIT["l"], OUT_NF, "tb")
+    specs["xmr"] = mos_spec("n", UNIT["w"], UNIT["l"], XMR_NF + 2, "tb")
+    for name, kind, w, l, nf, *_ in BIAS_MOS:
+        specs[name] = mos_spec(kind, round(w / nf, 3), l, nf, "lr" if kind == "p" else "")
+    for name, (w, l, nx) in RES.items():
+        specs[name] = res_spec(w, l, nx)
+    specs["mim30"] = mim_spec(MIM_UNIT)
+    specs["cg"] = mim_spec(CG_SIDE)
+    names = magic_devices(specs)
+    lay = Layout([os.path.join(OUT, f"dev_{g}.gds") for g in sorted(set(names.values()))])
+    draw(lay, names)
+    for c in [c for c in lay.ly.top_cells() if c.cell_index() != lay.top.cell_index()]:
+        c.prune_cell()
+    out = os.path.join(OUT, "rebanto_core.gds")
+    lay.ly.write(out)
+    with open(os.path.join(OUT, "wires.txt"), "w") as f:
+        for name, layer, b in lay.wires:
+            f.write(f"{name} {layer} {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f}\n")
+    return lay
+
+
+if __name__ == "__main__":
+    build()
+
+
+def picture(gds, png, caption):
+    """doc/layout.png: the drawn core at a glance (KLayout's own view, no layer properties file)."""
+    import klayout.lay as kl
+    view = kl.LayoutView()
+    view.load_layout(gds, False)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.zoom_fit()
+    view.save_image_with_options(png, 900, 760, 0, 0, 0, db.DBox(), False)
