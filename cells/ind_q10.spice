@@ -1,5 +1,5 @@
 * ind_q10: lumped inductor model, Q = 10 at 2.45 GHz, for the off-core tanks, chokes and supply lines.
-* Ports a b; parameters l (henry) and form: 0 = series loss (R = w0 L / 10, design-review R7's optimistic
+* Ports a b; parameters l (henry) and form: 0 = series loss (R = w0 L / 10, R7's optimistic
 * form below the band), 1 = shunt loss (Rp across L with a small DC resistance, Q still 10 at 2.45 GHz, far
 * less damping at low frequency). Benches run both forms and keep the worse figure.
 .subckt ind_q10 a b l=1n form=0
