@@ -32,10 +32,11 @@ XCon1 outn drn sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XCon2 outn drn sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XCon3 outn drn sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XCon4 outn drn sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
-* low-frequency output loss (R4): 200 ohm to an off-core 68 nH, so each port sees real loss
+* low-frequency output loss (R4): 200 ohm to an off-core 68 nH, so each port sees real loss (l 0.51: the kit's
+* generator draws a 0.5 um strip that fails Magic's own P+poly.1a rule, S1)
 * below ~200 MHz (|S22| about 0.1 at 10 MHz) and costs about 0.2 dB at 2.45 GHz
-XRlfp outp lfp vss sky130_fd_pr__res_high_po w=2.85 l=0.5         $ 200 ohm
-XRlfn outn lfn vss sky130_fd_pr__res_high_po w=2.85 l=0.5         $ 200 ohm
+XRlfp outp lfp vss sky130_fd_pr__res_high_po w=2.85 l=0.51         $ 200 ohm
+XRlfn outn lfn vss sky130_fd_pr__res_high_po w=2.85 l=0.51         $ 200 ohm
 * drain supply feed (oxide stress, P1): 23.5 ohm drops about 0.2 V at the 8 mA idle and
 * 0.3 V at 3 dBm, so the drain peaks stay below 1.98 V at 1.98 V supply (comp.vds_max_v 1.85 V at ff_cold) while
 * ss_hot keeps its headroom (35 ohm cost 0.16 dB more compression there); six wide strips, ~0.4 mA/um

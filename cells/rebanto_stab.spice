@@ -6,10 +6,10 @@
 * frequency: without it K_T at the output device fell to 0.34 near 11 GHz (kt, tt, design notes 5). Two strips
 * (50 ohm): with the 10 fF gate-to-drain allowance one strip (101 ohm) left K_T at 0.99 at 20 GHz, ff_cold, and
 * the smaller R loads the band less (design notes 15)
-XRgp1 gp gxp vss sky130_fd_pr__res_high_po w=5.73 l=0.5           $ 101 ohm
-XRgp2 gp gxp vss sky130_fd_pr__res_high_po w=5.73 l=0.5           $ 101 ohm
-XRgn1 gn gxn vss sky130_fd_pr__res_high_po w=5.73 l=0.5           $ 101 ohm
-XRgn2 gn gxn vss sky130_fd_pr__res_high_po w=5.73 l=0.5           $ 101 ohm
+XRgp1 gp gxp vss sky130_fd_pr__res_high_po w=5.73 l=0.51           $ 101 ohm
+XRgp2 gp gxp vss sky130_fd_pr__res_high_po w=5.73 l=0.51           $ 101 ohm
+XRgn1 gn gxn vss sky130_fd_pr__res_high_po w=5.73 l=0.51           $ 101 ohm
+XRgn2 gn gxn vss sky130_fd_pr__res_high_po w=5.73 l=0.51           $ 101 ohm
 XCgp gxp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF
 XCgn gxn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF
 * choke damping: Rch across each choke is the drain's own conductance (14 mS, against a 20 mS load) that
@@ -24,12 +24,12 @@ XRchn1 drn vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=1.3       $ 146 ohm
 XRchn2 drn vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=1.3       $ 146 ohm
 * supply RC: about 17 ohm, near sqrt(1 nH / 9 pF), damps the supply line's resonance with Cs; five 30 um MIM
 * units, 9.1 pF, bottom plates on vss
-XRs1 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
-XRs2 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
-XRs3 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
-XRs4 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
-XRs5 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
-XRs6 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.5            $ 101 ohm
+XRs1 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
+XRs2 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
+XRs3 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
+XRs4 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
+XRs5 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
+XRs6 vdd sx vss sky130_fd_pr__res_high_po w=5.73 l=0.51            $ 101 ohm
 XCs1 sx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                $ 1.82 pF
 XCs2 sx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                $ 1.82 pF
 XCs3 sx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                $ 1.82 pF

@@ -32,10 +32,10 @@ CG_SIDE = 10.0                       # Cg, one 10 um unit per side
 # name: (w, l, strips), per side where the device is per side. l = 0.51 where the schematic has 0.5: the
 # generator's strip at exactly 0.5 um fails Magic's own P+poly.1a (a 0.01 um sliver), at 0.51 it is clean.
 RES = {
-    "Rb": (0.35, 4.5, 1), "Rg": (5.73, 0.51, 1), "Rlf": (2.85, 0.51, 1),
-    "Rd": (5.73, 1.2, 3), "Rs": (5.73, 0.51, 3), "Rch": (5.73, 1.7, 2),
+    "Rb": (0.35, 4.5, 1), "Rg": (5.73, 0.51, 2), "Rlf": (2.85, 0.51, 1),
+    "Rd": (5.73, 1.2, 3), "Rs": (5.73, 0.51, 3), "Rch": (5.73, 1.3, 2),
     "Rf": (0.35, 9.08, 1), "Rpd": (0.35, 11.9, 1), "Rh": (0.35, 13.5, 1), "Rc": (0.35, 8.09, 1),
-    "Rt": (1.41, 13.61, 1),
+    "Rt": (1.41, 9.82, 2),           # XRt (l = 19.64) as two strips in series, joined at their top heads
 }
 BIAS_RES = [("Rf", "iref", "vb_tail"), ("Rpd", "pd", "pg"), ("Rh", "vdd", "sh"), ("Rc", "vb_casc", "vb_in"),
             ("Rt", "ns", "vss")]
@@ -47,7 +47,7 @@ BIAS_MOS = [
     ("XMlo", "n", 4, 1, 1, "lo", "lo", "vss", "vss"),
     ("XMng", "n", 4, 1, 1, "gs", "lo", "vss", "vss"),
     ("XMnq", "n", 4, 1, 1, "vgo", "lo", "vss", "vss"),
-    ("XMin", "n", 1.5, 0.15, 1, "vb_in", "vb_in", "ns", "vss"),
+    ("XMin", "n", 2.5, 0.15, 1, "vb_in", "vb_in", "ns", "vss"),
     ("XMpc", "n", 2, 1, 1, "vdd", "vdd", "vb_casc", "vss"),
     ("XMpi", "n", 2, 2, 1, "vdd", "vdd", "vb_in", "vss"),
     ("XMpr", "p", 32, 0.5, 8, "pd", "pg", "vdd", "vdd"),
@@ -139,6 +139,9 @@ class Layout:
         self.wires.append((name, layer, b))
         return b
 
+    def put(self, name, layer, b):
+        return self.box(name, layer, b.left, b.bottom, b.right, b.top)
+
     def via(self, name, lo, hi, b):
         """Metal pads on every layer from lo to hi over box b, with cut arrays filling b between them."""
         i0, i1 = STACK.index(lo), STACK.index(hi)
@@ -152,12 +155,12 @@ class Layout:
     def cuts(self, v, b):
         """Cut array filling b: enclosure e_max where the box allows it, else e_min on one axis only."""
         _, _, s, sp, e_min, e_max = VIA[v]
-        ex = e_max if b.width() >= s + 2 * e_max - 1e-9 else e_min
-        ey = e_max if b.height() >= s + 2 * e_max - 1e-9 else e_min
-        if min(b.width() - 2 * ex, b.height() - 2 * ey) < s - 1e-9 or (ex < e_max and ey < e_max):
+        ex = e_max if b.width() >= s + 2 * e_max - 1e-6 else e_min
+        ey = e_max if b.height() >= s + 2 * e_max - 1e-6 else e_min
+        nx = int((b.width() - 2 * ex + sp) / (s + sp) + 1e-6)
+        ny = int((b.height() - 2 * ey + sp) / (s + sp) + 1e-6)
+        if nx < 1 or ny < 1 or (ex < e_max and ey < e_max):
             raise ValueError(f"{v} does not fit in {b}")
-        nx = int((b.width() - 2 * ex + sp) / (s + sp) + 1e-9)
-        ny = int((b.height() - 2 * ey + sp) / (s + sp) + 1e-9)
         x0 = b.center().x - (nx * s + (nx - 1) * sp) / 2
         y0 = b.center().y - (ny * s + (ny - 1) * sp) / 2
         x0, y0 = round(x0 / 0.005) * 0.005, round(y0 / 0.005) * 0.005
@@ -240,8 +243,9 @@ Y_VG, Y_X = (36.45, 36.95), (37.35, 37.85)        # vg and x lines (m2), between
 Y_ROW0, ROW_PITCH = 53.2, 4.4         # output device rows
 Y_BUS = {"vdd_d": (101.6, 103.4), "vdd": (103.9, 105.7), "sx": (106.2, 107.2)}   # supply buses (m2)
 U_DRAIN = (C2 + 0.5, C2 + 3.5)        # drain spine (m3), inner side of the rows
+GSP = (C2 + 29.1, C2 + 30.1)          # gate spine (m1), outer side of the rows
 U_ROW = C2 + 5.0                      # rows' inner edge
-U_VSS = (C2 + PX + 1.0, C2 + PX + 4.7)   # source strap (m2 + m3) in the gap, down to the ring
+U_VSS = (C2 + PX + 1.0, C2 + PX + 4.4)   # source strap (m2 + m3) in the gap, down to the ring
 RING_C = RING_IN + RING_W / 2
 TAPS = {"tap_h": (round(2 * RING_C - 2.0, 2), 0), "tap_v": (round(YT - 5.0, 2), 0)}
 
@@ -275,8 +279,10 @@ def mos_wire(lay, m, tag, bars, d_exit=None, s_exit=None, gate="straps", role_of
     by an m1 strap at the top and one at the bottom. Returns the drawn bars and straps in top coordinates."""
     out = {"S": [], "D": [], "gt": None, "gb": None}
     x0, x1 = m.strips[0].left - 0.2, m.strips[-1].right + 0.2
-    for role, y0, y1 in bars:
-        b = m.T(db.DBox(x0, y0, x1, y1))
+    for bar in bars:
+        role, y0, y1 = bar[:3]
+        bx0, bx1 = bar[3:5] if len(bar) > 3 else (x0, x1)
+        b = m.T(db.DBox(bx0, y0, bx1, y1))
         ext = d_exit if role == "D" else s_exit
         if ext is not None:
             b = db.DBox(min(b.left, ext), b.bottom, max(b.right, ext), b.top)
@@ -293,7 +299,10 @@ def mos_wire(lay, m, tag, bars, d_exit=None, s_exit=None, gate="straps", role_of
     if gate == "straps":
         for key, pads in (("gt", m.top_pads), ("gb", m.bot_pads)):
             if pads:
-                b = m.T(db.DBox(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top))
+                x0, x1 = pads[0].left, pads[-1].right
+                if x1 - x0 < 0.4:                  # a lone pad is under the least m1 area
+                    x0, x1 = (x0 + x1) / 2 - 0.2, (x0 + x1) / 2 + 0.2
+                b = m.T(db.DBox(x0, pads[0].bottom, x1, pads[0].top))
                 out[key] = lay.box(f"{tag}_{key}", "m1", b.left, b.bottom, b.right, b.top)
     return out
 
@@ -318,7 +327,7 @@ def draw_half(lay, names, s):
     for r in range(OUT_ROWS):
         y = Y_ROW0 + r * ROW_PITCH
         rows.append(h.place("out_row", U_ROW + 8.46, y, cls=Mos))
-    gsp = (C2 + 23.6, C2 + 24.6)          # gate spine (m1), outer side
+    gsp = GSP                             # gate spine (m1), outer side
     for r, m in enumerate(rows):
         w = mos_wire(lay, m, f"xm{k}{r}", [("S", 0.46, 0.9), ("D", -0.3, 0.3), ("S", -0.9, -0.46)],
                      d_exit=h.u(U_DRAIN[1]), s_exit=h.u(U_VSS[0] + 1))
@@ -342,26 +351,31 @@ def draw_half(lay, names, s):
     h.B("vss_strap_m3", "m3", U_VSS[0], 0.5, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
     h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
     h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
+    h.V("vss_strap_ring_v2", "m2", "m3", U_VSS[0], 0.5, U_VSS[1], RING_W - 0.1)
     # ---- gate network: Cg (10 um, bottom contact outward), Rg, Rb, just below the rows
     cg = h.place("cg", C2 + 6.9, Y_MIM[0] + 23.9, flip=True)
     cg_bot, cg_top, _ = mim_plates(cg)
-    rg = h.place("Rg", C2 + 17.6, Y_MIM[0] + 23.3)
-    rb = h.place("Rb", C2 + 27.2, Y_MIM[0] + 24.5)
+    ucg = C2 + 14.45                          # Cg's top-plate stack, 1.34 um clear of its capm
+    rgw = lay.ly.cell(names["Rg"]).dbbox().width()
+    rg = h.place("Rg", ucg + 0.75 + rgw / 2, Y_MIM[0] + 23.3)
+    rb = h.place("Rb", GSP[1] + 2.9, Y_MIM[0] + 24.5)
     # vss bar (m3) under the rows: Cg bottom plate to the source strap
     h.B("vss_bar", "m3", abs(cg_bot.center().x) - 2, cg_bot.top - 1.0, U_VSS[1], cg_bot.top + 0.3)
     heads = lambda d: sorted([d.T(b) for b in d.boxes("m1")], key=lambda b: b.center().y)
-    rg_lo, rg_hi = heads(rg)[0], heads(rg)[-1]
-    # Rg top head -> gate spine (m2), bottom head -> Cg top plate (m2 -> m4)
-    y = rg_hi.center().y
-    p = h.B("rg_gp_pad", "m1", abs(rg_hi.center().x) - 1, y - 0.4, abs(rg_hi.center().x) + 1, y + 0.4)
-    lay.cuts("v1", p)
-    h.B("rg_gp", "m2", abs(rg_hi.center().x) - 1, y - 0.4, gsp[1], y + 0.4)
+    hs = heads(rg)
+    rg_lo = [b for b in hs if b.center().y < rg.bbox.center().y]
+    rg_hi = [b for b in hs if b.center().y > rg.bbox.center().y]
+    # Rg top heads -> gate spine (m2 bar), bottom heads -> Cg top plate (m2 bar, then m2 -> m4)
+    us = lambda grp: sorted([abs(b.left) for b in grp] + [abs(b.right) for b in grp])
+    y = rg_hi[0].center().y
+    h.B("rg_gp", "m2", us(rg_hi)[0], y - 0.4, gsp[1], y + 0.4)
     h.V("rg_gp_v1", "m1", "m2", gsp[0], y - 0.4, gsp[1], y + 0.4)
-    y = rg_lo.center().y
-    p = h.B("rg_gx_pad", "m1", abs(rg_lo.center().x) - 1, y - 0.4, abs(rg_lo.center().x) + 1, y + 0.4)
-    lay.cuts("v1", p)
-    ucg = abs(cg_bot.center().x) + 6.3        # beyond Cg's bottom plate, towards Rg
-    h.B("rg_gx", "m2", ucg - 0.4, y - 0.4, abs(rg_lo.center().x) + 1, y + 0.4)
+    for b in rg_hi:
+        lay.cuts("v1", db.DBox(b.left, y - 0.4, b.right, y + 0.4))
+    y = rg_lo[0].center().y
+    for b in rg_lo:
+        lay.cuts("v1", db.DBox(b.left, y - 0.4, b.right, y + 0.4))
+    h.B("rg_gx", "m2", ucg - 0.4, y - 0.4, us(rg_lo)[-1], y + 0.4)
     h.V("rg_gx_stack", "m2", "m4", ucg - 0.45, y - 0.45, ucg + 0.45, y + 0.45)
     h.B("gx_m4", "m4", abs(cg_top.center().x), y - 0.45, ucg + 0.45, y + 0.45)
     # Rb: top head -> gate spine, bottom head -> vg line
@@ -370,12 +384,13 @@ def draw_half(lay, names, s):
         uc = abs(hd.center().x)
         yc = hd.top - 0.3 if tgt == "gp" else hd.bottom + 0.3
         p = h.B(nm + "_pad", "m1", uc - 0.16, yc - 0.2, uc + 0.16, yc + 0.2)
-        lay.cuts("v1", p)
         if tgt == "gp":
+            lay.cuts("v1", p)
             h.B(nm, "m2", gsp[0], yc - 0.2, uc + 0.16, yc + 0.2)
             h.V(nm + "_v1", "m1", "m2", gsp[0], yc - 0.2, gsp[1], yc + 0.2)
-        else:
-            h.B(nm, "m2", uc - 0.16, Y_VG[0], uc + 0.16, yc + 0.2)
+        else:                                 # m1 down across the x line, via1 onto the vg line
+            h.B(nm, "m1", uc - 0.16, Y_VG[0], uc + 0.16, yc + 0.2)
+            h.V(nm + "_v1", "m1", "m2", uc - 0.16, Y_VG[0], uc + 0.16, Y_VG[1])
     # gate spine bottom -> Cc top plate (m1 .. m4)
     yb = Y_MIM[0] + 22.0
     h.V("cc_gp_stack", "m1", "m4", gsp[0] - 0.2, yb, gsp[1] + 0.2, yb + 1.0)
@@ -439,8 +454,299 @@ def draw_half(lay, names, s):
     return dict(rows=rows, cc=cc, rb=rb, gsp=gsp)
 
 
+def draw_xmr(lay, names):
+    """Replica XMr on the centre line, same orientation as the rows: fingers 1..4 real (strips s1..s5), fingers
+    0 and 5 dummies (gate and outer diffusion on vss)."""
+    y = Y_ROW0 + 1.5 * ROW_PITCH
+    m = Mos(lay, names["xmr"], 0.0, y)
+    nf = len(m.strips) - 1
+    role = lambda i: "D" if i % 2 == 0 and 0 < i < nf else "S"
+    dx0, dx1 = m.strips[2].left - 0.2, m.strips[nf - 2].right + 0.2
+    w = mos_wire(lay, m, "xmr", [("S", 0.46, 0.9), ("D", -0.3, 0.3, dx0, dx1), ("S", -0.9, -0.46)],
+                 s_exit=2.6, role_of=role, gate=None)
+    fc = [(m.strips[i].center().x + m.strips[i + 1].center().x) / 2 for i in range(nf)]
+    dummy = lambda p: abs(p.center().x - fc[0]) < 0.1 or abs(p.center().x - fc[-1]) < 0.1
+    ring_top = max(b.top for b in m.ring_m1)
+    ug = (-0.45, -0.05)                       # gate riser (m3), local x
+    for pads, sgn in ((m.top_pads, 1), (m.bot_pads, -1)):
+        real = [p for p in pads if not dummy(p)]
+        for p in [p for p in pads if dummy(p)]:       # dummy gate to the ring (vss)
+            y0, y1 = (p.bottom, ring_top - 0.1) if sgn > 0 else (-ring_top + 0.1, p.top)
+            lay.put("xmr_dummy_gate", "m1", m.T(db.DBox(p.left, y0, p.right, y1)))
+        yb, yt = (real[0].bottom, real[0].bottom + 0.29) if sgn > 0 else (real[0].top - 0.29, real[0].top)
+        st = m.T(db.DBox(min(real[0].left, ug[0] + 0.04), yb, max(real[-1].right, ug[1] - 0.04), yt))
+        lay.box("xmr_gate_strap", "m1", st.left, st.bottom, st.right, st.top)
+        lay.cuts("v1", m.T(db.DBox(ug[0] + 0.04, yb, ug[1] - 0.04, yt)))
+        ye = sgn * (ring_top + 0.5)
+        b = m.T(db.DBox(ug[0], min(yb, ye), ug[1], max(yt, ye)))
+        lay.box("xmr_gate_m2", "m2", b.left, b.bottom, b.right, b.top)
+        lay.via("xmr_gate_v2", "m2", "m3", m.T(db.DBox(ug[0], ye - 0.23, ug[1], ye + 0.23)))
+    lay.box("xmr_gate_riser", "m3", ug[0], Y_VG[0], ug[1], y + ring_top + 0.73)
+    lay.via("xmr_vg_v2", "m2", "m3", db.DBox(ug[0], Y_VG[0], ug[1], Y_VG[1]))
+    # drain to the x line
+    lay.via("xmr_d_v2", "m2", "m3", db.DBox(0.6, y - 0.3, 1.0, y + 0.3))
+    lay.box("xmr_x_riser", "m3", 0.6, Y_X[0], 1.0, y + 0.3)
+    lay.via("xmr_x_v2", "m2", "m3", db.DBox(0.6, Y_X[0], 1.0, Y_X[1]))
+    # sources: S column (m2) joined to both S bars and the ring, then m3 down to the vss ring
+    lay.box("xmr_s_col", "m2", 1.75, y - ring_top - 0.3, 2.6, y + ring_top + 0.3)
+    for sgn in (1, -1):
+        yc = y + sgn * (ring_top - 0.115)
+        pb = lay.box("xmr_ring_pad", "m1", 1.7, yc - 0.185, 2.1, yc + 0.185)
+        lay.cuts("v1", pb)
+    lay.via("xmr_s_v2", "m2", "m3", db.DBox(1.95, y - 1.0, 2.6, y + 1.0))
+    lay.box("xmr_vss_riser", "m3", 1.95, 0.5, 2.55, y + 1.0)
+    lay.via("xmr_vss_ring_v2", "m2", "m3", db.DBox(1.95, 0.5, 2.55, 2.5))
+    return m
+
+
+def draw_decaps(lay, names):
+    """Cd (top vdd_d) in the p half's outer column, Cs (top sx) in the n half's; Cdb (top vg) in the n half's
+    middle column. Bottom plates on vss: to the ring (Cd, Cs) or the source strap (Cdb)."""
+    for s, net in ((-1, "vdd_d"), (1, "sx")):
+        h = Half(lay, names, s)
+        u = C0 + PX / 2
+        plates = [mim_plates(h.place("mim30", u, y)) for y in Y_MIM]
+        for i, (bot, top, _) in enumerate(plates):
+            h.B(f"dec_{net}_ring{i}", "m3", abs(bot.center().x) + 12, Y_MIM[i] - 8, RING_IN + RING_W, Y_MIM[i] + 8)
+            h.V(f"dec_{net}_ring_v2_{i}", "m2", "m3", RING_IN + 0.2, Y_MIM[i] - 8, RING_IN + RING_W - 0.2,
+                Y_MIM[i] + 8)
+            if i + 1 < len(plates):
+                h.B(f"dec_{net}_m4_{i}", "m4", u - 4, top.top - 1, u + 4, plates[i + 1][1].bottom + 1)
+        yb = (102.0, 103.3) if net == "vdd_d" else (Y_BUS["sx"][0], Y_BUS["sx"][1])
+        h.V(f"dec_{net}_bus_stack", "m2", "m4", u - 1.0, yb[0], u + 1.0, yb[1])
+    h = Half(lay, names, 1)
+    cdb = h.place("mim30", C1 + PX / 2, Y_MIM[0])
+    bot, top, _ = mim_plates(cdb)
+    h.B("cdb_vss", "m3", U_VSS[1] - 1, Y_MIM[0] - 8, C1 + 2, Y_MIM[0] + 8)
+    h.B("vg_to_cdb", "m2", C2 + 27.0, Y_VG[0], C1 + 3.4, Y_VG[1])
+    h.B("vg_cdb_up", "m2", C1 + 2.6, Y_VG[0], C1 + 3.4, 39.0)
+    h.V("vg_cdb_stack", "m2", "m4", C1 + 2.6, 38.1, C1 + 3.4, 39.0)
+    h.B("vg_cdb_m4", "m4", C1 + 2.6, top.top - 1.0, C1 + 3.4, 39.0)
+
+
+def draw_ring(lay, names):
+    """vss ring: substrate tap bars (Magic) under an m1 + m2 ring, via1 between them."""
+    ly = lay.ly
+    th = ly.cell(names["tap_h"]).cell_index()
+    tv = ly.cell(names["tap_v"]).cell_index()
+    L = TAPS["tap_h"][0]
+    for y in (RING_W / 2 - 0.17, YT - RING_W / 2 - 0.17):
+        lay.top.insert(db.DCellInstArray(th, db.DTrans(db.DVector(-L / 2, y))))
+    for x in (-RING_C, RING_C):
+        lay.top.insert(db.DCellInstArray(tv, db.DTrans(db.DTrans.R90, db.DVector(x + 0.17, 2.5))))
+    xo = RING_IN + RING_W
+    sides = {"bottom": (-xo, 0, xo, RING_W), "top": (-xo, YT - RING_W, xo, YT),
+             "left": (-xo, 0, -RING_IN, YT), "right": (RING_IN, 0, xo, YT)}
+    for nm, b in sides.items():
+        lay.box(f"vss_ring_{nm}_m1", "m1", *b)
+        lay.box(f"vss_ring_{nm}_m2", "m2", *b)
+    lay.cuts("v1", db.DBox(-xo + 3.5, 2.0, xo - 3.5, 2.9))
+    lay.cuts("v1", db.DBox(-xo + 3.5, YT - 2.9, xo - 3.5, YT - 2.0))
+    for x in (-RING_IN - 2.9, RING_IN + 2.0):
+        lay.cuts("v1", db.DBox(x, 3.5, x + 0.9, YT - 3.5))
+    lay.label("vss", "m2", 0.0, 1.5)
+
+
+def draw_buses(lay):
+    span = {"vdd_d": (-(C0 + PX / 2) - 1, C2 + PX), "vdd": (-(C1 + PX), RING_IN - 0.5),
+            "sx": (-(C2 + PX), C0 + PX / 2 + 1)}
+    for n, (x0, x1) in span.items():
+        lay.box(f"{n}_bus", "m2", x0, Y_BUS[n][0], x1, Y_BUS[n][1])
+    lay.label("vdd_d", "m2", -(C0 + PX / 2) + 3, sum(Y_BUS["vdd_d"]) / 2)
+    lay.label("vdd", "m2", RING_IN - 2.0, sum(Y_BUS["vdd"]) / 2)
+
+# ---------------------------------------------------------------------------------------------------------------
+# Bias block (p half, middle column): devices in rows beside two channels of m4 tracks, one track per net; every
+# terminal reaches its net's track on its own m3 stub (one stub per terminal, at a free x of a 0.7 um grid).
+BX = (-(C1 + PX) + 0.5, -(C1 + 0.5))  # block span (x), 1.2 um clear of Cd's bottom plates
+BD = (BX[0] + 7.0, BX[1] - 3.8)       # device and stub span; left strip: risers between the channels
+PITCH = 0.7
+# tracks ordered so that nets of the rows below a channel lie low in it and those of the rows above lie high
+# (vss has a track at each edge of channel A, one for each side's rows; both go to the source strap)
+CH_A = (25.5, ["vss", "iref", "vb_tail", "pd", "pg", "sh", "vdd", "vb_casc", "vb_in", "ns", "gs2", "lo", "gs", "vgo",
+               "vss_hi"])
+CH_B = (65.6, ["x", "vgo", "lo", "gs", "gs2", "pg", "vdd", "vdd_hi", "pg_hi", "gs_hi", "gs2_hi", "vdd_d", "sh", "vb_in",
+              "pd", "vb_casc"])
+ROWS = [  # (channel, side of the channel, bottom y, devices left to right); one n-well per PMOS (S3), 1.3 um apart
+    ("A", "below", 5.2, ["Rf", "Rpd", "Rh", "Rc", "Rt", "XMna", "XMpc"]),
+    ("A", "above", 36.2, ["XMng2", "XMlo", "XMng", "XMnq", "XMt", "XMin"]),
+    ("B", "below", 49.6, ["XMpf"]),
+    ("B", "below", 57.1, ["XMs", "XMs2"]),
+    ("B", "above", 78.0, ["XMref", "XMref2"]),
+    ("B", "above", 86.5, ["XMpr", "XMb2"]),
+    ("B", "above", 94.0, ["XMpl", "XMb1", "XMpi"]),
+]
+GAP_DEV = {"n": 0.4, "p": 1.3, "r": 0.3}
+
+
+def track_y(ch, net):
+    y0, nets = CH_A if ch == "A" else CH_B
+    i = nets.index(net)
+    return (y0 + i * PITCH, y0 + i * PITCH + 0.4)
+
+
+def draw_bias(lay, names):
+    mos = {d[0]: d for d in BIAS_MOS}
+    res = {r[0]: r for r in BIAS_RES}
+    grid = [BD[0] + 0.55 + PITCH * k for k in range(int((BD[1] - BD[0] - 0.55) / PITCH) + 1)]
+    used = {x: [] for x in grid}           # x -> list of (y0, y1) taken by stubs
+
+    def stub(tag, net, ch, span, y_term, land):
+        """Allocate an x in span for a stub from y_term to net's track; land(x) draws the terminal's landing."""
+        if net + "_hi" in (CH_A if ch == "A" else CH_B)[1] and y_term > track_y(ch, net)[0]:
+            net = net + "_hi"
+        ty = track_y(ch, net)
+        y0, y1 = sorted((y_term, ty[1] if ty[0] > y_term else ty[0]))
+        for x in grid:
+            if span[0] <= x <= span[1] and all(y1 + 0.7 < a or b + 0.7 < y0 for a, b in used[x]):
+                used[x].append((y0, y1))
+                land(x)
+                lay.box(f"{tag}_stub", "m3", x - 0.2, y0, x + 0.2, y1)
+                lay.via(f"{tag}_track_v3", "m3", "m4", db.DBox(x - 0.2, ty[0], x + 0.2, ty[1]))
+                return x
+        busy = {round(x, 2): used[x] for x in grid if span[0] - 1 <= x <= span[1] + 1}
+        sys.exit(f"error: no free stub position for {tag} ({net}) in {span}, y {y0:.2f}-{y1:.2f}: {busy}")
+
+    # rows far from their channel first: their stubs cross the nearer rows, whose wide bars have more room
+    far = lambda r: -abs(r[2] - (CH_A if r[0] == "A" else CH_B)[0])
+    for ch, side, yb, devs in sorted(ROWS, key=far):
+        x = BD[0]
+        widths = sum(lay.ly.cell(names[k]).dbbox().width() for k in devs)
+        spread = (BD[1] - BD[0] - widths) / max(1, len(devs) - 1)   # rows are spread over the block's width
+        for key in devs:
+            c = lay.ly.cell(names[key])
+            bb = c.dbbox()
+            cx, cy = x - bb.left, yb - bb.bottom
+            if key in res:
+                d = Dev(lay, names[key], cx, cy)
+                hs = sorted([d.T(b) for b in d.boxes("m1")], key=lambda b: (b.center().x, b.center().y))
+                if len(hs) == 4:                   # two strips in series: join the top heads on m1
+                    t0, t1 = hs[1], hs[3]
+                    lay.box(f"{key}_series", "m1", t0.left, t0.top - 0.6, t1.right, t0.top)
+                    ends = ((hs[0], res[key][1]), (hs[2], res[key][2]))
+                else:
+                    hs = sorted(hs, key=lambda b: b.center().y)
+                    ends = ((hs[0], res[key][1]), (hs[-1], res[key][2]))
+                for hd, net in ends:
+                    hc = hd.center()
+                    pad = db.DBox(hc.x - 0.16, hc.y - 0.25, hc.x + 0.16, hc.y + 0.25)
+                    lay.put(f"{key}_{net}_pad", "m1", pad)
+                    lay.cuts("v1", pad)
+
+                    def land(xs, hc=hc, key=key, net=net):
+                        lay.box(f"{key}_{net}_jog", "m2", min(hc.x - 0.16, xs - 0.2), hc.y - 0.25,
+                                max(hc.x + 0.16, xs + 0.2), hc.y + 0.25)
+                        lay.via(f"{key}_{net}_v2", "m2", "m3", db.DBox(xs - 0.2, hc.y - 0.25, xs + 0.2, hc.y + 0.25))
+                    stub(f"{key}_{net}", net, ch, (hc.x - 0.75, hc.x + 0.75), hc.y, land)
+            else:
+                _, kind, w, l, nf, nd, ng, ns, nb = mos[key]
+                m = Mos(lay, names[key], cx, cy)
+                wf = m.diff.height()
+                hb = min(0.7, wf / 2 - 0.05)
+                bars = [("S", 0.1, hb), ("D", -hb, -0.1)]
+                wr = mos_wire(lay, m, key, bars)
+                if kind == "p":                      # well tap ring (m1 sides) on the source
+                    sb = wr["S"][0]
+                    for rm in m.ring_m1:
+                        r = m.T(rm)
+                        pad = lay.box(f"{key}_ring_pad", "m1", r.center().x - 0.15, sb.bottom, r.center().x + 0.15,
+                                      sb.top)
+                        lay.cuts("v1", pad)
+                        lay.box(f"{key}_ring_m2", "m2", min(sb.left, pad.left), sb.bottom, max(sb.right, pad.right),
+                                sb.top)
+                strap = wr["gt"] if side == "below" else wr["gb"]
+                gspan = (strap.left - 0.8, strap.right + 0.8) if nf == 1 else (strap.left, strap.right)
+                y_g = strap.bottom if side == "below" else strap.top
+
+                def land_gate(xs, strap=strap, side=side, key=key):
+                    y0, y1 = (strap.bottom, strap.bottom + 0.42) if side == "below" else (strap.top - 0.42, strap.top)
+                    lay.box(f"{key}_g_ext", "m1", min(strap.left, xs - 0.19), strap.bottom, max(strap.right, xs + 0.19),
+                            strap.top)
+                    lay.via(f"{key}_g_stack", "m1", "m3", db.DBox(xs - 0.19, y0, xs + 0.19, y1))
+
+                def land_bar(bar, key=key):
+                    def land(xs):
+                        lay.box(f"{key}_sd_ext", "m2", min(bar.left, xs - 0.2), bar.bottom, max(bar.right, xs + 0.2),
+                                bar.top)
+                        lay.via(f"{key}_sd_v2", "m2", "m3", db.DBox(xs - 0.2, bar.bottom, xs + 0.2, bar.top))
+                    return land
+                todo = []                              # (span, tag, net, y, land): narrowest span first
+                for role, net in (("D", nd), ("S", ns)):
+                    bar = wr[role][0]
+                    yb_ = bar.center().y
+                    if role == "D" and ng == nd:       # diode: one stub lands on the drain bar and the gate strap
+                        def land_both(xs, bar=bar, lg=land_gate, lb=land_bar):
+                            lb(bar)(xs)
+                            lg(xs)
+                        todo.append(((max(bar.left, gspan[0]), min(bar.right, gspan[1])), f"{key}_dg", net, yb_,
+                                     land_both))
+                    else:
+                        grow = 0.5 if nf == 1 else 0.0
+                        todo.append(((bar.left - grow, bar.right + grow), f"{key}_{role.lower()}", net, yb_,
+                                     land_bar(bar)))
+                if ng != nd:
+                    todo.append((gspan, f"{key}_g", ng, y_g, land_gate))
+                for span, tag, net, yy, land in sorted(todo, key=lambda t: t[0][1] - t[0][0]):
+                    stub(tag, net, ch, span, yy, land)
+            end = x + bb.width()
+            nxt = devs[devs.index(key) + 1] if key != devs[-1] else None
+            kinds = {"r" if k in res else mos[k][1] for k in (key, nxt) if k}
+            x = lay.snap(x + bb.width() + max([GAP_DEV[k] for k in kinds] + [spread - 0.01]))
+        if end > BD[1] + 1e-6:
+            sys.exit(f"error: bias row {devs} is {end - BD[1]:.2f} um too wide")
+    # tracks, the risers between the channels (left strip) and the strip on the right
+    for ch in ("A", "B"):
+        for net in (CH_A if ch == "A" else CH_B)[1]:
+            ty = track_y(ch, net)
+            lay.box(f"track{ch}_{net}", "m4", BX[0], ty[0], -U_VSS[0] - 0.5 if net.startswith("vss") else
+                    BD[1] + 0.45 + PITCH * 5 + 0.2, ty[1])
+            if net.startswith("vss"):
+                lay.via(f"track{ch}_{net}_strap_v3", "m3", "m4", db.DBox(-U_VSS[1] + 0.3, ty[0], -U_VSS[0] - 0.5,
+                                                                        ty[1]))
+    # left strip: one riser per net with tracks in both channels (or two in one), joining all its tracks
+    tracks = [("A", n) for n in CH_A[1]] + [("B", n) for n in CH_B[1]]
+    base = lambda n: n[:-3] if n.endswith("_hi") else n
+    multi = [n for n in dict.fromkeys(base(n) for _, n in tracks)
+             if sum(base(m) == n for _, m in tracks) > 1 and n != "vss"]
+    for i, net in enumerate(multi):
+        x = BX[0] + 0.45 + PITCH * i
+        ys = [track_y(ch, m) for ch, m in tracks if base(m) == net]
+        lay.box(f"riser_{net}", "m3", x - 0.2, min(y[0] for y in ys), x + 0.2, max(y[1] for y in ys))
+        for j, y in enumerate(ys):
+            lay.via(f"riser_{net}_v3_{j}", "m3", "m4", db.DBox(x - 0.2, y[0], x + 0.2, y[1]))
+    if BX[0] + 0.45 + PITCH * (len(multi) - 1) + 0.2 > BD[0]:
+        sys.exit("error: too many risers for the bias block's left strip")
+    strip = [BD[1] + 0.45 + PITCH * j for j in range(6)]
+    for j, net in enumerate(["iref", "vb_tail", "vb_casc", "vb_in", "vgo"]):
+        ya = track_y("A", net)
+        lay.box(f"pin_{net}", "m3", strip[j] - 0.2, 0.0, strip[j] + 0.2, ya[1])
+        lay.via(f"pin_{net}_v3", "m3", "m4", db.DBox(strip[j] - 0.2, ya[0], strip[j] + 0.2, ya[1]))
+        lay.label(net, "m3", strip[j], 1.0)
+    for j, net in ((0, "vdd"), (1, "vdd_d")):
+        yb = track_y("B", net)
+        lay.box(f"{net}_bias_riser", "m3", strip[j] - 0.2, yb[0], strip[j] + 0.2, Y_BUS[net][1])
+        lay.via(f"{net}_bias_v3", "m3", "m4", db.DBox(strip[j] - 0.2, yb[0], strip[j] + 0.2, yb[1]))
+        lay.via(f"{net}_bias_v2", "m2", "m3", db.DBox(strip[j] - 0.2, Y_BUS[net][0], strip[j] + 0.2, Y_BUS[net][1]))
+    yb = track_y("B", "x")
+    lay.box("x_line", "m2", strip[5] - 0.2, Y_X[0], 1.0, Y_X[1])
+    lay.box("x_bias_riser", "m3", strip[5] - 0.2, Y_X[0], strip[5] + 0.2, yb[1])
+    lay.via("x_bias_v2", "m2", "m3", db.DBox(strip[5] - 0.2, Y_X[0], strip[5] + 0.2, Y_X[1]))
+    lay.via("x_bias_v3", "m3", "m4", db.DBox(strip[5] - 0.2, yb[0], strip[5] + 0.2, yb[1]))
+    lay.label("vgo", "m3", strip[4], 1.0) if False else None
+
+
 def draw(lay, names):
     halves = {s: draw_half(lay, names, s) for s in (-1, 1)}
+    draw_xmr(lay, names)
+    draw_decaps(lay, names)
+    draw_ring(lay, names)
+    draw_buses(lay)
+    for s, h in halves.items():
+        k = "n" if s > 0 else "p"
+        g = h["gsp"]
+        lay.label("g" + k, "m1", s * (g[0] + g[1]) / 2, Y_ROW0 - 3.0)
+    lay.label("vg", "m2", -3.0, sum(Y_VG) / 2)
+    draw_bias(lay, names)
 
 
 def build():
