@@ -36,8 +36,10 @@ COMP_NAMES = ["vs", "vo", "vi2", "idd", "vsup", "vdsp", "vdsn", "vgdp", "vgdn"]
 COMP_SCHEDULE = ["f0_hz", "t_step_s", "n_steps", "t_settle_s", "p_ref_w"]
 IQ_NAMES = ["temp_c", "iq_a", "iref_a", "pdc_w"]
 IQ_SPAN_C = (-40.0, 85.0)                 # the temperature range of the iq_tracking row
-TRAN_NAMES = ["vs", "vo"]
-TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end"]
+TRAN_NAMES = ["vs", "vo", "vc", "vk"]     # source EMF and output, both differential; common-mode output; kick EMF
+TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
+                 "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
+                 "t_quiet_start"]
 COMP_POUT_DBM = 3.0                       # the compression row's output power
 
 
@@ -229,12 +231,17 @@ def bench_tran(run_dir):
     if not s["f0_hz"] > 0:
         raise MeasurementError(f"tran_sched.txt: f0_hz is {s['f0_hz']!r}")
     t, v = read_wrdata(_path(run_dir, "tran.txt"), TRAN_NAMES)
+    kick = tone.Kick(t_start=s["t_kick"], width=s["kick_width"], amplitude=s["kick_amp_v"],
+                     early=(s["t_early_start"], s["t_early_end"]), late=(s["t_late_start"], s["t_late_end"]),
+                     quiet_start=s["t_quiet_start"])
     fig, failures = tone.function_figures(
-        t, v["vs"], v["vo"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]), (s["t_w1_start"], s["t_w1_end"]),
-        (s["t_w2_start"], s["t_w2_end"]))
-    checks = [(key, fig[key]) for key in ("residual_dbc", "drift_db", "quiet_dbc", "settle_ns") if key in fig]
+        t, v["vs"], v["vo"], v["vc"], v["vk"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]),
+        (s["t_w1_start"], s["t_w1_end"]), (s["t_w2_start"], s["t_w2_end"]), kick)
+    keys = ("residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
+            "settle_ns")
+    checks = [(key, fig[key]) for key in keys if key in fig]
     if failures:
-        raise Refused("tran: gain figure refused (design-review R3): " + "; ".join(failures), checks)
+        raise Refused("tran: gain figure refused (R3, V1): " + "; ".join(failures), checks)
     return [("gain_db", fig["gain_db"])] + checks
 
 

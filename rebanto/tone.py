@@ -231,29 +231,121 @@ def compression_figures(steps, pout_target_dbm=3.0):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Function after power-up (tran bench), with the checks of design-review R3
+# Function after power-up (tran bench), with the checks of R3 and V1
 
 RESIDUAL_MAX_DBC = -40.0   # the fit must explain the output to -40 dBc: otherwise something else oscillates
 DRIFT_MAX_DB = 0.05        # the fundamental must hold between the two windows: otherwise it is still moving
 QUIET_MAX_DBC = -40.0      # the tone-off output must be quiet, against the tone-on fundamental of window 2
 SETTLE_BAND_DB = 0.1       # settle_ns: the envelope within 0.1 dB of its final amplitude
 TONE_ON_FRACTION = 0.01    # the tone starts where |vs| first exceeds 1 % of its window-2 amplitude
+KICK_DECAY_MIN_DB = 20.0   # V1: after the kick each mode's ring falls at least 20 dB from the early window to the late
+KICK_LEVEL_TOL = 0.01      # the kick's EMF: within 1 % of its scheduled amplitude in its pulse, below 1 % of it outside
+KICK_RESPONSE_MIN = 1e-5   # the early window's ring must reach 1e-5 of the kick's EMF, far above the simulator's floor
 
 
-def function_figures(t, vs, vo, f0, t_off, w1, w2):
-    """Figures of the function bench and the list of R3 checks that failed.
+@dataclass
+class Kick:
+    """The V1 kick and its windows (seconds; the amplitude in volts, the EMF of the kicked side)."""
+    t_start: float          # the pulse starts
+    width: float            # the whole pulse, edges included
+    amplitude: float
+    early: tuple            # (start, end) of the first ring-down window
+    late: tuple             # (start, end) of the second, as long as the first
+    quiet_start: float      # the quiet window runs from here to the tone-off window's end
 
-    t_off, w1, w2: (start, end) of the tone-off window and the two measuring windows. Returns (figures, failures):
-    figures holds gain_db, residual_dbc, drift_db, quiet_dbc and settle_ns (absent when it cannot be measured and
-    another check has failed already); failures is a list of reasons, empty when the gain figure may be printed.
+
+def window_rms_detrended(t, x, t0, t1, what):
+    """rms of x about its least-squares straight line over [t0, t1] (trapezoid weights).
+
+    The line takes out the slow drift of the bias, which is still settling in the tone-off window; a ring of a
+    cycle or more in the window stays in the residual.
+    """
+    tw, xw, weights = _window(np.asarray(t, float), np.asarray(x, float), t0, t1, what)
+    u = (tw - tw[0]) / (tw[-1] - tw[0]) - 0.5
+    basis = np.stack([np.ones_like(u), u], axis=1)
+    root_w = np.sqrt(weights)
+    coef, *_ = np.linalg.lstsq(basis * root_w[:, None], xw * root_w, rcond=None)
+    residual = xw - basis @ coef
+    return float(np.sqrt(np.sum(weights * residual ** 2) / np.sum(weights)))
+
+
+def check_kick_source(t, vk, kick):
+    """The kick's EMF ran as scheduled: its amplitude inside the pulse, nothing outside it (else MeasurementError)."""
+    t = np.asarray(t, float)
+    vk = np.asarray(vk, float)
+    guard = 1e-3 * kick.width
+    inside = (t >= kick.t_start - guard) & (t <= kick.t_start + kick.width + guard)
+    if not inside.any():
+        raise MeasurementError(f"tran: no sample inside the kick's pulse at {kick.t_start:.6g} s")
+    peak = float(np.max(vk[inside]))
+    if abs(peak - kick.amplitude) > KICK_LEVEL_TOL * abs(kick.amplitude):
+        raise MeasurementError(
+            f"tran: the kick's EMF peaks at {peak:.6g} V in its pulse, not the scheduled {kick.amplitude:.6g} V")
+    if (~inside).any():
+        stray = float(np.max(np.abs(vk[~inside])))
+        if stray > KICK_LEVEL_TOL * abs(kick.amplitude):
+            k = int(np.argmax(np.where(~inside, np.abs(vk), -1.0)))
+            raise MeasurementError(
+                f"tran: the kick's EMF is {vk[k]:.6g} V at {t[k]:.6g} s, outside its pulse "
+                f"({kick.t_start:.6g} s, {kick.width:.6g} s long)")
+
+
+def kick_figures(t, vk, modes, kick):
+    """V1: the ring-down of each output mode after the kick.
+
+    modes: (name, signal) pairs, e.g. ("dm", vo), ("cm", vc). For each, kick_decay_NAME_db is
+    20 log10(rms late / rms early), each rms about the window's straight line; it must be at or below
+    -KICK_DECAY_MIN_DB, and the early window must hold a ring of at least KICK_RESPONSE_MIN of the kick's EMF.
+    Returns (figures, failures).
+    """
+    check_kick_source(t, vk, kick)
+    fig, failures = {}, []
+    words = {"dm": "differential", "cm": "common-mode"}
+    for name, x in modes:
+        early = window_rms_detrended(t, x, *kick.early, f"tran kick early window ({name})")
+        late = window_rms_detrended(t, x, *kick.late, f"tran kick late window ({name})")
+        what = words.get(name, name) + " output"
+        if early <= KICK_RESPONSE_MIN * abs(kick.amplitude):
+            failures.append(f"{what}: {early:.3g} V rms in the early kick window, no ring to judge (at least "
+                            f"{KICK_RESPONSE_MIN:g} of the {kick.amplitude:.3g} V kick)")
+            continue
+        fig[f"kick_decay_{name}_db"] = ratio_db(late, early)
+        if fig[f"kick_decay_{name}_db"] > -KICK_DECAY_MIN_DB:
+            failures.append(f"{what} after the kick: ring-down {fig[f'kick_decay_{name}_db']:+.2f} dB from the early "
+                            f"to the late window, less than {KICK_DECAY_MIN_DB:g} dB of decay")
+    return fig, failures
+
+
+def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
+    """Figures of the function bench and the list of R3 and V1 checks that failed.
+
+    vo, vc: the differential output (outp - outn) and the common-mode output ((outp + outn) / 2); vk: the kick's
+    EMF. t_off, w1, w2: (start, end) of the tone-off window and the two measuring windows; kick: the kick and its
+    windows (Kick), all inside the tone-off window. The quiet window runs from kick.quiet_start to the tone-off
+    window's end, after the ring-down, and both modes are judged there. Returns (figures, failures): figures holds
+    gain_db, residual_dbc, drift_db, quiet_dbc, quiet_cm_dbc, kick_decay_dm_db, kick_decay_cm_db and settle_ns (a
+    figure is absent when it cannot be measured and another check has failed already); failures is a list of
+    reasons, empty when the gain figure may be printed.
     """
     t = np.asarray(t, dtype=float)
     vs = np.asarray(vs, dtype=float)
     vo = np.asarray(vo, dtype=float)
+    vc = np.asarray(vc, dtype=float)
     if not (t_off[0] < t_off[1] <= w1[0] < w1[1] <= w2[0] < w2[1]):
         raise MeasurementError(
             "tran: the schedule must run tone-off window, window 1, window 2 in that order, each start before "
             f"its end (got off {t_off}, w1 {w1}, w2 {w2})")
+    (e0, e1), (l0, l1) = kick.early, kick.late
+    if not (kick.width > 0 and kick.amplitude != 0 and t_off[0] <= kick.t_start
+            and kick.t_start + kick.width <= e0 < e1 <= l0 < l1 <= kick.quiet_start < t_off[1]):
+        raise MeasurementError(
+            "tran: the schedule must run, inside the tone-off window, the kick, its early and late windows and "
+            f"the quiet window in that order (got off {t_off}, kick at {kick.t_start} s for {kick.width} s, "
+            f"early {kick.early}, late {kick.late}, quiet from {kick.quiet_start})")
+    if abs((l1 - l0) - (e1 - e0)) > 1e-6 * (e1 - e0):
+        raise MeasurementError(f"tran: the kick's late window {kick.late} is not as long as its early one "
+                               f"{kick.early}")
+    quiet = (kick.quiet_start, t_off[1])
     fits = []
     for name, (start, end) in (("window 1", w1), ("window 2", w2)):
         t0, t1 = whole_cycles(start, end, f0, f"tran {name}")
@@ -267,10 +359,12 @@ def function_figures(t, vs, vo, f0, t_off, w1, w2):
     residuals = [ratio_db(o.residual_rms, o.amplitude / np.sqrt(2.0)) for o in (o1, o2)]
     fig["residual_dbc"] = max(residuals)
     fig["drift_db"] = float(20.0 * np.log10(o2.amplitude / o1.amplitude))
-    # quiet: rms of vo minus its mean in the tone-off window, against the fundamental rms of window 2
-    # (R3: the output must not oscillate on its own after power-up, before any tone is applied)
-    off_rms = window_rms_ac(t, vo, t_off[0], t_off[1], "tran tone-off window")
-    fig["quiet_dbc"] = ratio_db(off_rms, o2.amplitude / np.sqrt(2.0))
+    # quiet: rms of the output minus its mean in the quiet window, against the fundamental rms of window 2
+    # (R3: the output must not oscillate on its own after power-up, nor after the kick, before any tone)
+    tone_rms = o2.amplitude / np.sqrt(2.0)
+    outputs = [("quiet_dbc", vo, "tone-off output"), ("quiet_cm_dbc", vc, "tone-off common-mode output")]
+    for key, x, _ in outputs:
+        fig[key] = ratio_db(window_rms_ac(t, x, quiet[0], quiet[1], "tran quiet window"), tone_rms)
 
     failures = []
     for name, value in zip(("window 1", "window 2"), residuals):
@@ -278,8 +372,12 @@ def function_figures(t, vs, vo, f0, t_off, w1, w2):
             failures.append(f"residual {value:.2f} dBc in {name}, above {RESIDUAL_MAX_DBC:g} dBc")
     if abs(fig["drift_db"]) > DRIFT_MAX_DB:
         failures.append(f"fundamental moved {fig['drift_db']:+.4f} dB between the windows, more than {DRIFT_MAX_DB} dB")
-    if fig["quiet_dbc"] > QUIET_MAX_DBC:
-        failures.append(f"tone-off output at {fig['quiet_dbc']:.2f} dBc of the tone, above {QUIET_MAX_DBC:g} dBc")
+    for key, _, words in outputs:
+        if fig[key] > QUIET_MAX_DBC:
+            failures.append(f"{words} at {fig[key]:.2f} dBc of the tone, above {QUIET_MAX_DBC:g} dBc")
+    kick_fig, kick_failures = kick_figures(t, vk, (("dm", vo), ("cm", vc)), kick)
+    fig.update(kick_fig)
+    failures += kick_failures
 
     try:
         fig["settle_ns"] = 1e9 * settle_time(t, vs, vo, f0, t_off, w1, w2, s2.amplitude, o2.amplitude)

@@ -1,8 +1,13 @@
-"""The tran post step and the checks of design-review R3, on synthetic power-up records.
+"""The tran post step and the checks of R3 and V1, on synthetic power-up records.
 
 Record: 100 ns at 40 points a cycle of 2.45 GHz. A power-up ring (0.5 GHz, 0.2 V, 2 ns decay) dies out before the
-tone-off window (20 to 40 ns); the tone starts at 41 ns with a -20 dBm available EMF; vo = 0.3 V DC plus 14 dB of
-transducer gain times an envelope 1 - exp(-(t - 41 ns) / 2 ns); windows 60 to 80 ns and 80 to 100 ns.
+tone-off window (20 to 40 ns). At 21 ns a 20 mV kick, 1 ns long, rings both output modes: the differential output
+(vo) 10 mV at 3 GHz, the common-mode output (vc) 2 mV at 1.5 GHz, each with a 1 ns envelope unless a test says
+otherwise; the ring-down is judged from the early window (23 to 26 ns) to the late one (29 to 32 ns), and the quiet
+window runs from 33 to 40 ns. The late window starts 6 ns after the early one, a whole number of cycles of both
+rings (18 and 9), so a ring of envelope time constant tau reads exactly -20 log10(e) 6 ns / tau. The tone starts at
+41 ns with a -20 dBm available EMF; vo = 0.3 V DC plus 14 dB of transducer gain times an envelope
+1 - exp(-(t - 41 ns) / 2 ns); vc = 0.9 V DC; windows 60 to 80 ns and 80 to 100 ns.
 """
 
 import numpy as np
@@ -16,24 +21,42 @@ T_ON = 41e-9
 TAU = 2e-9
 A_S = np.sqrt(8 * 100 * 1e-5)           # peak EMF for Pav = -20 dBm
 G_LIN = np.sqrt(10 ** 1.4 / 4)          # 14 dB: G = 4 g^2
-SCHEDULE = [F0, 20e-9, 40e-9, 60e-9, 80e-9, 80e-9, 100e-9]
+T_KICK, KICK_W, KICK_A = 21e-9, 1e-9, 20e-3
+EARLY, LATE, T_QUIET = (23e-9, 26e-9), (29e-9, 32e-9), 33e-9
+RINGS = {"dm": (10e-3, 3e9), "cm": (2e-3, 1.5e9)}    # amplitude (V) and frequency of each mode's kick ring
+SCHEDULE = [F0, 20e-9, 40e-9, 60e-9, 80e-9, 80e-9, 100e-9,
+            T_KICK, KICK_W, KICK_A, *EARLY, *LATE, T_QUIET]
+DB_E = 20 * np.log10(np.e)               # dB per neper
 
 
-def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON):
+def ring(t, mode, tau):
+    """The kick's ring of one mode; tau=None is a sustained ring."""
+    amplitude, f = RINGS[mode]
+    x = t - T_KICK
+    envelope = np.ones_like(t) if tau is None else np.exp(-np.clip(x, 0, None) / tau)
+    return np.where(x >= 0, amplitude * envelope * np.sin(2 * np.pi * f * x), 0.0)
+
+
+def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-9, extra_cm=None, kick_a=KICK_A):
     t = np.arange(int(round(100e-9 * F0 * 40)) + 1) / (F0 * 40)
     on = t >= t_on
     vs = np.where(on, A_S * np.sin(2 * np.pi * F0 * (t - t_on)), 0.0)
     envelope = np.where(on, 1 - np.exp(-(t - t_on) / tau), 0.0)
     envelope *= 10 ** (drift_db / 20 * np.clip((t - 60e-9) / 20e-9, 0, None))   # drift_db per 20 ns from 60 ns
     vo = 0.3 + G_LIN * envelope * vs + 0.2 * np.exp(-t / 2e-9) * np.sin(2 * np.pi * 0.5e9 * t)
+    vo = vo + ring(t, "dm", tau_dm)
+    vc = 0.9 + ring(t, "cm", tau_cm)
+    vk = np.where((t >= T_KICK) & (t <= T_KICK + KICK_W), kick_a, 0.0)
     if extra is not None:
         vo = vo + extra(t)
-    return t, vs, vo
+    if extra_cm is not None:
+        vc = vc + extra_cm(t)
+    return t, vs, vo, vc, vk
 
 
 def write_run(run_dir, schedule=SCHEDULE, **kwargs):
-    t, vs, vo = record(**kwargs)
-    write_wrdata(run_dir / "tran.txt", t, [vs, vo])
+    t, vs, vo, vc, vk = record(**kwargs)
+    write_wrdata(run_dir / "tran.txt", t, [vs, vo, vc, vk])
     write_schedule(run_dir / "tran_sched.txt", schedule)
     return run_dir
 
@@ -44,11 +67,17 @@ def test_clean_tone_passes_with_its_gain(tmp_path, post_runner):
     assert fig["gain_db"] == pytest.approx(14.0, abs=0.01)
     assert fig["residual_dbc"] < -80
     assert abs(fig["drift_db"]) < 1e-3
-    assert fig["quiet_dbc"] < -80
+    assert fig["quiet_dbc"] < -80 and fig["quiet_cm_dbc"] < -80
+    # a 1 ns envelope over 6 ns: 6 nepers, -52.1 dB, in both modes
+    assert fig["kick_decay_dm_db"] == pytest.approx(-6 * DB_E, abs=0.05)
+    assert fig["kick_decay_cm_db"] == pytest.approx(-6 * DB_E, abs=0.05)
     # envelope within 0.1 dB when exp(-x / 2 ns) <= 1 - 10^(-0.1/20): x = 2 ns * 4.470 = 8.94 ns; the cycle-by-cycle
     # fit reports the end of the first settled cycle, up to about one cycle (0.41 ns) later
     assert 8.9 <= fig["settle_ns"] <= 9.7
     assert out.splitlines()[0].startswith("gain_db = ")
+    assert [line.split(" = ")[0] for line in out.splitlines()] == [
+        "gain_db", "residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
+        "settle_ns"]
 
 
 def test_settling_time_scales_with_the_envelope(tmp_path, post_runner):
@@ -92,9 +121,10 @@ def test_small_drift_passes(tmp_path, post_runner):
 
 
 def test_oscillation_in_the_tone_off_window_fails(tmp_path, post_runner):
-    # 50 mV at 300 MHz from 20 to 40 ns: rms 35 mV against a 158 mV rms tone, -13 dBc
+    # 50 mV at 300 MHz from 33 to 40 ns (the quiet window, after the ring-down): rms 35 mV against a 158 mV rms
+    # tone, -13 dBc
     code, fig, _, err = post_runner("tran", write_run(
-        tmp_path, extra=lambda t: np.where((t >= 20e-9) & (t < 40e-9), 0.05 * np.sin(2 * np.pi * 0.3e9 * t), 0.0)))
+        tmp_path, extra=lambda t: np.where((t >= 33e-9) & (t < 40e-9), 0.05 * np.sin(2 * np.pi * 0.3e9 * t), 0.0)))
     assert code == 1
     assert fig["quiet_dbc"] == pytest.approx(20 * np.log10(0.05 / (G_LIN * A_S)), abs=0.3)
     assert "tone-off output" in err
@@ -106,12 +136,14 @@ def test_tone_starting_inside_the_tone_off_window_fails(tmp_path, post_runner):
 
 
 def test_windows_out_of_order_fail(tmp_path, post_runner):
-    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=[F0, 20e-9, 40e-9, 80e-9, 100e-9, 60e-9, 80e-9]))
+    code, _, _, err = post_runner("tran", write_run(
+        tmp_path, schedule=[F0, 20e-9, 40e-9, 80e-9, 100e-9, 60e-9, 80e-9] + SCHEDULE[7:]))
     assert code == 1 and "in that order" in err
 
 
 def test_window_beyond_the_record_fails(tmp_path, post_runner):
-    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=[F0, 20e-9, 40e-9, 60e-9, 80e-9, 80e-9, 120e-9]))
+    code, _, _, err = post_runner("tran", write_run(
+        tmp_path, schedule=[F0, 20e-9, 40e-9, 60e-9, 80e-9, 80e-9, 120e-9] + SCHEDULE[7:]))
     assert code == 1 and "not inside the data" in err
 
 
@@ -120,6 +152,155 @@ def test_missing_schedule_fails(tmp_path, post_runner):
     (tmp_path / "tran_sched.txt").unlink()
     code, _, out, err = post_runner("tran", tmp_path)
     assert code == 1 and out == "" and "tran_sched.txt: missing file" in err
+
+
+# ---- V1: the kick's ring-down in each mode
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+@pytest.mark.parametrize("tau, expected_db", [(2e-9, -3 * DB_E), (1.5e-9, -4 * DB_E)])
+def test_decaying_ring_passes_with_its_ring_down(tmp_path, post_runner, mode, tau, expected_db):
+    # 2 ns envelope: 3 nepers over the 6 ns between the windows, -26.06 dB; 1.5 ns: -34.74 dB (a factor of 2 in
+    # the decay would read -13.03 or -52.12 dB)
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, **{f"tau_{mode}": tau}))
+    assert code == 0, err
+    assert fig[f"kick_decay_{mode}_db"] == pytest.approx(expected_db, abs=0.05)
+    other = "cm" if mode == "dm" else "dm"
+    assert fig[f"kick_decay_{other}_db"] == pytest.approx(-6 * DB_E, abs=0.05)
+    assert "gain_db" in fig
+
+
+@pytest.mark.parametrize("mode, words", [("dm", "differential output"), ("cm", "common-mode output")])
+def test_sustained_ring_is_refused(tmp_path, post_runner, mode, words):
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, **{f"tau_{mode}": None}))
+    assert code == 1
+    assert "gain_db" not in fig
+    assert "gain figure refused" in err and f"{words} after the kick" in err
+    assert abs(fig[f"kick_decay_{mode}_db"]) < 0.05
+    other = "cm" if mode == "dm" else "dm"
+    assert fig[f"kick_decay_{other}_db"] == pytest.approx(-6 * DB_E, abs=0.05)
+
+
+@pytest.mark.parametrize("mode, words", [("dm", "differential output"), ("cm", "common-mode output")])
+def test_slow_ring_down_is_refused(tmp_path, post_runner, mode, words):
+    # 4 ns envelope: 1.5 nepers, -13.03 dB, short of the 20 dB that a ring must fall between the windows
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, **{f"tau_{mode}": 4e-9}))
+    assert code == 1
+    assert fig[f"kick_decay_{mode}_db"] == pytest.approx(-1.5 * DB_E, abs=0.05)
+    assert f"{words} after the kick" in err and "less than 20 dB" in err
+
+
+def test_growing_common_mode_ring_is_refused(tmp_path, post_runner):
+    # a common-mode ring growing by e over 3 ns: +2 nepers, +17.37 dB; the differential output never sees it
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, tau_cm=-3e-9))
+    assert code == 1
+    assert fig["kick_decay_cm_db"] == pytest.approx(2 * DB_E, abs=0.05)
+    assert fig["kick_decay_dm_db"] == pytest.approx(-6 * DB_E, abs=0.05)
+    assert fig["quiet_dbc"] < -80
+    assert "common-mode output after the kick" in err
+
+
+def test_common_mode_oscillation_in_the_quiet_window_fails(tmp_path, post_runner):
+    # 50 mV at 300 MHz on the common-mode output alone from 33 to 40 ns: -13 dBc of the tone
+    code, fig, _, err = post_runner("tran", write_run(
+        tmp_path, extra_cm=lambda t: np.where((t >= 33e-9) & (t < 40e-9), 0.05 * np.sin(2 * np.pi * 0.3e9 * t), 0.0)))
+    assert code == 1
+    assert fig["quiet_cm_dbc"] == pytest.approx(20 * np.log10(0.05 / (G_LIN * A_S)), abs=0.3)
+    assert fig["quiet_dbc"] < -80
+    assert "tone-off common-mode output" in err
+
+
+def test_slow_drift_is_not_a_ring(tmp_path, post_runner):
+    # the bias still settling: 0.1 mV/ns of common-mode drift from 20 ns to the tone (0.3 mV across a ring-down
+    # window, as much as the early ring's rms) leaves the ring-down alone, and the quiet window at -58 dBc
+    code, fig, _, err = post_runner("tran", write_run(
+        tmp_path, extra_cm=lambda t: np.where((t >= 20e-9) & (t < T_ON), 1e5 * (t - 20e-9), 0.0)))
+    assert code == 0, err
+    assert fig["kick_decay_cm_db"] == pytest.approx(-6 * DB_E, abs=0.05)
+    assert fig["quiet_cm_dbc"] == pytest.approx(20 * np.log10(0.7e-3 / np.sqrt(12) / (G_LIN * A_S / np.sqrt(2))),
+                                                 abs=0.1)
+
+
+def test_missing_kick_fails(tmp_path, post_runner):
+    code, _, _, err = post_runner("tran", write_run(tmp_path, kick_a=0.0))
+    assert code == 1 and "kick's EMF peaks at 0 V" in err
+
+
+def test_kick_at_half_its_scheduled_emf_fails(tmp_path, post_runner):
+    code, _, _, err = post_runner("tran", write_run(tmp_path, kick_a=KICK_A / 2))
+    assert code == 1 and "not the scheduled 0.02 V" in err
+
+
+def test_no_ring_after_the_kick_fails(tmp_path, post_runner):
+    # a common-mode output that does not move at all: nothing to judge, which is no pass
+    old = RINGS["cm"]
+    RINGS["cm"] = (0.0, old[1])
+    try:
+        code, fig, _, err = post_runner("tran", write_run(tmp_path))
+    finally:
+        RINGS["cm"] = old
+    assert code == 1
+    assert "kick_decay_cm_db" not in fig and "no ring to judge" in err
+
+
+def test_kick_windows_out_of_order_fail(tmp_path, post_runner):
+    schedule = SCHEDULE[:10] + [*LATE, *EARLY, T_QUIET]
+    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=schedule))
+    assert code == 1 and "the kick, its early and late windows" in err
+
+
+def test_unequal_kick_windows_fail(tmp_path, post_runner):
+    schedule = SCHEDULE[:12] + [29e-9, 33e-9, 33e-9]
+    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=schedule))
+    assert code == 1 and "not as long as its early one" in err
+
+
+def test_old_schedule_without_the_kick_fails(tmp_path, post_runner):
+    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=SCHEDULE[:7]))
+    assert code == 1 and "7 rows, expected 15" in err
+
+
+def test_record_without_the_common_mode_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    t, vs, vo, _, _ = record()
+    write_wrdata(tmp_path / "tran.txt", t, [vs, vo])
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 1 has 4 columns, expected 8" in err
+
+
+def test_garbled_common_mode_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    path = tmp_path / "tran.txt"
+    lines = path.read_text().splitlines()
+    cells = lines[1000].split()
+    cells[5] = "1.2.3e-04"
+    lines[1000] = " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 1001, column 6 (vc)" in err and "not a number" in err
+
+
+def test_nan_in_the_kick_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    path = tmp_path / "tran.txt"
+    lines = path.read_text().splitlines()
+    cells = lines[2100].split()
+    cells[7] = "nan"
+    lines[2100] = " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, _, err = post_runner("tran", tmp_path)
+    assert code == 1 and "line 2101, column 8 (vk)" in err and "not a finite number" in err
+
+
+def test_ring_down_known_answer_on_its_own():
+    # the measure itself: rms about a line, 0.5 GHz ring with a 2.5 ns envelope, windows 4 ns apart (2 cycles):
+    # -20 log10(e) 4 / 2.5 = -13.90 dB; a line added to the ring does not move it
+    t = np.linspace(0, 20e-9, 20001)
+    x = np.exp(-t / 2.5e-9) * np.sin(2 * np.pi * 0.5e9 * t) + 3e6 * t
+    early = tone.window_rms_detrended(t, x, 2e-9, 6e-9, "x")
+    late = tone.window_rms_detrended(t, x, 6e-9, 10e-9, "x")
+    assert tone.ratio_db(late, early) == pytest.approx(-4 / 2.5 * DB_E, abs=0.01)
 
 
 def test_fit_recovers_a_known_phasor_on_uneven_steps():
