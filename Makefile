@@ -2,6 +2,7 @@
 #   make sim     every bench at the typical corner, then the results table
 #   make test    the measurement package's tests
 #   make check   what CI runs: install, tests, then signoff run on every configuration, and the pending list
+#   make crossings   the crossing runs (outside CI), one signoff sim each, and their table doc/crossings.md
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -9,7 +10,7 @@ CONFIG := signoff/rebanto.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots
+.PHONY: setup sim test check signoff pending plots crossings
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -38,3 +39,22 @@ plots:
 	@set -e; for c in tt ss_hot ff_cold; do \
 	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c docs/sp_$$c.png \
 	    "sp bench, $$c, schematic (signoff run signoff/rebanto.toml; made by make plots)"; done
+
+# Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
+# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp
+# crossing at ff_cold. Each run's output, exit code and run folder are kept in build/crossings; a failed run does not
+# stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
+# the target fails if any run failed.
+CROSS_CONFIG := benches/crossings/crossings.toml
+CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c))) iq@tt_1v62 iq@tt_1v98 \
+  comp_ext@ff_cold
+crossings: setup
+	@rm -rf build/crossings && mkdir -p build/crossings doc
+	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \
+	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0"; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	  echo $$? > build/crossings/$$b.$$c.rc; head -n 1 build/crossings/$$b.$$c.log; \
+	  if [ -d build/signoff/crossings.sim.$$b/spec ]; then cp -r build/signoff/crossings.sim.$$b/spec build/crossings/$$b.$$c; fi; \
+	done
+	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)

@@ -1,4 +1,4 @@
-"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, iq, tran.
+"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, comp_ext, iq, tran.
 
 Reads the files that the bench deck wrote with `wrdata` in the folder SIGNOFF_DIR, prints the bench's figures one
 a line as `name = value` (full precision, so that a Mu of 0.99995 never reads as 1) and exits 0. A figure that
@@ -41,6 +41,7 @@ TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", 
                  "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
                  "t_quiet_start"]
 COMP_POUT_DBM = 3.0                       # the compression row's output power
+COMP_EXT_POUT_DBM = 9.0                   # the comp crossing's output power, 6 dB past 3 dBm (R11)
 
 
 class Refused(MeasurementError):
@@ -174,19 +175,41 @@ def bench_kt(run_dir):
 # ---------------------------------------------------------------------------------------------------------------
 # comp
 
-def bench_comp(run_dir):
+def comp_steps(run_dir):
+    """The measured drive steps of a comp run (comp.txt against its schedule comp_sched.txt)."""
     sched = read_schedule(_path(run_dir, "comp_sched.txt"), COMP_SCHEDULE)
     n_steps = sched["n_steps"]
     if not (sched["f0_hz"] > 0 and sched["t_step_s"] > 0 and 0 <= sched["t_settle_s"] < sched["t_step_s"]
             and sched["p_ref_w"] >= 0 and n_steps >= 2 and abs(n_steps - round(n_steps)) < 1e-6):
         raise MeasurementError(f"comp_sched.txt: values out of range: {sched}")
     t, v = read_wrdata(_path(run_dir, "comp.txt"), COMP_NAMES)
-    steps = tone.measure_steps(t, v, sched["f0_hz"], sched["t_step_s"], int(round(n_steps)), sched["t_settle_s"],
-                               sched["p_ref_w"])
+    return tone.measure_steps(t, v, sched["f0_hz"], sched["t_step_s"], int(round(n_steps)), sched["t_settle_s"],
+                              sched["p_ref_w"])
+
+
+def comp_figures(steps):
     fig = tone.compression_figures(steps, COMP_POUT_DBM)
     order = ["gain_ss_db", "comp_db", "comp1_db", "p1db_dbm", "p1db_lower_bound_dbm", "pout_max_dbm", "pdc_mw",
              "vds_max_v", "vgd_max_v"]
     return [(key, fig[key]) for key in order if key in fig]
+
+
+def bench_comp(run_dir):
+    return comp_figures(comp_steps(run_dir))
+
+
+def bench_comp_ext(run_dir):
+    """The comp crossing (R11): the comp figures at 3 dBm, then the output devices' drain-source and gate-drain
+    peaks up to COMP_EXT_POUT_DBM output (6 dB past 3 dBm), and the available drive at both output powers."""
+    steps = comp_steps(run_dir)
+    figures = comp_figures(steps)
+    at_3 = tone.peaks_up_to(steps, COMP_POUT_DBM)
+    at_ext = tone.peaks_up_to(steps, COMP_EXT_POUT_DBM)
+    name = f"{COMP_EXT_POUT_DBM:g}dbm"
+    figures += [(f"vds_max_{name}_v", at_ext["vds_max_v"]), (f"vgd_max_{name}_v", at_ext["vgd_max_v"]),
+                ("pav_3dbm_dbm", at_3["pav_dbm"]), (f"pav_{name}_dbm", at_ext["pav_dbm"]),
+                ("drive_past_3dbm_db", at_ext["pav_dbm"] - at_3["pav_dbm"])]
+    return figures
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -247,7 +270,8 @@ def bench_tran(run_dir):
 
 # ---------------------------------------------------------------------------------------------------------------
 
-BENCHES = {"sp": bench_sp, "kt": bench_kt, "comp": bench_comp, "iq": bench_iq, "tran": bench_tran}
+BENCHES = {"sp": bench_sp, "kt": bench_kt, "comp": bench_comp, "comp_ext": bench_comp_ext, "iq": bench_iq,
+           "tran": bench_tran}
 NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 

@@ -180,24 +180,19 @@ def measure_steps(t, v, f0, t_step, n_steps, t_settle, p_ref_w):
     return steps
 
 
-def compression_figures(steps, pout_target_dbm=3.0):
-    """Figures of the compression sweep at pout_target_dbm output.
-
-    The steps are taken in order of available power (the smallest drive is the small-signal reference,
-    whatever order the schedule ran them in). The target is bracketed by the first step that reaches it and the
-    one below; gain (dB) and interstage gain (dB) are interpolated linearly in output power (dBm) between them.
-    """
+def _sorted_steps(steps):
+    """The steps in order of available power, refused when fewer than two or when two have the same drive."""
     if len(steps) < 2:
         raise MeasurementError("comp: fewer than two drive steps")
     steps = sorted(steps, key=lambda s: s.pav_w)
     for lower, upper in zip(steps, steps[1:]):
         if upper.pav_w <= lower.pav_w * (1 + 1e-9):
             raise MeasurementError(f"comp: steps {lower.index} and {upper.index} have the same drive")
-    p_out = np.array([s.pout_dbm for s in steps])
-    gain = np.array([s.gain_db for s in steps])
-    inter = np.array([20.0 * np.log10(s.interstage) for s in steps])
+    return steps
 
-    fig = {"gain_ss_db": float(gain[0]), "pout_max_dbm": float(np.max(p_out))}
+
+def _bracket(p_out, pout_target_dbm):
+    """(j, frac): p_out[j] is the first step at or above the target, frac its share of the way from step j - 1."""
     reached = np.nonzero(p_out >= pout_target_dbm)[0]
     if len(reached) == 0:
         raise MeasurementError(
@@ -207,7 +202,42 @@ def compression_figures(steps, pout_target_dbm=3.0):
         raise MeasurementError(
             f"comp: the smallest drive already gives {p_out[0]:.3f} dBm out, at or above {pout_target_dbm:g} dBm; "
             f"no small-signal reference below it")
-    frac = (pout_target_dbm - p_out[j - 1]) / (p_out[j] - p_out[j - 1])
+    return j, (pout_target_dbm - p_out[j - 1]) / (p_out[j] - p_out[j - 1])
+
+
+def peaks_up_to(steps, pout_target_dbm):
+    """{"vds_max_v", "vgd_max_v", "pav_dbm"} up to pout_target_dbm output.
+
+    The steps are taken in order of available power. Each peak is the largest of the steps below the target and
+    the value at the target, interpolated linearly in output power (dBm) between the step that first reaches it
+    and the one below; pav_dbm is the available power at the target, interpolated the same way.
+    """
+    steps = _sorted_steps(steps)
+    p_out = np.array([s.pout_dbm for s in steps])
+    j, frac = _bracket(p_out, pout_target_dbm)
+    fig = {}
+    for name in ("vds_max", "vgd_max"):
+        peaks = np.array([getattr(s, name) for s in steps])
+        fig[name + "_v"] = max(float(np.max(peaks[:j])), float(peaks[j - 1] + frac * (peaks[j] - peaks[j - 1])))
+    p_av = np.array([float(dbm(s.pav_w)) for s in steps])
+    fig["pav_dbm"] = float(p_av[j - 1] + frac * (p_av[j] - p_av[j - 1]))
+    return fig
+
+
+def compression_figures(steps, pout_target_dbm=3.0):
+    """Figures of the compression sweep at pout_target_dbm output.
+
+    The steps are taken in order of available power (the smallest drive is the small-signal reference,
+    whatever order the schedule ran them in). The target is bracketed by the first step that reaches it and the
+    one below; gain (dB) and interstage gain (dB) are interpolated linearly in output power (dBm) between them.
+    """
+    steps = _sorted_steps(steps)
+    p_out = np.array([s.pout_dbm for s in steps])
+    gain = np.array([s.gain_db for s in steps])
+    inter = np.array([20.0 * np.log10(s.interstage) for s in steps])
+
+    fig = {"gain_ss_db": float(gain[0]), "pout_max_dbm": float(np.max(p_out))}
+    j, frac = _bracket(p_out, pout_target_dbm)
 
     def at_target(y):
         return float(y[j - 1] + frac * (y[j] - y[j - 1]))
@@ -215,9 +245,8 @@ def compression_figures(steps, pout_target_dbm=3.0):
     fig["comp_db"] = float(gain[0] - at_target(gain))
     fig["comp1_db"] = float(inter[0] - at_target(inter))
     fig["pdc_mw"] = 1e3 * max(s.pdc_w for s in steps[:j + 1])
-    for name in ("vds_max", "vgd_max"):
-        peaks = np.array([getattr(s, name) for s in steps])
-        fig[name + "_v"] = max(float(np.max(peaks[:j])), at_target(peaks))
+    peaks = peaks_up_to(steps, pout_target_dbm)
+    fig["vds_max_v"], fig["vgd_max_v"] = peaks["vds_max_v"], peaks["vgd_max_v"]
 
     # 1 dB compression point: the first step whose gain is 1 dB below the small-signal gain, and the one before
     below = np.nonzero(gain <= gain[0] - 1.0)[0]

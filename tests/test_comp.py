@@ -157,3 +157,78 @@ def test_equal_drives_are_refused():
     step = tone.Step(index=0, pav_w=1e-5, pout_w=2.5e-4, interstage=1.0, pdc_w=0.02, vds_max=2.0, vgd_max=1.0)
     with pytest.raises(MeasurementError, match="same drive"):
         tone.compression_figures([step, step])
+
+
+# ---- The comp crossing (R11): peaks up to 9 dBm output, 6 dB past 3 dBm (python3 -m rebanto.post comp_ext)
+
+EXT_POUT = [-20, -12, -4, 0, 4, 8, 10, 12]
+
+
+@pytest.mark.parametrize("vds, vgd", [((1.0, 0.5), (0.4, 0.8)), ((0.5, 1.0), (0.8, 0.4))])
+def test_ext_peaks_at_9_dbm_of_a_linear_amplifier(tmp_path, post_runner, vds, vgd):
+    code, fig, _, err = post_runner("comp_ext", write_run(tmp_path, [pout_to_vo(p) / G_LIN for p in EXT_POUT],
+                                                          vds=vds, vgd=vgd))
+    assert code == 0, err
+    # 9 dBm lies half way (in dBm) between the 8 and 10 dBm steps; the 3 dBm figures stand as in the comp bench
+    vo_at_9 = (pout_to_vo(8) + pout_to_vo(10)) / 2
+    vo_at_3 = pout_to_vo(0) + 0.75 * (pout_to_vo(4) - pout_to_vo(0))
+    assert vo_at_9 == pytest.approx(1.26878, abs=1e-5)
+    assert fig["vds_max_9dbm_v"] == pytest.approx(VSUP + 1.0 * vo_at_9, abs=1e-5)
+    assert fig["vgd_max_9dbm_v"] == pytest.approx(1.2 + 0.8 * vo_at_9, abs=1e-5)
+    assert fig["vds_max_v"] == pytest.approx(VSUP + 1.0 * vo_at_3, abs=1e-5)
+    assert fig["vgd_max_v"] == pytest.approx(1.2 + 0.8 * vo_at_3, abs=1e-5)
+    # linear: 14 dB of gain at every drive, so 9 dBm out takes -5 dBm available and 3 dBm takes -11 dBm
+    assert fig["pav_9dbm_dbm"] == pytest.approx(-5.0, abs=1e-3)
+    assert fig["pav_3dbm_dbm"] == pytest.approx(-11.0, abs=1e-3)
+    assert fig["drive_past_3dbm_db"] == pytest.approx(6.0, abs=1e-3)
+    assert fig["comp_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ext_peak_below_the_target_counts(tmp_path, post_runner):
+    # a drain level that falls as the drive rises (the feed's drop grows with the class-AB current): 2.0 V at the
+    # smallest drive, 50 mV less each step; the largest peak up to 9 dBm is the smallest drive's 2.0 V, not the
+    # 1.725 V interpolated at 9 dBm (half way from the 8 dBm step's 1.75 V to the 10 dBm step's 1.70 V)
+    amps = [pout_to_vo(p) / G_LIN for p in EXT_POUT]
+    write_run(tmp_path, amps)
+    path = tmp_path / "comp.txt"
+    data = np.loadtxt(path)
+    k = np.minimum((data[:, 0] * F0 / CYCLES + 1e-9).astype(int), len(amps) - 1)
+    data[:, 11] = 2.0 - 0.05 * k          # vdsp
+    data[:, 13] = 2.0 - 0.05 * k          # vdsn
+    with open(path, "w") as handle:
+        for row in data:
+            handle.write("".join(f"{v: .8e} " for v in row) + "\n")
+    code, fig, _, err = post_runner("comp_ext", tmp_path)
+    assert code == 0, err
+    assert fig["vds_max_9dbm_v"] == pytest.approx(2.0, abs=1e-6)
+    assert fig["vds_max_v"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_ext_drive_past_3_dbm_of_a_compressing_amplifier(tmp_path, post_runner):
+    # vo = 2 tanh(g vs / 2): with x = g |Vs1| / 2 the output fundamental is 2 F(x); steps placed exactly at 3 and
+    # 9 dBm out, so the figures need no interpolation: 20 log10(x9 / x3) ~ 6.8 dB of drive for 6 dB of output
+    x3 = brentq(lambda x: 2 * tanh_fundamental(x) - pout_to_vo(3.0), 0.01, 2.0)
+    x9 = brentq(lambda x: 2 * tanh_fundamental(x) - pout_to_vo(9.0), 0.01, 2.0)
+    xs = [0.01, 0.1, 0.2, x3, 0.45, 0.6, x9, 0.9]
+    code, fig, _, err = post_runner("comp_ext", write_run(
+        tmp_path, [2 * x / G_LIN for x in xs], law=lambda v: 2 * np.tanh(G_LIN * v / 2)))
+    assert code == 0, err
+    expected = 20 * np.log10(x9 / x3)
+    assert 6.5 < expected < 7.2
+    assert fig["drive_past_3dbm_db"] == pytest.approx(expected, abs=2e-3)
+    assert fig["pav_9dbm_dbm"] == pytest.approx(10 * np.log10((2 * x9 / G_LIN) ** 2 / 800 / 1e-3), abs=2e-3)
+    # the drain's instantaneous peak is the law's, 2 tanh(x9), not the fundamental's amplitude
+    assert fig["vds_max_9dbm_v"] == pytest.approx(VSUP + 2 * np.tanh(x9), abs=1e-4)
+
+
+def test_ext_never_reaching_9_dbm_fails(tmp_path, post_runner):
+    code, _, out, err = post_runner("comp_ext", write_run(tmp_path, [pout_to_vo(p) / G_LIN for p in LIN_POUT]))
+    assert code == 1 and out == ""
+    assert "no step reaches 9 dBm out (largest 8.000 dBm)" in err
+
+
+def test_ext_missing_schedule_fails(tmp_path, post_runner):
+    write_run(tmp_path, [pout_to_vo(p) / G_LIN for p in EXT_POUT])
+    (tmp_path / "comp_sched.txt").unlink()
+    code, _, _, err = post_runner("comp_ext", tmp_path)
+    assert code == 1 and "comp_sched.txt: missing file" in err
