@@ -34,10 +34,10 @@ check: test
 	@$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
 
-# docs/sp_CORNER.png: GT and Mu of the sp bench, schematic, from the last `make signoff` (or CI) run folders
+# doc/sp_CORNER.png: GT and Mu of the sp bench, schematic, from the last `make signoff` (or CI) run folders
 plots:
 	@set -e; for c in tt ss_hot ff_cold; do \
-	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c docs/sp_$$c.png \
+	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c doc/sp_$$c.png \
 	    "sp bench, $$c, schematic (signoff run signoff/rebanto.toml; made by make plots)"; done
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for

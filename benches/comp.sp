@@ -2,7 +2,7 @@ comp: gain compression at 3 dBm output, supply power and device peaks, 2.45 GHz 
 * The tone's available power rises in eight steps (-25 dBm for the small-signal gain, then -14 to -2 dBm in 2 dB
 * steps), each held for 30 cycles; the post step (python3 -m rebanto.post comp) fits the fundamental over whole
 * cycles after each step has settled, interpolates the gain at 3 dBm output and prints comp_db, pdc_mw,
-* p1db_dbm, gain_ss_db, comp1_db (interstage alone, design-review R8), vds_max_v and vgd_max_v (R11).
+* p1db_dbm, gain_ss_db, comp1_db (interstage alone, R8), vds_max_v and vgd_max_v (R11).
 * Large-signal benches use the shunt-loss inductor form, whose DC resistance is that of a real choke (the
 * series form puts w0 L / 10, 31 ohm, in the choke's DC path). Each step is 30 cycles (12.2449 ns); keep f0, the step and the settling time equal to the schedule written
 * at the end of the control block.

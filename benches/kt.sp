@@ -2,7 +2,7 @@ kt: circuit stability factor K_T at the output devices' own ports, and at the in
 * A 1 A AC current is injected at one port of a device (to vss), then at the other, with every source, load,
 * supply line and the other half in place; the post step (python3 -m rebanto.post kt) forms the 2x2 Z, inverts
 * it to Y and computes K_T (Power amplifier design fundamentals, lecture 3, section 3.2), counting any
-* frequency with Re Y11 <= 0 or Re Y22 <= 0 as failing (design-review R2). Both inductor forms (R7).
+* frequency with Re Y11 <= 0 or Re Y22 <= 0 as failing (R2). Both inductor forms (R7).
 * Ports (a, b): outp (gp, drp), outn (gn, drn), in1 (g1p, c1p), cas (c1p, dp).
 .include ../cells/rebanto.spice
 .include fixture.sp

@@ -8,7 +8,7 @@ loop: loop gain of the replica bias loop (vgo -> vg), Tian's method
 * (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability", IEEE Circuits and
 * Devices Magazine, 2001: the loop-based two-port algorithm), T is the loop gain, real and positive at low
 * frequency for negative feedback; the phase margin is 180 degrees plus its phase at the first unity crossing.
-* Both inductor forms run (0 series loss, 1 shunt loss, design-review R7); every figure is the worse of the two.
+* Both inductor forms run (0 series loss, 1 shunt loss, R7); every figure is the worse of the two.
 * Printed: t0_db (loop gain at 1 kHz), ugf_mhz (first unity crossing), pm_deg, and gm_db only where the phase
 * crosses -180 degrees above the unity crossing and below 10 GHz. No unity crossing fails the run.
 .include ../cells/rebanto.spice

@@ -7,9 +7,10 @@ Modules:
     io          reading `wrdata` files (columns, scales, NaN and garbage checks)
     sparams     mixed-mode S-parameters, transducer gain, flatness, return loss (scikit-rf)
     stability   Edwards-Sinsky Mu and the circuit stability factor K_T
-    tone        harmonic fits over whole cycles, compression steps, the R3 checks of the function bench
+    tone        harmonic fits over whole cycles, compression steps, the R3 and V1 checks of the function bench
     post        one function per bench and the command-line entry point
     plots       PNG plots for the documentation
+    crossings   the crossing table doc/crossings.md from the runs of `make crossings`
 """
 
 

@@ -19,12 +19,12 @@ from . import MeasurementError  # noqa: E402
 from . import sparams, stability, tone  # noqa: E402
 from .io import read_schedule, read_wrdata  # noqa: E402
 
-FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (design-review R7)
+FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (R7)
 F0 = 2.45e9                               # Hz, centre of the band
 BAND = (2.40e9, 2.50e9)                   # Hz, flatness and return-loss band
 BAND_WIDE = (2.30e9, 2.60e9)              # Hz, stretch 1 dB band
 STABILITY_SPAN = (10e6, 20e9)             # Hz, Mu and K_T rows
-RF_SPAN = (0.5e9, 20e9)                   # Hz, design-margin Mu figures (design-review R4)
+RF_SPAN = (0.5e9, 20e9)                   # Hz, design-margin Mu figures (R4)
 LOG_POINTS_PER_DECADE = 100               # least density of the log sweeps
 LOG_STEP = 10 ** (1.0 / LOG_POINTS_PER_DECADE)
 LIN_STEP_MAX = 10e6                       # Hz, coarsest step of the linear sweep around the band
@@ -127,7 +127,7 @@ def bench_sp(run_dir):
 # kt
 
 def load_kt(run_dir, form, dev):
-    """(f, K_T, failing) of one device and inductor form: K_T per frequency with design-review R2 applied."""
+    """(f, K_T, failing) of one device and inductor form: K_T per frequency with R2 applied."""
     name = f"kt_{form}_{dev}.txt"
     f, v = read_wrdata(_path(run_dir, name), KT_NAMES, complex_vectors=True)
     sparams.require_span(f, *STABILITY_SPAN, name, step_ratio=LOG_STEP)

@@ -50,7 +50,7 @@ def kt(y):
     K_T = (2 Re Y11 Re Y22 - Re(Y12 Y21)) / |Y12 Y21|
     (Power amplifier design fundamentals, lecture 3, section 3.2). K_T > 1 is sufficient only together with
     Re Y11 > 0 and Re Y22 > 0 (same section); where either conductance is <= 0 the point fails, and its K_T is
-    returned as -|K_T| (design-review R2: both conductances at -4 mS with Y12 Y21 = j 1e-5 S^2 give +3.2 from the
+    returned as -|K_T| (R2: both conductances at -4 mS with Y12 Y21 = j 1e-5 S^2 give +3.2 from the
     formula alone, on an unstable circuit). A unilateral point (Y12 Y21 = 0) gives +inf, or -inf if it fails.
     """
     y = np.asarray(y, dtype=complex)

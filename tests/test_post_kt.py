@@ -61,7 +61,7 @@ def test_least_kt_over_devices_and_forms(tmp_path, post_runner, swap):
 
 
 def test_negative_conductances_fail_although_the_formula_reads_high(tmp_path, post_runner):
-    # design-review R2 through the files: both conductances at -10 mS at 3 points of outn, shunt form.
+    # R2 through the files: both conductances at -10 mS at 3 points of outn, shunt form.
     # The formula alone reads 2 (-10 mS)(-10 mS) / 5e-5 = +4, a pass; the points count as failing, K_T = -4.
     bad = [(10, -1e-2), (200, -1e-2), (320, -1e-2)]
     dips = {("shunt", "outn"): dict(g11_points=bad, g22_points=bad)}

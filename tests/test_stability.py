@@ -56,7 +56,7 @@ def test_kt_hand_computed():
 
 
 def test_kt_both_conductances_negative_fails():
-    # design-review R2: Re Y11 = Re Y22 = -4 mS, Y12 Y21 = j 1e-5 S^2; the formula alone reads 3.2
+    # R2: Re Y11 = Re Y22 = -4 mS, Y12 Y21 = j 1e-5 S^2; the formula alone reads 3.2
     y = y_two_port(-4e-3 + 1e-3j, 1e-3j, 1e-2, -4e-3 - 2e-3j)
     assert (2 * 16e-6 - 0.0) / 1e-5 == pytest.approx(3.2)
     assert stability.kt(y)[0] == pytest.approx(-3.2)

@@ -56,7 +56,15 @@ Other figures at tt from the same run: K_T of the input device 42.3 and of its c
 input resistance 24.4 ohm; interstage compression 0.16 dB at 3 dBm; output P1dB 5.6 dBm; idle supply power
 21.9 mW; Iq 7.85 mA (both sides), Iq / (N I_rep) 0.94 to 1.02 from -40 to 85 C (I_rep at its nominal 125 uA);
 bias loop 63.6 MHz unity gain, 55.5 dB at 1 kHz; tran residual -87 dBc. What is not built yet stands in `signoff/pending` (CI prints it).
-Plots of the sp bench: `docs/sp_tt.png`, `docs/sp_ss_hot.png`, `docs/sp_ff_cold.png` (`make plots`).
+Plots of the sp bench: `doc/sp_tt.png`, `doc/sp_ss_hot.png`, `doc/sp_ff_cold.png` (`make plots`).
+
+The tran bench also kicks the p input through its 50 ohm source resistor in the tone-off window (20 mV, 1 ns, V1)
+and refuses the gain figure unless both the differential and the common-mode output ring down by 20 dB or more
+between two 5 ns windows after the kick. Ring-down from `signoff sim signoff/rebanto.toml tran --corner C
+--samples 0` on the schematic: differential -115.5 dB and common mode -67.2 dB at tt, -125.0 dB and -69.1 dB at
+ff_cold. The review table with every finding is `doc/design_review.rst`; the crossing runs outside CI (other
+pairings of process, supply, temperature and passives; comp 6 dB past 3 dBm output) are in `doc/crossings.md`,
+written by `make crossings`.
 
 ## Use
 
@@ -64,6 +72,9 @@ Two commands; each installs what it needs (the Python packages in `requirements.
 
     make sim      # every bench at the typical corner, then the results table
     make check    # the tests, then the whole sign-off run and the pending list (what CI runs, via .ci/run)
+
+Outside CI, `make crossings` runs the crossing corners (benches/crossings/crossings.toml, one `signoff sim` a bench
+and corner, about a minute) and writes doc/crossings.md from them.
 
 The project needs these tools on PATH: ngspice 45, Python 3 with pip, make, and `signoff`, the sign-off command,
 which judges every row at every corner. Its last line decides: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -73,11 +84,13 @@ means that everything that failed is on the pending list; `SIGNOFF FAIL` fails C
 
     cells/     one block a file: rebanto_input, rebanto_output, rebanto_stab, rebanto_bias, rebanto_core,
                ind_q10 (Q-10 inductor, series- and shunt-loss forms), rebanto (top level: wiring and inductors)
-    benches/   plain ngspice decks: sp, kt, comp, iq, tran, loop, and the shared fixture
-    rebanto/   the measurement package (mixed-mode S-parameters, Mu, K_T, tone fits, compression, Iq)
+    benches/   plain ngspice decks: sp, kt, comp, iq, tran, loop, and the shared fixture; crossings/ holds the
+               crossing configuration and the comp crossing bench (outside CI)
+    rebanto/   the measurement package (mixed-mode S-parameters, Mu, K_T, tone fits, compression, Iq, the
+               crossing table)
     tests/     pytest for the measurements; tests/cases (written here), tests/faults (planted faults)
     signoff/   rebanto.toml, the locked limits copy, pending
-    docs/      review table, design notes, plots
+    doc/       review table (design_review.rst), design notes, crossing table (crossings.md, generated), plots
 
 The decks print `name = value`; a post step (`python3 -m rebanto.post BENCH`) reads what each deck wrote and
 prints the rest. A measurement that cannot be made exits non-zero, so its row fails rather than reads as met.
