@@ -124,13 +124,14 @@ def render(config, runs, rows, tree=("unknown", "")):
     commit, dirty = tree
     out = ["# Crossing runs", "",
            f"Generated file: written by `make crossings` ({GENERATOR}, from the runs it keeps in build/crossings).",
-           "Do not edit it by hand; rerun the target. The runs are outside CI (architecture notes, corners and "
-           "crossings; R1, R9, R11).", "",
+           "Do not edit it by hand; rerun the target. The runs are outside CI (Rebanto: architecture and budgets, "
+           "section 4a, Corners and crossings; R1, R9, R11).", "",
            f"Tree: commit {commit}{dirty}. Each run is `signoff sim {config} BENCH --corner CORNER --samples 0` "
            "(no mismatch samples); the conditions below are those the run states in its deck, and the source is "
            "signoff's own line for the run. Verdicts are signoff's, copied. `signoff sim` judges every row whose "
            "figure a bench prints, also rows that the specification holds at other corners only: the column "
-           "\"row holds at\" gives each row's own corners.", ""]
+           "\"row holds at\" gives each row's own corners. The iq bench sweeps -40 to 85 C itself, so its runs at "
+           "corners that differ in temperature alone are the same simulation.", ""]
 
     failed = [r for r in runs if r["problems"]]
     out += ["## Runs", "", "| run | corner | conditions | source | result |", "|---|---|---|---|---|"]
