@@ -8,7 +8,10 @@
 * with the supply; elsewhere it is 100 uA throughout)
 .param iref_t0=100u tramp=1n
 Xlsup vsup vdd ind_q10 l=1n form={lform}
-Xlret vss 0 ind_q10 l=0.15n form={lform}
+Xlret vss vret ind_q10 l=0.15n form={lform}
+* the drawn core's own source return, which extraction cannot show (S4): the output pair's source straps to the
+* vss pins, about 60 um of 10 um wide metal, 0.2 l (ln(2 l / (w + t)) + 0.5) = 0.04 nH, taken as 0.05 nH
+Xlsrc vret 0 ind_q10 l=0.05n form={lform}
 Iref vsup iref dc 100u pwl(0 {iref_t0} {tramp} 100u)
 Rref vsup iref 1meg
 Cref vsup iref 1p
