@@ -10,11 +10,11 @@ Runs named below:
 
 - **corner runs**: ``signoff sim signoff/rebanto.toml BENCH --corner C --samples 0`` for each bench (sp, kt,
   comp, iq, tran, loop) at each locked corner (tt 1.8 V 27 C; ss_hot 1.62 V 85 C, low R, high C; ss_cold
-  1.62 V -40 C, low R, high C; ff_cold 1.98 V -40 C, high R, low C), on the tree of commit 1443eea (cells as at
-  f53430f). Source: the schematic.
+  1.62 V -40 C, low R, high C; ff_cold 1.98 V -40 C, high R, low C), on the tree of the merge commit 2b9e0e2
+  (cells as at 349cd79: the drawable schematic with its layout allowances). Source: the schematic.
 - **crossing runs**: ``make crossings`` (``doc/crossings.md``, which names each run and its conditions). Source:
   the schematic.
-- **tests**: ``python3 -m pytest -q tests`` (136 tests, all pass).
+- **tests**: ``python3 -m pytest -q tests`` (137 tests, all pass).
 
 Mismatch rows were not rerun for this table. No layout is drawn, so nothing here comes from an extracted
 netlist; figures marked "not yet run" wait for the schematic rework and the layout.
@@ -37,10 +37,10 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - The lock pairs ss_hot and ss_cold with low resistance and high capacitance, ff_cold with high resistance
        and low capacitance; the other pairings are crossing runs.
      - Every row at the four locked corners (signoff run, CI); the crossing runs.
-     - Least mu_dm 1.0637 at ff_cold, 2.45 GHz (corner runs). Crossings: least mu_dm 1.2867 (ss, 1.62 V,
-       -40 C, high R, low C), least K_T 1.496 (same), least gain 14.38 dB (ss, 1.62 V, 85 C, high R, low C);
-       every binding row met; the stretch row band_1db missed at all six (1.55 to 2.40 dB) (crossing runs).
-       Schematic.
+     - Least mu_dm 1.3079 at ff_cold, 2.45 GHz (corner runs). Crossings: least mu_dm 1.3531 (ss, 1.62 V,
+       85 C, high R, low C), least K_T 1.704 (ss, 1.62 V, -40 C, high R, low C), least gain 14.83 dB (ss,
+       1.62 V, 85 C, high R, low C); every binding row met; the stretch row band_1db missed at all six (1.20 to
+       2.02 dB) (crossing runs). Schematic.
    * - R2
      - At a frequency where Re Y11 and Re Y22 are both negative, K_T can read 2 to 3 on an unstable circuit
        (Re Y11 = Re Y22 = -4 mS, Y12 Y21 = j 1e-5 S^2 gives 3.2); K_T was planned at the output devices only.
@@ -50,7 +50,7 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - Tests ``test_kt_both_conductances_negative_fails``, ``test_kt_one_conductance_not_positive_fails``
        (tests/test_stability.py), ``test_negative_conductances_fail_although_the_formula_reads_high``
        (tests/test_post_kt.py); kt at every corner.
-     - kt_min 1.712 at tt and 1.204 at ff_cold (both at 20 GHz), n_pos_fail 0; kt_in_min 5.64 at tt, 4.15 at
+     - kt_min 1.993 at tt and 1.374 at ff_cold (both at 20 GHz), n_pos_fail 0; kt_in_min 5.72 at tt, 4.28 at
        ff_cold (corner runs). Schematic.
    * - R3
      - The function figure was one 2.45 GHz bin in a late window; a 50 mV oscillation at 300 MHz or 8 GHz
@@ -63,10 +63,10 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
        ``test_oscillation_in_the_tone_off_window_fails`` (tests/test_tran.py); tran at every corner. The planted
        fault ``rch_length_slip`` fails mu_dm, not a function row: with it the driver stays stable in the tran
        bench's own 100 ohm terminations (Mu below 1 says that some passive termination oscillates, not this one).
-     - Residual -87.2 dBc, drift 2.8e-4 dB, quiet -125.3 dBc at tt; worst residual -76.9 dBc at ff_cold (corner
-       runs). With the planted fault applied to a copy, tran at ff_cold still gives 21.25 dB with both modes
-       ringing down (-115.7 dB, -67.8 dB) (``signoff sim signoff/rebanto.toml tran --corner ff_cold --samples
-       0`` on that copy). Schematic.
+     - Residual -88.0 dBc, drift 3.1e-4 dB, quiet -131.9 dBc at tt; worst residual -76.9 dBc at ff_cold (corner
+       runs). With the planted fault applied to a copy, sp at ff_cold gives mu_dm 0.7065 while tran at ff_cold
+       still gives 22.17 dB with both modes ringing down (-118.8 dB, -65.5 dB) (``signoff sim
+       signoff/rebanto.toml sp`` and ``tran --corner ff_cold --samples 0`` on that copy). Schematic.
    * - R4
      - With DC-blocked output ports Mu tends to 1 / abs(S22), 1.0001 to 1.0003 below about 100 MHz; the row would be
        decided in the fourth decimal, and a print of 1.000 can hide 0.9996.
@@ -75,7 +75,7 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
        200 MHz; Mu printed at full precision with the frequency of each minimum; mu_dm_rf and mu_cm_rf printed
        over 0.5 to 20 GHz.
      - Test ``test_mu_just_below_one_prints_below_one`` (tests/test_post_sp.py, 0.99995); sp at every corner.
-     - mu_dm 1.3928 at 10 MHz and mu_dm_rf 1.4506 at 2.40 GHz at tt; least mu_dm 1.0637 at 2.45 GHz at ff_cold
+     - mu_dm 1.3927 at 10 MHz and mu_dm_rf 1.7519 at 2.45 GHz at tt; least mu_dm 1.3079 at 2.45 GHz at ff_cold
        (corner runs). Schematic.
    * - R5
      - A 100 ohm resistor across inp-inn terminates the differential mode only; in common mode the input pair
@@ -85,19 +85,19 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - The termination is two 50 ohm halves whose centre goes to vss through a 10 pF MIM capacitor (common mode
        sees about 25 ohm); sp prints the least Re Zin_cm.
      - sp at every corner (rezin_cm_min_ohm, mu_cm); crossing runs.
-     - Least Re Zin_cm 24.4 ohm at tt (3.80 GHz), 27.2 ohm at ff_cold; mu_cm 1.3591 at ff_cold (corner runs);
-       least Re Zin_cm over the crossings 20.97 ohm (ff, 1.98 V, -40 C, low R, high C) (crossing runs).
-       Schematic.
+     - Least Re Zin_cm 24.0 ohm at tt (3.47 GHz), 20.3 ohm at ss_cold, 26.6 ohm at ff_cold; mu_cm 1.3587 at
+       ff_cold (corner runs); least Re Zin_cm over the crossings 20.6 ohm (ff, 1.98 V, -40 C, low R, high C)
+       (crossing runs). Schematic.
    * - R6
      - The 1 nH supply line and about 10 pF of Cs resonate near 1.6 GHz, leaving about 12 ohm on vdd at 2.45 GHz;
        output common-mode current returns through the interstage tank to the output gates, loop gain 0.6 to 1.6
        near 2.5 to 2.7 GHz at ff_cold.
      - High: a common-mode oscillation in band.
-     - The tank returns to its own node vtf: 20 ohm from vdd and 10 pF, and a 34 ohm common-mode-only return
+     - The tank returns to its own node vtf: 20 ohm from vdd and 9.1 pF, and a 34 ohm common-mode-only return
        (design notes, item 4). The loop gain itself (budget <= 0.3 at ff_cold) is computed by no bench: the
        common-mode rows stand for it.
      - kt and sp.mu_cm at ff_cold; tran at ff_cold, whose kick now rings the common mode (V1).
-     - mu_cm 1.3591, kt_min 1.204, tran common-mode ring-down -69.1 dB at ff_cold (corner runs). Schematic.
+     - mu_cm 1.3587, kt_min 1.374, tran common-mode ring-down -68.6 dB at ff_cold (corner runs). Schematic.
    * - R7
      - An inductor with a fixed series R of w0 L / 10 has Q 0.04 at 10 MHz and 1.2 at 300 MHz, so choke and tank
        modes are damped 5 to 200 times more than a Q-10 part allows; vss at an ideal ground hides coupling
@@ -109,7 +109,7 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
        item 6).
      - sp, kt and loop at every corner, both forms; test ``test_sp_figures_worse_of_both_forms``
        (tests/test_post_sp.py).
-     - mu_dm series 1.3928, shunt 1.4506 at tt; series 1.0963, shunt 1.0637 at ff_cold (corner runs).
+     - mu_dm series 1.3927, shunt 1.5360 at tt; series 1.3392, shunt 1.3079 at ff_cold (corner runs).
        Schematic.
    * - R8
      - At 3 dBm out the input pair steers 3.2 mA of a 4 mA tail at tt and 92 to 105 % at ss_hot, losing 0.5 to
@@ -117,7 +117,7 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - Medium: it eats the margin of the 1 dB compression row at ss_hot.
      - Stage 1 degenerated with res_high_po for linear range; comp prints the interstage compression (comp1_db).
      - comp at ss_hot (compression row) and at tt.
-     - comp1_db 0.158 dB at tt, 0.294 dB at ss_hot; comp_db 0.745 dB at ss_hot (corner runs). Schematic.
+     - comp1_db 0.142 dB at tt, 0.425 dB at ss_hot; comp_db 0.813 dB at ss_hot (corner runs). Schematic.
    * - R9
      - A diode-connected replica at Vds about 0.6 V against output drains near 1.75 V: I_out / (N I_rep) near
        1.7 to 2.1, moving 7 to 9 % between 1.62 and 1.98 V and 6 to 7 % over temperature.
@@ -125,16 +125,16 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - The replica's drain is held at the output drains' supply node vdd_d by a common-gate loop (its stability:
        P2); iq prints Iq / (N I_rep) at each temperature; iq crossing runs at 1.62 and 1.98 V.
      - iq at every corner; iq crossings at 1.62 and 1.98 V (typical process); tests in tests/test_iq.py.
-     - At tt iq_dev_pct 4.28 %, ratio 0.940 (-40 C) to 1.019 (85 C) (corner runs). At 1.62 V 4.87 %, ratio
-       0.907 to 0.993; at 1.98 V 3.94 %, ratio 0.965 to 1.041 (crossing runs). Schematic.
+     - At tt iq_dev_pct 4.30 %, ratio 0.939 (-40 C) to 1.019 (85 C) (corner runs). At 1.62 V 4.89 %, ratio
+       0.907 to 0.993; at 1.98 V 3.96 %, ratio 0.964 to 1.040 (crossing runs). Schematic.
    * - R10
      - Idle power 26.5 mW at tt was the budget; at 3 dBm the class-AB current and the bias branches bring it to
        about 34 mW against a 30 mW target.
      - Low: the 40 mW row still holds; the target is a budget.
      - comp.pdc_mw is the largest supply power from idle to 3 dBm output, reference included. The 32 mW design
-       target is not met; no change made, as the row holds with 3.9 mW to spare.
+       target is not met; no change made, as the row holds with 1.8 mW to spare.
      - comp at tt (supply_power row); iq prints pdc_idle_mw.
-     - pdc_mw 36.09 mW, idle 21.92 mW at tt (corner runs). Schematic.
+     - pdc_mw 38.23 mW, idle 21.93 mW at tt (corner runs). Schematic.
    * - R11
      - Choke-fed drains swing above vdd: at 3 dBm and 1.98 V the drain peaks near 2.3 V with about 2.0 V
        gate-to-drain; 6 dB more drive reaches 2.6 to 2.9 V; no figure recorded it.
@@ -143,8 +143,9 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
        corner; a comp crossing bench (benches/crossings/comp_ext.sp) steps the drive past 9 dBm output at
        ff_cold and prints the peaks up to 9 dBm.
      - comp at every corner; the comp crossing at ff_cold; tests ``test_ext_*`` (tests/test_comp.py).
-     - 1.846 V and 1.279 V at 3 dBm at ff_cold (corner runs). Up to 9 dBm out at ff_cold, 7.0 dB of drive past
-       the 3 dBm point: 1.851 V drain-source, 1.359 V gate-drain (crossing runs). Schematic.
+     - 1.843 V and 1.274 V at 3 dBm at ff_cold (corner runs). Up to 9 dBm out at ff_cold, 7.0 dB of drive past
+       the 3 dBm point: 1.843 V drain-source (the largest is at the smallest drive), 1.341 V gate-drain (crossing
+       runs). Schematic.
    * - P1
      - The choke-fed drains exceeded the 1.98 V device limit at 3 dBm at ff_cold (the same failure as R11, found
        again on the plan's circuit).
@@ -152,15 +153,15 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
      - Both chokes are fed from vdd through a 23.5 ohm feed (six strips) decoupled by 10 pF, the replica's drain
        held at that node; own row drain_peak at every corner.
      - comp at every corner (drain_peak, gate_drain_peak).
-     - 1.846 V at ff_cold, 1.683 V at tt (corner runs). Schematic.
+     - 1.843 V at ff_cold, 1.668 V at tt (corner runs). Schematic.
    * - P2
      - The replica bias loop (common-gate hold of the replica's drain) was not shown stable.
      - Medium: a bias loop that rings or oscillates would move every figure.
      - The loop bench: Tian's two-injection loop gain at the break between vgo and vg, with the real vg load, both
        inductor forms; own row bias_loop_pm >= 45 deg at every corner.
      - loop at every corner; loop crossings.
-     - Phase margin 86.7 deg at tt (unity gain 63.6 MHz), 68.8 deg at ff_cold (corner runs); least over the
-       crossings 82.1 deg (crossing runs). Schematic.
+     - Phase margin 85.2 deg at tt (unity gain 68.9 MHz), 67.1 deg at ff_cold (corner runs); least over the
+       crossings 80.6 deg (crossing runs). Schematic.
    * - V1
      - The driver is exactly symmetric and the tran bench saved only the differential output: the differential
        output stayed at 1e-13 V through power-up at ff_cold, so no differential mode was excited before the tone,
@@ -176,18 +177,18 @@ netlist; figures marked "not yet run" wait for the schematic rework and the layo
        ``test_sustained_ring_is_refused``, ``test_slow_ring_down_is_refused`` (each mode),
        ``test_growing_common_mode_ring_is_refused``, ``test_common_mode_oscillation_in_the_quiet_window_fails``,
        missing, garbled or short kick and columns; tran at every corner.
-     - Ring-down, differential / common mode: -115.5 / -67.2 dB at tt, -114.8 / -73.4 dB at ss_hot, -116.0 /
-       -71.7 dB at ss_cold, -125.0 / -69.1 dB at ff_cold; quiet common mode -93.1 dBc at tt, -77.2 dBc at ss_hot
+     - Ring-down, differential / common mode: -127.5 / -80.4 dB at tt, -117.4 / -67.9 dB at ss_hot, -118.6 /
+       -68.4 dB at ss_cold, -135.4 / -68.6 dB at ff_cold; quiet common mode -118.0 dBc at tt, -84.6 dBc at ss_hot
        (corner runs). Schematic.
    * - V2
      - mu_dm 1.064, in band, and K_T 1.204, both at ff_cold, where the gain is 20.1 dB against 11.85
        dB at ss_hot; the plan asks Mu >= 1.1 extracted and layout adds gate-to-drain coupling (S2).
      - High: the stability margin is gone before layout.
-     - Restore margin on the schematic before drawing, with the layout allowances in place (schematic rework,
-       in progress).
+     - Restore margin on the schematic before drawing, with the layout allowances in place: the drawable
+       schematic (tank loss, two-strip gate RC, 73 ohm Rch, wider input pair).
      - mu_dm and kt on the extracted core at every corner.
-     - Schematic now: mu_dm 1.0637 at 2.45 GHz and kt_min 1.204 at ff_cold (corner runs). After the rework: not
-       yet run. Extracted: not yet run.
+     - Schematic with the allowances: mu_dm 1.3079 at 2.45 GHz and kt_min 1.374 at ff_cold, gain 20.19 dB at
+       ff_cold against 12.11 dB at ss_hot (corner runs). Extracted: not yet run.
    * - V3
      - The review table was docs/review.md with columns finding, test, status, figure; the specification asks
        for doc/design_review.rst with the failing case, its severity, the fix or the reason for none, and the test

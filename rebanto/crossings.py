@@ -85,7 +85,11 @@ def read_run(runs_dir, bench, corner):
             if m:
                 run["conditions"] = m.group(1)
     if run["rc"] not in (None, 0):
-        errors = [line for line in log if "error" in line.lower()] or log[-1:] or ["(no output)"]
+        errors = [line for line in log if "error" in line.lower()]
+        missed = [name for name, verdict, _ in run["rows"] if not verdict.startswith("met")]
+        if not errors and missed:
+            errors = [f"rows not met: {', '.join(missed)} (see Rows)"]
+        errors = errors or log[-1:] or ["(no output)"]
         run["problems"].append(f"exit code {run['rc']}: {errors[0].strip()}")
     if run["rc"] == 0 and not run["figures"]:
         run["problems"].append("exit code 0 but no figure printed")

@@ -79,6 +79,19 @@ def test_failed_and_missing_runs_are_recorded_and_fail(setup, capsys):
     assert "crossing run kt@sf" in err and "crossing run loop@sf" in err
 
 
+def test_a_missed_row_fails_the_run_and_is_named(setup):
+    config, runs, out = setup
+    write_run(runs, "iq", "tt_1v62", log="iq tt_1v62: ...\nrow iq_tracking, missed on the schematic: 16.2 % (at most "
+              "15) at tt_1v62\nNot a sign-off. Schematic of rebanto_input, rebanto_core; runs in build/x\n",
+              post_log="iq_dev_pct = 16.2\n")
+    (runs / "iq.tt_1v62.rc").write_text("1\n")
+    assert crossings.main([str(config), str(runs), str(out), "iq@tt_1v62"]) == 1
+    text = out.read_text()
+    assert "exit code 1: rows not met: iq_tracking (see Rows)" in text
+    assert "| iq | tt_1v62 | iq_tracking | tt | missed on the schematic: 16.2 % (at most 15) at tt_1v62 |" in text
+    assert "| iq_dev_pct | 16.2 |" in text
+
+
 def test_a_run_that_printed_nothing_fails(setup):
     config, runs, out = setup
     write_run(runs, "sp", "sf", post_log="")

@@ -61,7 +61,7 @@ Plots of the sp bench: `doc/sp_tt.png`, `doc/sp_ss_hot.png`, `doc/sp_ff_cold.png
 The tran bench also kicks the p input through its 50 ohm source resistor in the tone-off window (20 mV, 1 ns, V1)
 and refuses the gain figure unless both the differential and the common-mode output ring down by 20 dB or more
 between two 5 ns windows after the kick. Ring-down from `signoff sim signoff/rebanto.toml tran --corner C
---samples 0` on the schematic: differential -115.5 dB and common mode -67.2 dB at tt, -125.0 dB and -69.1 dB at
+--samples 0` on the schematic: differential -127.5 dB and common mode -80.4 dB at tt, -135.4 dB and -68.6 dB at
 ff_cold. The review table with every finding is `doc/design_review.rst`; the crossing runs outside CI (other
 pairings of process, supply, temperature and passives; comp 6 dB past 3 dBm output) are in `doc/crossings.md`,
 written by `make crossings`.
