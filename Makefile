@@ -2,8 +2,10 @@
 #   make sim     every bench at the typical corner, then the results table
 #   make test    the measurement package's tests
 #   make check   what CI runs: install, tests, then signoff run on every configuration, and the pending list
-#   make layout  the drawn core (build/layout/rebanto_core.gds, doc/layout.png); needs Magic on PATH
+#   make layout  the drawn core, build/layout/rebanto_core.gds (layout/core.py; needs Magic on PATH, in CI too)
 #   make lvs-netlist  the core's schematic without its estimated wire loads, for LVS and extraction
+#   make layout-png   doc/layout.png from the built layout ($(PYTHON) with matplotlib and klayout)
+#   make crossings   the crossing runs (outside CI), one signoff sim each, and their table doc/crossings.md
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -11,7 +13,7 @@ CONFIG := signoff/rebanto.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots layout lvs-netlist signoff-core
+.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -25,7 +27,7 @@ sim: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout lvs-netlist
 	signoff run $(CONFIG)
 
 pending:
@@ -36,15 +38,34 @@ check: test layout lvs-netlist
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-# docs/sp_CORNER.png: GT and Mu of the sp bench, schematic, from the last `make signoff` (or CI) run folders
+# doc/sp_CORNER.png: GT and Mu of the sp bench, schematic, from the last `make signoff` (or CI) run folders
 plots:
 	@set -e; for c in tt ss_hot ff_cold; do \
-	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c docs/sp_$$c.png \
+	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c doc/sp_$$c.png \
 	    "sp bench, $$c, schematic (signoff run signoff/rebanto.toml; made by make plots)"; done
+
+# Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
+# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp
+# crossing at ff_cold. Each run's output, exit code and run folder are kept in build/crossings; a failed run does not
+# stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
+# the target fails if any run failed.
+CROSS_CONFIG := benches/crossings/crossings.toml
+CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c))) iq@tt_1v62 iq@tt_1v98 \
+  comp_ext@ff_cold
+crossings: setup
+	@rm -rf build/crossings && mkdir -p build/crossings doc
+	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \
+	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0"; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	  echo $$? > build/crossings/$$b.$$c.rc; head -n 1 build/crossings/$$b.$$c.log; \
+	  if [ -d build/signoff/crossings.sim.$$b/spec ]; then cp -r build/signoff/crossings.sim.$$b/spec build/crossings/$$b.$$c; fi; \
+	done
+	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)
 
 # ---- drawn core (architecture, section 7)
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for
-# the kit's device generators; it writes build/layout/rebanto_core.gds and doc/layout.png.
+# the kit's device generators; it writes build/layout/rebanto_core.gds. layout-png draws doc/layout.png from it.
 CORE_CONFIG := signoff/rebanto_core.toml
 PYTHON_EXE ?= python3
 LVS_NETLIST := build/lvs/rebanto_core.spice
@@ -61,6 +82,9 @@ $(LVS_NETLIST): $(CORE_CELLS) Makefile
 	@mkdir -p $(@D)
 	{ echo "* rebanto_core for LVS: made by make lvs-netlist from $(CORE_CELLS); estimated wire loads (Cw*) left out"; \
 	  sed -e '/^\.include/d' -e '/^[Cc][Ww]/d' $(CORE_CELLS); } > $@
+
+layout-png: layout
+	$(PYTHON) layout/core.py --png
 
 signoff-core: layout lvs-netlist
 	signoff run $(CORE_CONFIG)

@@ -1,4 +1,4 @@
-"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, iq, tran.
+"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, comp_ext, iq, tran.
 
 Reads the files that the bench deck wrote with `wrdata` in the folder SIGNOFF_DIR, prints the bench's figures one
 a line as `name = value` (full precision, so that a Mu of 0.99995 never reads as 1) and exits 0. A figure that
@@ -19,12 +19,12 @@ from . import MeasurementError  # noqa: E402
 from . import sparams, stability, tone  # noqa: E402
 from .io import read_schedule, read_wrdata  # noqa: E402
 
-FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (design-review R7)
+FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (R7)
 F0 = 2.45e9                               # Hz, centre of the band
 BAND = (2.40e9, 2.50e9)                   # Hz, flatness and return-loss band
 BAND_WIDE = (2.30e9, 2.60e9)              # Hz, stretch 1 dB band
 STABILITY_SPAN = (10e6, 20e9)             # Hz, Mu and K_T rows
-RF_SPAN = (0.5e9, 20e9)                   # Hz, design-margin Mu figures (design-review R4)
+RF_SPAN = (0.5e9, 20e9)                   # Hz, design-margin Mu figures (R4)
 LOG_POINTS_PER_DECADE = 100               # least density of the log sweeps
 LOG_STEP = 10 ** (1.0 / LOG_POINTS_PER_DECADE)
 LIN_STEP_MAX = 10e6                       # Hz, coarsest step of the linear sweep around the band
@@ -36,9 +36,12 @@ COMP_NAMES = ["vs", "vo", "vi2", "idd", "vsup", "vdsp", "vdsn", "vgdp", "vgdn"]
 COMP_SCHEDULE = ["f0_hz", "t_step_s", "n_steps", "t_settle_s", "p_ref_w"]
 IQ_NAMES = ["temp_c", "iq_a", "iref_a", "pdc_w"]
 IQ_SPAN_C = (-40.0, 85.0)                 # the temperature range of the iq_tracking row
-TRAN_NAMES = ["vs", "vo"]
-TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end"]
+TRAN_NAMES = ["vs", "vo", "vc", "vk"]     # source EMF and output, both differential; common-mode output; kick EMF
+TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
+                 "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
+                 "t_quiet_start"]
 COMP_POUT_DBM = 3.0                       # the compression row's output power
+COMP_EXT_POUT_DBM = 9.0                   # the comp crossing's output power, 6 dB past 3 dBm (R11)
 
 
 class Refused(MeasurementError):
@@ -124,7 +127,7 @@ def bench_sp(run_dir):
 # kt
 
 def load_kt(run_dir, form, dev):
-    """(f, K_T, failing) of one device and inductor form: K_T per frequency with design-review R2 applied."""
+    """(f, K_T, failing) of one device and inductor form: K_T per frequency with R2 applied."""
     name = f"kt_{form}_{dev}.txt"
     f, v = read_wrdata(_path(run_dir, name), KT_NAMES, complex_vectors=True)
     sparams.require_span(f, *STABILITY_SPAN, name, step_ratio=LOG_STEP)
@@ -172,19 +175,41 @@ def bench_kt(run_dir):
 # ---------------------------------------------------------------------------------------------------------------
 # comp
 
-def bench_comp(run_dir):
+def comp_steps(run_dir):
+    """The measured drive steps of a comp run (comp.txt against its schedule comp_sched.txt)."""
     sched = read_schedule(_path(run_dir, "comp_sched.txt"), COMP_SCHEDULE)
     n_steps = sched["n_steps"]
     if not (sched["f0_hz"] > 0 and sched["t_step_s"] > 0 and 0 <= sched["t_settle_s"] < sched["t_step_s"]
             and sched["p_ref_w"] >= 0 and n_steps >= 2 and abs(n_steps - round(n_steps)) < 1e-6):
         raise MeasurementError(f"comp_sched.txt: values out of range: {sched}")
     t, v = read_wrdata(_path(run_dir, "comp.txt"), COMP_NAMES)
-    steps = tone.measure_steps(t, v, sched["f0_hz"], sched["t_step_s"], int(round(n_steps)), sched["t_settle_s"],
-                               sched["p_ref_w"])
+    return tone.measure_steps(t, v, sched["f0_hz"], sched["t_step_s"], int(round(n_steps)), sched["t_settle_s"],
+                              sched["p_ref_w"])
+
+
+def comp_figures(steps):
     fig = tone.compression_figures(steps, COMP_POUT_DBM)
     order = ["gain_ss_db", "comp_db", "comp1_db", "p1db_dbm", "p1db_lower_bound_dbm", "pout_max_dbm", "pdc_mw",
              "vds_max_v", "vgd_max_v"]
     return [(key, fig[key]) for key in order if key in fig]
+
+
+def bench_comp(run_dir):
+    return comp_figures(comp_steps(run_dir))
+
+
+def bench_comp_ext(run_dir):
+    """The comp crossing (R11): the comp figures at 3 dBm, then the output devices' drain-source and gate-drain
+    peaks up to COMP_EXT_POUT_DBM output (6 dB past 3 dBm), and the available drive at both output powers."""
+    steps = comp_steps(run_dir)
+    figures = comp_figures(steps)
+    at_3 = tone.peaks_up_to(steps, COMP_POUT_DBM)
+    at_ext = tone.peaks_up_to(steps, COMP_EXT_POUT_DBM)
+    name = f"{COMP_EXT_POUT_DBM:g}dbm"
+    figures += [(f"vds_max_{name}_v", at_ext["vds_max_v"]), (f"vgd_max_{name}_v", at_ext["vgd_max_v"]),
+                ("pav_3dbm_dbm", at_3["pav_dbm"]), (f"pav_{name}_dbm", at_ext["pav_dbm"]),
+                ("drive_past_3dbm_db", at_ext["pav_dbm"] - at_3["pav_dbm"])]
+    return figures
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -229,18 +254,24 @@ def bench_tran(run_dir):
     if not s["f0_hz"] > 0:
         raise MeasurementError(f"tran_sched.txt: f0_hz is {s['f0_hz']!r}")
     t, v = read_wrdata(_path(run_dir, "tran.txt"), TRAN_NAMES)
+    kick = tone.Kick(t_start=s["t_kick"], width=s["kick_width"], amplitude=s["kick_amp_v"],
+                     early=(s["t_early_start"], s["t_early_end"]), late=(s["t_late_start"], s["t_late_end"]),
+                     quiet_start=s["t_quiet_start"])
     fig, failures = tone.function_figures(
-        t, v["vs"], v["vo"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]), (s["t_w1_start"], s["t_w1_end"]),
-        (s["t_w2_start"], s["t_w2_end"]))
-    checks = [(key, fig[key]) for key in ("residual_dbc", "drift_db", "quiet_dbc", "settle_ns") if key in fig]
+        t, v["vs"], v["vo"], v["vc"], v["vk"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]),
+        (s["t_w1_start"], s["t_w1_end"]), (s["t_w2_start"], s["t_w2_end"]), kick)
+    keys = ("residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
+            "settle_ns")
+    checks = [(key, fig[key]) for key in keys if key in fig]
     if failures:
-        raise Refused("tran: gain figure refused (design-review R3): " + "; ".join(failures), checks)
+        raise Refused("tran: gain figure refused (R3, V1): " + "; ".join(failures), checks)
     return [("gain_db", fig["gain_db"])] + checks
 
 
 # ---------------------------------------------------------------------------------------------------------------
 
-BENCHES = {"sp": bench_sp, "kt": bench_kt, "comp": bench_comp, "iq": bench_iq, "tran": bench_tran}
+BENCHES = {"sp": bench_sp, "kt": bench_kt, "comp": bench_comp, "comp_ext": bench_comp_ext, "iq": bench_iq,
+           "tran": bench_tran}
 NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
