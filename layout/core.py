@@ -773,18 +773,50 @@ def build():
     return lay
 
 
-if __name__ == "__main__":
-    build()
 
-
-def picture(gds, png, caption):
-    """doc/layout.png: the drawn core at a glance (KLayout's own view, no layer properties file)."""
+def picture(gds, png):
+    """doc/layout.png: the drawn core as KLayout shows it (implant and marker layers hidden), with a caption that
+    names the run that made it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     import klayout.lay as kl
     view = kl.LayoutView()
     view.load_layout(gds, False)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if (lp.source_layer, lp.source_datatype) not in [LY[k] for k in ("li", "m1", "m2", "m3", "m4")] + \
+                [(65, 20), (65, 44), (66, 20), (64, 20), (89, 44)] + list(LABEL.values()):
+            lp.visible = False
+            view.set_layer_properties(it, lp)
+        it.next()
     view.zoom_fit()
-    view.save_image_with_options(png, 900, 760, 0, 0, 0, db.DBox(), False)
+    raw = os.path.join(OUT, "view.png")
+    view.save_image(raw, 1000, 820)
+    ly = db.Layout()
+    ly.read(gds)
+    bb = ly.top_cell().dbbox()
+    rev = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    fig = plt.figure(figsize=(6.4, 5.8), dpi=100)
+    ax = fig.add_axes([0, 0.07, 1, 0.93])
+    ax.imshow(plt.imread(raw))
+    ax.axis("off")
+    fig.text(0.01, 0.035, f"rebanto_core, drawn layout (not extracted), {bb.width():.0f} x {bb.height():.0f} um; "
+             f"p half left, n half right, RF bottom to top", fontsize=8)
+    fig.text(0.01, 0.008, f"made by make layout-png (layout/core.py --png) from build/layout/rebanto_core.gds at "
+             f"commit {rev.stdout.strip() or 'unknown'}", fontsize=8)
+    fig.savefig(png)
+    plt.close(fig)
+    from PIL import Image                      # a 64-colour palette keeps the committed file small
+    Image.open(png).convert("RGB").quantize(64).save(png, optimize=True)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--png"]:
+        picture(os.path.join(OUT, "rebanto_core.gds"), os.path.join(ROOT, "doc", "layout.png"))
+    else:
+        build()
