@@ -1,15 +1,17 @@
 """rebanto_core layout: places the kit's Magic-generated devices and wires them with named rectangles.
 
-Run by `make layout` with $PYTHON_EXE (which has klayout.db); Magic (on PATH) draws the device cells from the
-kit's generators (sky130A.tcl) into build/layout/devices.gds; this script places them, draws every wire as a
-named rectangle, labels one pin per port on metal in the top cell and writes build/layout/rebanto_core.gds,
-build/layout/wires.txt (every wire's name and box) and doc/layout.png.
+Run by `make layout` with $PYTHON_EXE (which has klayout.db); Magic (on PATH) draws the device cells with the
+kit's generators (sky130A.tcl) into build/layout/dev_*.gds; this script places them, draws every wire as a
+named rectangle, labels one pin per port on metal in the top cell and writes build/layout/rebanto_core.gds and
+build/layout/wires.txt (every wire's name and box). `layout/core.py --png` (make layout-png) draws
+doc/layout.png from the built GDS. The wiring of the bias block is a fixed scheme (a track per net, a stub per
+terminal), not a router.
 
 Floorplan (architecture, section 7): mirror-symmetric about x = 0, p side left, n side right, RF bottom to top
 in each half: dp/dn at the bottom edge into Cc, the gate network (Rb, Rg-Cg), the output device's four rows,
-the drain spine up through the resistor band (Rch, Rlf, Rd, Rs) to Cout, outp/outn and lfp/lfn at the top
-edge. The replica XMr sits on the centre line between the two output devices; the bias block fills the left
-inner column, its 2 pF vg capacitor the right one; Cd (vdd_d) and Cs (sx) are the outer columns with the vdd_d
+the drain spine up through the resistor band (Rch, Rd, Rs) to Cout, outp/outn, Rlf and lfp/lfn at the top
+edge. The replica XMr sits on the centre line between the two output devices; the bias block fills the p half's
+middle column, its vg capacitor the n half's; Cd (vdd_d) and Cs (sx) are the outer columns with the vdd_d
 pin on the left side and the vdd pin on the right. A vss ring with substrate taps runs round the core.
 """
 import os
@@ -227,7 +229,6 @@ class Mos(Dev):
         self.top_pads = sorted([b for b in inner if b.bottom > d.top], key=lambda b: b.left)
         self.bot_pads = sorted([b for b in inner if b.top < d.bottom], key=lambda b: b.left)
         self.ring_m1 = [b for b in m1 if b not in self.strips + inner]
-        self.ring = self.local_bbox((65, 44))
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -316,7 +317,6 @@ def mim_plates(d):
 def draw_half(lay, names, s):
     h = Half(lay, names, s)
     k = h.k
-    net = lambda n: n + k                      # dp -> dpp / dpn is not wanted: nets are labelled at top only
     # ---- Cc: bottom plate dp (m3), down to the bottom edge as the dp pin; top plate to the gate spine
     cc = h.place("mim30", C2 + PX / 2, Y_MIM[0], flip=True)     # bottom contact strip on the inner side
     cc_bot, cc_top, _ = mim_plates(cc)
@@ -326,7 +326,7 @@ def draw_half(lay, names, s):
     rows = []
     for r in range(OUT_ROWS):
         y = Y_ROW0 + r * ROW_PITCH
-        rows.append(h.place("out_row", U_ROW + 8.46, y, cls=Mos))
+        rows.append(h.place("out_row", U_ROW + lay.ly.cell(names["out_row"]).dbbox().width() / 2, y, cls=Mos))
     gsp = GSP                             # gate spine (m1), outer side
     for r, m in enumerate(rows):
         w = mos_wire(lay, m, f"xm{k}{r}", [("S", 0.46, 0.9), ("D", -0.3, 0.3), ("S", -0.9, -0.46)],
@@ -352,7 +352,7 @@ def draw_half(lay, names, s):
     h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
     h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
     h.V("vss_strap_ring_v2", "m2", "m3", U_VSS[0], 0.5, U_VSS[1], RING_W - 0.1)
-    # ---- gate network: Cg (10 um, bottom contact outward), Rg, Rb, just below the rows
+    # ---- gate network just below the rows: Cg (10 um; its bottom-plate contact on the inner side), Rg, Rb
     cg = h.place("cg", C2 + 6.9, Y_MIM[0] + 23.9, flip=True)
     cg_bot, cg_top, _ = mim_plates(cg)
     ucg = C2 + 14.45                          # Cg's top-plate stack, 1.34 um clear of its capm
@@ -423,6 +423,8 @@ def draw_half(lay, names, s):
             for b in grp:
                 lay.cuts("v1", db.DBox(b.left, yc - 0.5, b.right, yc + 0.5))
     # ---- Cout: 2 x 2 units, bottom plates (m3) on drp joined to the drain spine, top plates (m4) on outp
+    if N_COUT != 4:
+        sys.exit(f"error: the floorplan holds Cout as 2 x 2 units a side, not {N_COUT}")
     units = {}
     for col, u in (("c2", C2 + PX / 2), ("c1", C1 + PX / 2)):
         for row, y in (("r4", Y_MIM[3]), ("r5", Y_MIM[4])):
@@ -502,10 +504,12 @@ def draw_xmr(lay, names):
 def draw_decaps(lay, names):
     """Cd (top vdd_d) in the p half's outer column, Cs (top sx) in the n half's; Cdb (top vg) in the n half's
     middle column. Bottom plates on vss: to the ring (Cd, Cs) or the source strap (Cdb)."""
-    for s, net in ((-1, "vdd_d"), (1, "sx")):
+    for s, net, n in ((-1, "vdd_d", N_CD), (1, "sx", N_CS)):
         h = Half(lay, names, s)
         u = C0 + PX / 2
-        plates = [mim_plates(h.place("mim30", u, y)) for y in Y_MIM]
+        if not 4 <= n <= len(Y_MIM):                # the bus stack lands on the bridge from r3 to r4
+            sys.exit(f"error: the {net} column holds 4 to {len(Y_MIM)} MIM units, not {n}")
+        plates = [mim_plates(h.place("mim30", u, y)) for y in Y_MIM[:n]]
         for i, (bot, top, _) in enumerate(plates):
             h.B(f"dec_{net}_ring{i}", "m3", abs(bot.center().x) + 12, Y_MIM[i] - 8, RING_IN + RING_W, Y_MIM[i] + 8)
             h.V(f"dec_{net}_ring_v2_{i}", "m2", "m3", RING_IN + 0.2, Y_MIM[i] - 8, RING_IN + RING_W - 0.2,
@@ -732,7 +736,6 @@ def draw_bias(lay, names):
     lay.box("x_bias_riser", "m3", strip[5] - 0.2, Y_X[0], strip[5] + 0.2, yb[1])
     lay.via("x_bias_v2", "m2", "m3", db.DBox(strip[5] - 0.2, Y_X[0], strip[5] + 0.2, Y_X[1]))
     lay.via("x_bias_v3", "m3", "m4", db.DBox(strip[5] - 0.2, yb[0], strip[5] + 0.2, yb[1]))
-    lay.label("vgo", "m3", strip[4], 1.0) if False else None
 
 
 def draw(lay, names):
