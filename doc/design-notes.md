@@ -105,6 +105,29 @@ from the repository and are named only so that the history reads straight. Every
   barely moves Mu or K_T (S12 is near 1e-4), which the output stage sets. Shown by: signoff sim, gain 11.85 dB at
   ss_hot and mu_dm at ff_cold unchanged (1.06); ff_cold gain rose to 20.1 dB.
 
+## Layout (drawn core, layout/core.py)
+
+### L1. Short res_high_po strips fail Magic's own DRC
+- Seen: first signoff run --only drc on the drawn gate network: Magic's P+poly.1a ("xhrpoly resistor width
+  < 0.35um") on every 5.73 um strip of l = 0.5; the kit's generator cell alone, checked in Magic, gives the same.
+- Cause: at exactly 0.5 um the generated strip holds a 0.01 um sliver that Magic reads as resistor body.
+- Fix: l = 0.51 for the strips the schematic had at 0.5 (Rg, Rs, Rlf), in cells/ and in the layout's size
+  table; DRC clean at 0.51 in both decks. Shown by: signoff run signoff/rebanto_core.toml, drc and lvs pass;
+  sp at ff_cold on the schematic still gives mu_dm 1.31.
+
+### L2. Output sources reached vss only through the substrate
+- Seen: LVS of the first complete layout: netgen matched, but signoff's LVS check failed on "the device at
+  (-18.74, 62) reaches the rest of its net only through the well or substrate".
+- Cause: the source straps (m3) ran down onto the vss ring (m1 + m2) with no via2 between them, so the sources
+  met the ring only through the guard rings' taps and the substrate.
+- Fix: a via2 array where each strap lands on the ring. The slip is kept as the planted layout fault
+  (tests/faults/vss_strap_via.patch), which LVS catches.
+
+### L3. Bias line crossing shorted x to vg
+- Seen: LVS, port vg held the replica's drain.
+- Cause: the p half's Rb-to-vg drop (m2) crossed the x line, also m2.
+- Fix: the drop runs on m1 across the x line and lands on the vg line through via1.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
   corner (bias block scratch runs), because the input stage's bias nodes (about 4.6 pF on vb_in through
