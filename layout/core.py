@@ -328,24 +328,29 @@ def draw_half(lay, names, s):
         y = Y_ROW0 + r * ROW_PITCH
         rows.append(h.place("out_row", U_ROW + lay.ly.cell(names["out_row"]).dbbox().width() / 2, y, cls=Mos))
     gsp = GSP                             # gate spine (m1), outer side
+    top_g = 0.0
     for r, m in enumerate(rows):
         w = mos_wire(lay, m, f"xm{k}{r}", [("S", 0.46, 0.9), ("D", -0.3, 0.3), ("S", -0.9, -0.46)],
                      d_exit=h.u(U_DRAIN[1]), s_exit=h.u(U_VSS[0] + 1))
+        # gate straps (m1, inside the guard ring) to the gate spine: via1 at the outer pad, an m2 jumper over
+        # the ring's side; no vss metal runs beside the straps
         for key in ("gt", "gb"):
             g = w[key]
-            h.B(f"g_strap{r}{key}", "m1", abs(g.left) if s > 0 else abs(g.right), g.bottom, gsp[1], g.top)
+            uo = max(abs(g.left), abs(g.right))
+            y0, y1 = (g.bottom, g.bottom + 0.39) if key == "gt" else (g.top - 0.39, g.top)
+            lay.cuts("v1", h.B(f"g_viapad{r}{key}", "m1", uo - 0.32, y0, uo, y1))
+            h.B(f"g_jumper{r}{key}", "m2", uo - 0.32, y0, gsp[1], y1)
+            h.V(f"g_spine_v1_{r}{key}", "m1", "m2", gsp[0], y0, gsp[1], y1)
+            top_g = max(top_g, y1)
         # drain bar doubled on m3 with via2 along it
         d = w["D"][0]
         h.B(f"d_bar3_{r}", "m3", U_DRAIN[0], d.bottom - 0.05, abs(d.right) if s > 0 else abs(d.left), d.top + 0.05)
         lay.cuts("v2", db.DBox(d.left + 0.3, d.bottom, d.right - 0.3, d.top))
-        # ring (vss) top and bottom m1 to the source strap, through via1 patches on m2
-        for rb in m.ring_m1:
-            rb = m.T(rb)
-            y0, y1 = (rb.bottom - 0.1, rb.top) if rb.center().y > m.T(m.diff).center().y else (rb.bottom, rb.top + 0.1)
-            pad = h.B(f"ring_pad{r}", "m1", U_ROW + 15.5, y0, U_ROW + 16.3, y1)
-            lay.cuts("v1", pad)
-            h.B(f"ring_m2_{r}", "m2", U_ROW + 15.5, y0, U_VSS[0] + 1, y1)
-    top_g = rows[-1].T(rows[-1].top_pads[0]).top
+        # guard ring (vss): its outer side's m1 to the source bars that cross it, through via1
+        side = max((m.T(b) for b in m.ring_m1), key=lambda b: abs(b.center().x))
+        uc = abs(side.center().x)
+        for sb in w["S"]:
+            lay.cuts("v1", h.B(f"ring_v1pad{r}", "m1", uc - 0.15, sb.bottom, uc + 0.15, sb.top))
     h.B("g_spine", "m1", gsp[0], Y_MIM[0] + 22.0, gsp[1], top_g)
     h.B("d_spine", "m3", U_DRAIN[0], Y_ROW0 - 2, U_DRAIN[1], Y_MIM[3] - 14)
     h.B("vss_strap_m3", "m3", U_VSS[0], 0.5, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
@@ -755,7 +760,7 @@ def draw(lay, names):
 def build():
     os.makedirs(OUT, exist_ok=True)
     specs = {}
-    specs["out_row"] = mos_spec("n", UNIT["w"], UNIT["l"], OUT_NF, "tb")
+    specs["out_row"] = mos_spec("n", UNIT["w"], UNIT["l"], OUT_NF, "lr")
     specs["xmr"] = mos_spec("n", UNIT["w"], UNIT["l"], XMR_NF + 2, "tb")
     for name, kind, w, l, nf, *_ in BIAS_MOS:
         specs[name] = mos_spec(kind, round(w / nf, 3), l, nf, "lr" if kind == "p" else "")
