@@ -1,6 +1,7 @@
 comp: gain compression at 3 dBm output, supply power and device peaks, 2.45 GHz tone stepped in power
-* The tone's available power rises in eight steps (-25 dBm for the small-signal gain, then -14 to -2 dBm in 2 dB
-* steps), each held for 30 cycles; the post step (python3 -m rebanto.post comp) fits the fundamental over whole
+* The tone's available power rises in twenty steps (-25 dBm for the small-signal gain, then -20 to -2 dBm in 1 dB
+* steps, so that 3 dBm output is bracketed within 1 dB at every corner, 20 dB of gain included), each held for
+* 30 cycles; the post step (python3 -m rebanto.post comp) fits the fundamental over whole
 * cycles after each step has settled, interpolates the gain at 3 dBm output and prints comp_db, pdc_mw,
 * p1db_dbm, gain_ss_db, comp1_db (interstage alone, R8), vds_max_v and vgd_max_v (R11).
 * Large-signal benches use the shunt-loss inductor form, whose DC resistance is that of a real choke (the
@@ -13,13 +14,25 @@ Vsup vsup 0 {vdd}
 * differential EMF, amplitude of each step (V peak, differential) = sqrt(8 * 100 ohm * Pav)
 Bep ep 0 V = 0.5*pwl(time,
 + 0, 0.05030, 12.2449n, 0.05030,
-+ 12.2499n, 0.17846, 24.4898n, 0.17846,
-+ 24.4948n, 0.22467, 36.7347n, 0.22467,
-+ 36.7397n, 0.28284, 48.9796n, 0.28284,
-+ 48.9846n, 0.35608, 61.2245n, 0.35608,
-+ 61.2295n, 0.44828, 73.4694n, 0.44828,
-+ 73.4744n, 0.56435, 85.7143n, 0.56435,
-+ 85.7193n, 0.71047, 97.9592n, 0.71047) * sin(2*3.141592653589793*f0*time)
++ 12.2499n, 0.08944, 24.4898n, 0.08944,
++ 24.4948n, 0.10036, 36.7347n, 0.10036,
++ 36.7397n, 0.11260, 48.9796n, 0.11260,
++ 48.9846n, 0.12634, 61.2245n, 0.12634,
++ 61.2295n, 0.14176, 73.4694n, 0.14176,
++ 73.4744n, 0.15905, 85.7143n, 0.15905,
++ 85.7193n, 0.17846, 97.9592n, 0.17846,
++ 97.9642n, 0.20024, 110.2041n, 0.20024,
++ 110.2091n, 0.22467, 122.4490n, 0.22467,
++ 122.4540n, 0.25208, 134.6939n, 0.25208,
++ 134.6989n, 0.28284, 146.9388n, 0.28284,
++ 146.9438n, 0.31735, 159.1837n, 0.31735,
++ 159.1887n, 0.35608, 171.4286n, 0.35608,
++ 171.4336n, 0.39953, 183.6735n, 0.39953,
++ 183.6785n, 0.44828, 195.9184n, 0.44828,
++ 195.9234n, 0.50297, 208.1633n, 0.50297,
++ 208.1683n, 0.56435, 220.4082n, 0.56435,
++ 220.4132n, 0.63321, 232.6531n, 0.63321,
++ 232.6581n, 0.71047, 244.8980n, 0.71047) * sin(2*3.141592653589793*f0*time)
 Ben en 0 V = -v(ep)
 * 100 ohm differential source and load, as two 50 ohm halves to ground
 Rsp ep inp 50
@@ -32,7 +45,7 @@ Xdut inp inn outp outn vdd vss iref gp gn drp drn vg vg g1p c1p dp rebanto_nodes
 set num_threads=1
 alterparam lform=1
 reset
-tran 2p 97.96n 0 4p
+tran 2p 244.90n 0 4p
 let vs = v(ep) - v(en)
 let vo = v(outp) - v(outn)
 let vi2 = v(dp) - v(xdut.dn)
@@ -51,7 +64,7 @@ setplot new
 let sched = vector(5)
 let sched[0] = 2.45e9
 let sched[1] = 12.2449e-9
-let sched[2] = 8
+let sched[2] = 20
 let sched[3] = 5e-9
 let sched[4] = {$tp}.pref
 wrdata comp_sched.txt sched

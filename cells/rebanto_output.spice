@@ -37,7 +37,7 @@ XCon4 outn drn sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XRlfp outp lfp vss sky130_fd_pr__res_high_po w=2.85 l=0.5         $ 200 ohm
 XRlfn outn lfn vss sky130_fd_pr__res_high_po w=2.85 l=0.5         $ 200 ohm
 * drain supply feed (oxide stress, P1): 23.5 ohm drops about 0.2 V at the 8 mA idle and
-* 0.3 V at 3 dBm, so the drain peaks stay below 1.98 V at 1.98 V supply (comp.vds_max_v 1.85 V at ff_cold) while
+* 0.3 V at 3 dBm, so the drain peaks stay below 1.98 V at 1.98 V supply (comp.vds_max_v 1.84 V at ff_cold) while
 * ss_hot keeps its headroom (35 ohm cost 0.16 dB more compression there); six wide strips, ~0.4 mA/um
 XRd1 vdd vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=1.2         $ 141 ohm
 XRd2 vdd vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=1.2         $ 141 ohm

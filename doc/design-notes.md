@@ -105,6 +105,42 @@ from the repository and are named only so that the history reads straight. Every
   barely moves Mu or K_T (S12 is near 1e-4), which the output stage sets. Shown by: signoff sim, gain 11.85 dB at
   ss_hot and mu_dm at ff_cold unchanged (1.06); ff_cold gain rose to 20.1 dB.
 
+## 14. The drawable schematic lost the ff_cold margin
+- Seen: `signoff sim signoff/rebanto.toml sp kt --corner ff_cold` on the schematic made drawable (kit resistor
+  sizes, 30 um MIM units, Rch as two 0.5 um-or-longer strips) with the layout allowances (10 fF gate-to-drain a
+  side, 18 fF a MIM unit's bottom plate to substrate, 0.05 nH of drawn source return in the fixture): mu_dm 1.0041
+  at 2.40 GHz and K_T 0.9946 at 20 GHz, both at ff_cold; gain 10.96 dB at ss_hot (S1, S2, S4, S5, V2).
+- Cause: the extra gate-to-drain capacitance raises |Y12 Y21| at every frequency (K_T at 20 GHz) and the in-band
+  negative drain conductance w Cgd gm2 / 2 G_gate (mu_dm); the 72 fF of Cout's bottom plates on each drain and
+  18 fF of Cc's on each tank node moved both resonances down (GT peaked at 2.35 GHz at ss_hot).
+- Fix: item 15. Shown by: item 15's runs.
+
+## 15. Margin restored without more current
+- Seen: scratch sweeps (`signoff sim` on copies of the tree, sp and kt at ss_hot and ff_cold, comp at tt): the
+  gate RC at 50 ohm (two strips) took K_T at ff_cold from 0.99 to 1.31 and loaded the band less; a tank loss
+  across dp-dn (4 to 7 kohm) took mu_dm at ff_cold from 1.05 to 1.24 to 1.32 for 2.5 to 3.6 dB of gain; a lower
+  Rch helped both but raised supply power at 3 dBm (41.6 mW at tt with 65 ohm); less stage-1 degeneration gave
+  back 0.9 dB and no compression; a wider input pair at the same 2 mA gave back 1.6 dB at ss_hot.
+- Cause: the stability margin at ff_cold is set by the output stage's gate and drain conductances against
+  w Cgd gm2; stage-1 gain does not enter it, so the gain the loss costs can come back from stage 1.
+- Fix: Rg two strips (50 ohm), Rch 73 ohm (two 146 ohm strips a side), XRtk 3.95 kohm across the tank, input
+  pair 40 fingers at 50 uA (was 24 at 83 uA), degeneration 25 ohm between the sources (four strips), tank 8.2 nH
+  and chokes 18 nH retuned for the added bottom plates. Shown by: `signoff run signoff/rebanto.toml` on the
+  schematic: mu_dm 1.3079 and K_T 1.3736 at ff_cold, gain 12.11 dB at ss_hot, compression 0.81 dB at ss_hot (0.94
+  dB worst of ten mismatch samples), supply power 38.2 mW at tt.
+
+## 16. The comp bench's coarse steps moved its 3 dBm figures
+- Seen: scratch sweeps, comp at tt: pdc_mw read 35.2 to 41.4 mW for designs whose power at 3 dBm differs by less
+  than 2 mW; at ff_cold the first step above the small-signal one already gave 4.7 dBm output, so the 3 dBm
+  figures were interpolated across 11 dB of drive (comp crossing bench: 0.61 dB compression with 1 dB steps
+  against 1.06 dB).
+- Cause: the bench stepped the drive in 2 dB steps from -14 dBm; supply power is read at the first step at or
+  above 3 dBm output (up to 2 dB past it), and gain is interpolated linearly between steps on a curve that bends.
+- Fix: 1 dB steps from -20 to -2 dBm available (twenty steps with the -25 dBm reference), so 3 dBm output is
+  bracketed within 1 dB at every corner; the supply power is still read at the step above. Shown by:
+  `signoff sim signoff/rebanto.toml comp` at the four corners: pdc_mw 36.4 mW at tt (read at 3.06 dBm), compression
+  0.71 dB at ss_hot (0.81 dB with the 2 dB steps).
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
   corner (bias block scratch runs), because the input stage's bias nodes (about 4.6 pF on vb_in through
