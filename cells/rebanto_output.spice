@@ -54,16 +54,18 @@ XCd3 vdd_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XCd4 vdd_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 XCd5 vdd_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.82 pF
 * estimated wire loads (not devices; every name starts with Cw, which the LVS netlist leaves out): gate and drain
-* buses across the four rows of each device, 20 um of metal each; the layout's gate-to-drain coupling allowance
-* (S2); the MIM bottom plates to substrate, about 18 fF a 30 um unit (S5)
-Cwgp gp vss 8f
-Cwgn gn vss 8f
-Cwdp drp vss 10f
-Cwdn drn vss 10f
-Cwgdp gp drp 10f $ layout gate-to-drain coupling allowance
+* buses across the four rows of each device; the layout's gate-to-drain coupling allowance (S2); the MIM bottom
+* plates to substrate, about 18 fF a 30 um unit (S5). Gate and drain buses and Cc's bottom plate are set to the
+* drawn core's extracted figures (signoff extract: gp to vss 51.6 fF, drp to vss 149.6 fF with the bottom plates,
+* dp to vss 23.3 fF, gp to drp 9.5 fF), so that the schematic rows see what the drawn core adds
+Cwgp gp vss 50f $ gate straps and spine, 8 fF estimated before drawing
+Cwgn gn vss 50f
+Cwdp drp vss 78f $ drain bars and spine, 10 fF estimated before drawing
+Cwdn drn vss 78f
+Cwgdp gp drp 10f $ layout gate-to-drain coupling allowance (9.5 fF extracted)
 Cwgdn gn drn 10f
-Cwbcp dp vss 18f $ Cc's bottom plate
-Cwbcn dn vss 18f
+Cwbcp dp vss 23f $ Cc's bottom plate and its tab
+Cwbcn dn vss 23f
 Cwbop drp vss 72f $ Cout's four bottom plates
 Cwbon drn vss 72f
 .ends rebanto_output
