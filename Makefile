@@ -10,6 +10,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rebanto.toml
+SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
@@ -19,9 +20,9 @@ setup:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 
-sim: setup
+sim: setup layout lvs-netlist
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
-	@echo; echo "Results at tt (schematic):"; head -n 2 build/signoff/rebanto.sim.sp/spec/table.md; \
+	@echo; echo "Results at tt (extracted core, schematic input stage):"; head -n 2 build/signoff/rebanto.sim.sp/spec/table.md; \
 	  for b in $(BENCHES); do tail -n +3 build/signoff/rebanto.sim.$$b/spec/table.md; done
 
 test: setup
@@ -29,6 +30,8 @@ test: setup
 
 signoff: setup layout lvs-netlist
 	signoff run $(CONFIG)
+	signoff run $(SCHEMATIC_CONFIG)
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "Pending (signoff/pending):"; cat signoff/pending
@@ -36,13 +39,14 @@ pending:
 check: test layout lvs-netlist
 	@$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
+	signoff run $(SCHEMATIC_CONFIG)
 	signoff run $(CORE_CONFIG)
 
-# doc/sp_CORNER.png: GT and Mu of the sp bench, schematic, from the last `make signoff` (or CI) run folders
+# doc/sp_CORNER.png: GT and Mu of the sp bench, extracted core, from the last `make signoff` (or CI) run folders
 plots:
 	@set -e; for c in tt ss_hot ff_cold; do \
 	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c doc/sp_$$c.png \
-	    "sp bench, $$c, schematic (signoff run signoff/rebanto.toml; made by make plots)"; done
+	    "sp bench, $$c, extracted core (signoff run signoff/rebanto.toml; made by make plots)"; done
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
 # the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp

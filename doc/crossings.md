@@ -3,39 +3,39 @@
 Generated file: written by `make crossings` (python3 -m rebanto.crossings, from the runs it keeps in build/crossings).
 Do not edit it by hand; rerun the target. The runs are outside CI (Rebanto: architecture and budgets, section 4a, Corners and crossings; R1, R9, R11).
 
-Tree: commit b47ce3a9c620. Each run is `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` (no mismatch samples); the conditions below are those the run states in its deck, and the source is signoff's own line for the run. Verdicts are signoff's, copied. `signoff sim` judges every row whose figure a bench prints, also rows that the specification holds at other corners only: the column "row holds at" gives each row's own corners. The iq bench sweeps -40 to 85 C itself, so its runs at corners that differ in temperature alone are the same simulation.
+Tree: commit f5909caa7dde with uncommitted changes in cells, benches, rebanto or signoff. Each run is `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0` (no mismatch samples); the conditions below are those the run states in its deck, and the source is signoff's own line for the run. Verdicts are signoff's, copied. `signoff sim` judges every row whose figure a bench prints, also rows that the specification holds at other corners only: the column "row holds at" gives each row's own corners. The iq bench sweeps -40 to 85 C itself, so its runs at corners that differ in temperature alone are the same simulation.
 
 ## Runs
 
 | run | corner | conditions | source | result |
 |---|---|---|---|---|
-| sp | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| sp | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| sp | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| sp | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| sp | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| sp | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| kt | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| loop | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | tt_1v62 | tt, 1.62 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| iq | tt_1v98 | tt, 1.98 V, 27 C | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
-| comp_ext | ff_cold | ff, 1.98 V, -40 C, res high, cap low | Schematic of rebanto_input, rebanto_core | ran, exit code 0 |
+| sp | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| kt | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| loop | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| iq | ss_cold_hrlc | ss, 1.62 V, -40 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| sp | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input | ran, exit code 0 |
+| kt | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input | ran, exit code 0 |
+| loop | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input | ran, exit code 0 |
+| iq | ff_hot_1v62 | ff, 1.62 V, 85 C | Schematic of rebanto_input | ran, exit code 0 |
+| sp | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input | ran, exit code 0 |
+| kt | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input | ran, exit code 0 |
+| loop | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input | ran, exit code 0 |
+| iq | ff_cold_lrhc | ff, 1.98 V, -40 C, res low, cap high | Schematic of rebanto_input | ran, exit code 0 |
+| sp | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| kt | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| loop | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| iq | ss_hot_hrlc | ss, 1.62 V, 85 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
+| sp | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| kt | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| loop | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| iq | sf | sf, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| sp | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| kt | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| loop | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| iq | fs | fs, 1.8 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| iq | tt_1v62 | tt, 1.62 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| iq | tt_1v98 | tt, 1.98 V, 27 C | Schematic of rebanto_input | ran, exit code 0 |
+| comp_ext | ff_cold | ff, 1.98 V, -40 C, res high, cap low | Schematic of rebanto_input | ran, exit code 0 |
 
 27 of 27 runs gave their figures.
 
@@ -43,64 +43,64 @@ Tree: commit b47ce3a9c620. Each run is `signoff sim benches/crossings/crossings.
 
 | run | corner | row | row holds at | verdict (signoff) |
 |---|---|---|---|---|
-| sp | ss_cold_hrlc | gain | every corner | met on the schematic: 17.78696 dB (at least 10) at ss_cold_hrlc |
-| sp | ss_cold_hrlc | flatness | every corner | met on the schematic: 0.3985271 dB (at most 1) at ss_cold_hrlc |
-| sp | ss_cold_hrlc | return_loss | every corner | met on the schematic: 22.46063 dB (at least 8) at ss_cold_hrlc |
-| sp | ss_cold_hrlc | mu_dm | every corner | met on the schematic: 1.360688 (at least 1) at ss_cold_hrlc |
-| sp | ss_cold_hrlc | mu_cm | every corner | met on the schematic: 1.360843 (at least 1) at ss_cold_hrlc |
-| sp | ss_cold_hrlc | band_1db | every corner (stretch) | missed on the schematic: 1.770168 dB (at most 1) at ss_cold_hrlc |
-| kt | ss_cold_hrlc | kt | every corner | met on the schematic: 1.703691 (at least 1) at ss_cold_hrlc |
-| loop | ss_cold_hrlc | bias_loop_pm | every corner | met on the schematic: 80.6232 deg (at least 45) at ss_cold_hrlc |
-| iq | ss_cold_hrlc | iq_tracking | tt | met on the schematic: 4.653879 % (at most 15) at ss_cold_hrlc |
-| sp | ff_hot_1v62 | gain | every corner | met on the schematic: 15.48405 dB (at least 10) at ff_hot_1v62 |
-| sp | ff_hot_1v62 | flatness | every corner | met on the schematic: 0.230028 dB (at most 1) at ff_hot_1v62 |
-| sp | ff_hot_1v62 | return_loss | every corner | met on the schematic: 25.62399 dB (at least 8) at ff_hot_1v62 |
-| sp | ff_hot_1v62 | mu_dm | every corner | met on the schematic: 1.387171 (at least 1) at ff_hot_1v62 |
-| sp | ff_hot_1v62 | mu_cm | every corner | met on the schematic: 1.387399 (at least 1) at ff_hot_1v62 |
-| sp | ff_hot_1v62 | band_1db | every corner (stretch) | missed on the schematic: 1.253465 dB (at most 1) at ff_hot_1v62 |
-| kt | ff_hot_1v62 | kt | every corner | met on the schematic: 2.070894 (at least 1) at ff_hot_1v62 |
-| loop | ff_hot_1v62 | bias_loop_pm | every corner | met on the schematic: 88.6096 deg (at least 45) at ff_hot_1v62 |
-| iq | ff_hot_1v62 | iq_tracking | tt | met on the schematic: 5.343156 % (at most 15) at ff_hot_1v62 |
-| sp | ff_cold_lrhc | gain | every corner | met on the schematic: 17.15311 dB (at least 10) at ff_cold_lrhc |
-| sp | ff_cold_lrhc | flatness | every corner | met on the schematic: 0.5734839 dB (at most 1) at ff_cold_lrhc |
-| sp | ff_cold_lrhc | return_loss | every corner | met on the schematic: 20.81355 dB (at least 8) at ff_cold_lrhc |
-| sp | ff_cold_lrhc | mu_dm | every corner | met on the schematic: 1.441844 (at least 1) at ff_cold_lrhc |
-| sp | ff_cold_lrhc | mu_cm | every corner | met on the schematic: 1.441987 (at least 1) at ff_cold_lrhc |
-| sp | ff_cold_lrhc | band_1db | every corner (stretch) | missed on the schematic: 1.929861 dB (at most 1) at ff_cold_lrhc |
-| kt | ff_cold_lrhc | kt | every corner | met on the schematic: 1.959493 (at least 1) at ff_cold_lrhc |
-| loop | ff_cold_lrhc | bias_loop_pm | every corner | met on the schematic: 81.1335 deg (at least 45) at ff_cold_lrhc |
-| iq | ff_cold_lrhc | iq_tracking | tt | met on the schematic: 4.31078 % (at most 15) at ff_cold_lrhc |
-| sp | ss_hot_hrlc | gain | every corner | met on the schematic: 14.83275 dB (at least 10) at ss_hot_hrlc |
-| sp | ss_hot_hrlc | flatness | every corner | met on the schematic: 0.5183806 dB (at most 1) at ss_hot_hrlc |
-| sp | ss_hot_hrlc | return_loss | every corner | met on the schematic: 21.36485 dB (at least 8) at ss_hot_hrlc |
-| sp | ss_hot_hrlc | mu_dm | every corner | met on the schematic: 1.353082 (at least 1) at ss_hot_hrlc |
-| sp | ss_hot_hrlc | mu_cm | every corner | met on the schematic: 1.353313 (at least 1) at ss_hot_hrlc |
-| sp | ss_hot_hrlc | band_1db | every corner (stretch) | missed on the schematic: 2.018193 dB (at most 1) at ss_hot_hrlc |
-| kt | ss_hot_hrlc | kt | every corner | met on the schematic: 1.937403 (at least 1) at ss_hot_hrlc |
-| loop | ss_hot_hrlc | bias_loop_pm | every corner | met on the schematic: 86.1341 deg (at least 45) at ss_hot_hrlc |
-| iq | ss_hot_hrlc | iq_tracking | tt | met on the schematic: 4.653879 % (at most 15) at ss_hot_hrlc |
-| sp | sf | gain | every corner | met on the schematic: 16.40076 dB (at least 10) at sf |
-| sp | sf | flatness | every corner | met on the schematic: 0.2104453 dB (at most 1) at sf |
-| sp | sf | return_loss | every corner | met on the schematic: 25.89621 dB (at least 8) at sf |
-| sp | sf | mu_dm | every corner | met on the schematic: 1.392659 (at least 1) at sf |
-| sp | sf | mu_cm | every corner | met on the schematic: 1.392902 (at least 1) at sf |
-| sp | sf | band_1db | every corner (stretch) | missed on the schematic: 1.20001 dB (at most 1) at sf |
-| kt | sf | kt | every corner | met on the schematic: 2.02041 (at least 1) at sf |
-| loop | sf | bias_loop_pm | every corner | met on the schematic: 85.0917 deg (at least 45) at sf |
-| iq | sf | iq_tracking | tt | met on the schematic: 4.592728 % (at most 15) at sf |
-| sp | fs | gain | every corner | met on the schematic: 16.43031 dB (at least 10) at fs |
-| sp | fs | flatness | every corner | met on the schematic: 0.3011595 dB (at most 1) at fs |
-| sp | fs | return_loss | every corner | met on the schematic: 25.91933 dB (at least 8) at fs |
-| sp | fs | mu_dm | every corner | met on the schematic: 1.392658 (at least 1) at fs |
-| sp | fs | mu_cm | every corner | met on the schematic: 1.392888 (at least 1) at fs |
-| sp | fs | band_1db | every corner (stretch) | missed on the schematic: 1.407132 dB (at most 1) at fs |
-| kt | fs | kt | every corner | met on the schematic: 1.97272 (at least 1) at fs |
-| loop | fs | bias_loop_pm | every corner | met on the schematic: 85.35 deg (at least 45) at fs |
-| iq | fs | iq_tracking | tt | met on the schematic: 4.051391 % (at most 15) at fs |
-| iq | tt_1v62 | iq_tracking | tt | met on the schematic: 4.889264 % (at most 15) at tt_1v62 |
-| iq | tt_1v98 | iq_tracking | tt | met on the schematic: 3.956516 % (at most 15) at tt_1v98 |
-| comp_ext | ff_cold | drain_peak_9dbm | ff_cold (stretch) | met on the schematic: 1.842932 V (at most 1.98) at ff_cold |
-| comp_ext | ff_cold | gate_drain_peak_9dbm | ff_cold (stretch) | met on the schematic: 1.340675 V (at most 1.98) at ff_cold |
+| sp | ss_cold_hrlc | gain | every corner | met on the schematic: 17.13036 dB (at least 10) at ss_cold_hrlc |
+| sp | ss_cold_hrlc | flatness | every corner | met on the schematic: 0.4720677 dB (at most 1) at ss_cold_hrlc |
+| sp | ss_cold_hrlc | return_loss | every corner | met on the schematic: 22.4516 dB (at least 8) at ss_cold_hrlc |
+| sp | ss_cold_hrlc | mu_dm | every corner | met on the schematic: 1.359011 (at least 1) at ss_cold_hrlc |
+| sp | ss_cold_hrlc | mu_cm | every corner | met on the schematic: 1.359292 (at least 1) at ss_cold_hrlc |
+| sp | ss_cold_hrlc | band_1db | every corner (stretch) | missed on the schematic: 1.955463 dB (at most 1) at ss_cold_hrlc |
+| kt | ss_cold_hrlc | kt | every corner | met on the schematic: 1.721488 (at least 1) at ss_cold_hrlc |
+| loop | ss_cold_hrlc | bias_loop_pm | every corner | met on the schematic: 81.4033 deg (at least 45) at ss_cold_hrlc |
+| iq | ss_cold_hrlc | iq_tracking | tt | met on the schematic: 4.814778 % (at most 15) at ss_cold_hrlc |
+| sp | ff_hot_1v62 | gain | every corner | met on the schematic: 14.93846 dB (at least 10) at ff_hot_1v62 |
+| sp | ff_hot_1v62 | flatness | every corner | met on the schematic: 0.2098682 dB (at most 1) at ff_hot_1v62 |
+| sp | ff_hot_1v62 | return_loss | every corner | met on the schematic: 25.63429 dB (at least 8) at ff_hot_1v62 |
+| sp | ff_hot_1v62 | mu_dm | every corner | met on the schematic: 1.385339 (at least 1) at ff_hot_1v62 |
+| sp | ff_hot_1v62 | mu_cm | every corner | met on the schematic: 1.385705 (at least 1) at ff_hot_1v62 |
+| sp | ff_hot_1v62 | band_1db | every corner (stretch) | missed on the schematic: 1.353785 dB (at most 1) at ff_hot_1v62 |
+| kt | ff_hot_1v62 | kt | every corner | met on the schematic: 2.058897 (at least 1) at ff_hot_1v62 |
+| loop | ff_hot_1v62 | bias_loop_pm | every corner | met on the schematic: 90.2242 deg (at least 45) at ff_hot_1v62 |
+| iq | ff_hot_1v62 | iq_tracking | tt | met on the schematic: 5.108044 % (at most 15) at ff_hot_1v62 |
+| sp | ff_cold_lrhc | gain | every corner | met on the schematic: 16.7831 dB (at least 10) at ff_cold_lrhc |
+| sp | ff_cold_lrhc | flatness | every corner | met on the schematic: 0.546791 dB (at most 1) at ff_cold_lrhc |
+| sp | ff_cold_lrhc | return_loss | every corner | met on the schematic: 20.82295 dB (at least 8) at ff_cold_lrhc |
+| sp | ff_cold_lrhc | mu_dm | every corner | met on the schematic: 1.439915 (at least 1) at ff_cold_lrhc |
+| sp | ff_cold_lrhc | mu_cm | every corner | met on the schematic: 1.440196 (at least 1) at ff_cold_lrhc |
+| sp | ff_cold_lrhc | band_1db | every corner (stretch) | missed on the schematic: 1.910401 dB (at most 1) at ff_cold_lrhc |
+| kt | ff_cold_lrhc | kt | every corner | met on the schematic: 1.948704 (at least 1) at ff_cold_lrhc |
+| loop | ff_cold_lrhc | bias_loop_pm | every corner | met on the schematic: 83.2722 deg (at least 45) at ff_cold_lrhc |
+| iq | ff_cold_lrhc | iq_tracking | tt | met on the schematic: 4.059833 % (at most 15) at ff_cold_lrhc |
+| sp | ss_hot_hrlc | gain | every corner | met on the schematic: 14.09226 dB (at least 10) at ss_hot_hrlc |
+| sp | ss_hot_hrlc | flatness | every corner | met on the schematic: 0.5762985 dB (at most 1) at ss_hot_hrlc |
+| sp | ss_hot_hrlc | return_loss | every corner | met on the schematic: 21.35763 dB (at least 8) at ss_hot_hrlc |
+| sp | ss_hot_hrlc | mu_dm | every corner | met on the schematic: 1.351374 (at least 1) at ss_hot_hrlc |
+| sp | ss_hot_hrlc | mu_cm | every corner | met on the schematic: 1.351735 (at least 1) at ss_hot_hrlc |
+| sp | ss_hot_hrlc | band_1db | every corner (stretch) | missed on the schematic: 2.160819 dB (at most 1) at ss_hot_hrlc |
+| kt | ss_hot_hrlc | kt | every corner | met on the schematic: 1.949365 (at least 1) at ss_hot_hrlc |
+| loop | ss_hot_hrlc | bias_loop_pm | every corner | met on the schematic: 87.1745 deg (at least 45) at ss_hot_hrlc |
+| iq | ss_hot_hrlc | iq_tracking | tt | met on the schematic: 4.814778 % (at most 15) at ss_hot_hrlc |
+| sp | sf | gain | every corner | met on the schematic: 15.82843 dB (at least 10) at sf |
+| sp | sf | flatness | every corner | met on the schematic: 0.2219559 dB (at most 1) at sf |
+| sp | sf | return_loss | every corner | met on the schematic: 25.91357 dB (at least 8) at sf |
+| sp | sf | mu_dm | every corner | met on the schematic: 1.390841 (at least 1) at sf |
+| sp | sf | mu_cm | every corner | met on the schematic: 1.391217 (at least 1) at sf |
+| sp | sf | band_1db | every corner (stretch) | missed on the schematic: 1.375638 dB (at most 1) at sf |
+| kt | sf | kt | every corner | met on the schematic: 2.007366 (at least 1) at sf |
+| loop | sf | bias_loop_pm | every corner | met on the schematic: 86.665 deg (at least 45) at sf |
+| iq | sf | iq_tracking | tt | met on the schematic: 4.348192 % (at most 15) at sf |
+| sp | fs | gain | every corner | met on the schematic: 15.92838 dB (at least 10) at fs |
+| sp | fs | flatness | every corner | met on the schematic: 0.2337691 dB (at most 1) at fs |
+| sp | fs | return_loss | every corner | met on the schematic: 25.91643 dB (at least 8) at fs |
+| sp | fs | mu_dm | every corner | met on the schematic: 1.390841 (at least 1) at fs |
+| sp | fs | mu_cm | every corner | met on the schematic: 1.391205 (at least 1) at fs |
+| sp | fs | band_1db | every corner (stretch) | missed on the schematic: 1.283704 dB (at most 1) at fs |
+| kt | fs | kt | every corner | met on the schematic: 1.986906 (at least 1) at fs |
+| loop | fs | bias_loop_pm | every corner | met on the schematic: 86.435 deg (at least 45) at fs |
+| iq | fs | iq_tracking | tt | met on the schematic: 4.275884 % (at most 15) at fs |
+| iq | tt_1v62 | iq_tracking | tt | met on the schematic: 4.879246 % (at most 15) at tt_1v62 |
+| iq | tt_1v98 | iq_tracking | tt | met on the schematic: 3.947473 % (at most 15) at tt_1v98 |
+| comp_ext | ff_cold | drain_peak_9dbm | ff_cold (stretch) | met on the schematic: 1.842289 V (at most 1.98) at ff_cold |
+| comp_ext | ff_cold | gate_drain_peak_9dbm | ff_cold (stretch) | met on the schematic: 1.340717 V (at most 1.98) at ff_cold |
 
 ## Figures
 
@@ -110,100 +110,100 @@ Every figure each run printed (deck and post step), six significant digits; a fi
 
 | figure | ss_cold_hrlc | ff_hot_1v62 | ff_cold_lrhc | ss_hot_hrlc | sf | fs |
 |---|---|---|---|---|---|---|
-| gt_db | 17.787 | 15.484 | 17.1531 | 14.8328 | 16.4008 | 16.4303 |
-| flat_db | 0.398527 | 0.230028 | 0.573484 | 0.518381 | 0.210445 | 0.30116 |
-| flat_wide_db | 1.77017 | 1.25346 | 1.92986 | 2.01819 | 1.20001 | 1.40713 |
-| rl_in_db | 22.4606 | 25.624 | 20.8136 | 21.3649 | 25.8962 | 25.9193 |
-| mu_dm | 1.36069 | 1.38717 | 1.44184 | 1.35308 | 1.39266 | 1.39266 |
+| gt_db | 17.1304 | 14.9385 | 16.7831 | 14.0923 | 15.8284 | 15.9284 |
+| flat_db | 0.472068 | 0.209868 | 0.546791 | 0.576299 | 0.221956 | 0.233769 |
+| flat_wide_db | 1.95546 | 1.35379 | 1.9104 | 2.16082 | 1.37564 | 1.2837 |
+| rl_in_db | 22.4516 | 25.6343 | 20.823 | 21.3576 | 25.9136 | 25.9164 |
+| mu_dm | 1.35901 | 1.38534 | 1.43991 | 1.35137 | 1.39084 | 1.39084 |
 | f_mu_dm_ghz | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| mu_cm | 1.36084 | 1.3874 | 1.44199 | 1.35331 | 1.3929 | 1.39289 |
+| mu_cm | 1.35929 | 1.3857 | 1.4402 | 1.35173 | 1.39122 | 1.3912 |
 | f_mu_cm_ghz | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| mu_dm_rf | 1.57662 | 1.7971 | 1.76788 | 1.674 | 1.77096 | 1.73614 |
-| f_mu_dm_rf_ghz | 2.45471 | 2.45471 | 2.39883 | 2.51189 | 2.45471 | 2.45471 |
-| mu_cm_rf | 1.77684 | 1.82725 | 1.73685 | 1.81486 | 1.86309 | 1.73363 |
+| mu_dm_rf | 1.45348 | 1.50966 | 1.57865 | 1.42307 | 1.54024 | 1.46245 |
+| f_mu_dm_rf_ghz | 19.9526 | 19.9526 | 19.9526 | 19.9526 | 19.9526 | 19.9526 |
+| mu_cm_rf | 1.45657 | 1.48691 | 1.48905 | 1.44356 | 1.51311 | 1.44113 |
 | f_mu_cm_rf_ghz | 19.9526 | 19.9526 | 19.9526 | 19.9526 | 19.9526 | 19.9526 |
-| rezin_cm_min_ohm | 26.078 | 24.1663 | 20.6124 | 26.8075 | 24.0757 | 23.8844 |
-| f_rezin_cm_min_ghz | 3.71535 | 3.31131 | 3.0903 | 3.63078 | 3.31131 | 3.63078 |
-| gt_db_series | 17.787 | 15.484 | 17.1531 | 14.8328 | 16.4008 | 16.4303 |
-| flat_db_series | 0.398527 | 0.139087 | 0.480549 | 0.518381 | 0.154151 | 0.201076 |
-| flat_wide_db_series | 1.77017 | 1.14434 | 1.71925 | 2.01819 | 1.17314 | 1.17087 |
-| rl_in_db_series | 22.4606 | 25.624 | 20.8136 | 21.3649 | 25.8962 | 25.9193 |
-| mu_dm_series | 1.36069 | 1.38717 | 1.44184 | 1.35308 | 1.39266 | 1.39266 |
-| mu_cm_series | 1.36084 | 1.3874 | 1.44199 | 1.35331 | 1.3929 | 1.39289 |
-| mu_dm_rf_series | 1.59122 | 1.84232 | 1.84294 | 1.67626 | 1.80995 | 1.77751 |
-| mu_cm_rf_series | 1.77684 | 1.82725 | 1.73685 | 1.81486 | 1.86309 | 1.73363 |
-| rezin_cm_min_ohm_series | 26.078 | 24.1663 | 20.6124 | 26.8075 | 24.0757 | 23.8844 |
+| rezin_cm_min_ohm | 26.285 | 24.3706 | 20.769 | 27.0207 | 24.2321 | 24.0207 |
+| f_rezin_cm_min_ghz | 3.80189 | 3.38844 | 3.16228 | 3.63078 | 3.38844 | 3.63078 |
+| gt_db_series | 17.1304 | 14.9385 | 16.7831 | 14.0923 | 15.8284 | 15.9284 |
+| flat_db_series | 0.472068 | 0.209868 | 0.452353 | 0.576299 | 0.221956 | 0.140881 |
+| flat_wide_db_series | 1.95546 | 1.35379 | 1.69551 | 2.16082 | 1.37564 | 1.17381 |
+| rl_in_db_series | 22.4516 | 25.6343 | 20.823 | 21.3576 | 25.9136 | 25.9164 |
+| mu_dm_series | 1.35901 | 1.38534 | 1.43991 | 1.35137 | 1.39084 | 1.39084 |
+| mu_cm_series | 1.35929 | 1.3857 | 1.4402 | 1.35173 | 1.39122 | 1.3912 |
+| mu_dm_rf_series | 1.45348 | 1.50966 | 1.57865 | 1.42307 | 1.54024 | 1.46245 |
+| mu_cm_rf_series | 1.45657 | 1.48691 | 1.48905 | 1.44356 | 1.51311 | 1.44113 |
+| rezin_cm_min_ohm_series | 26.285 | 24.3706 | 20.769 | 27.0207 | 24.2321 | 24.0207 |
 | f_mu_dm_ghz_series | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
 | f_mu_cm_ghz_series | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
-| gt_db_shunt | 18.0392 | 15.7852 | 17.471 | 15.0488 | 16.6453 | 16.7068 |
-| flat_db_shunt | 0.295762 | 0.230028 | 0.573484 | 0.423831 | 0.210445 | 0.30116 |
-| flat_wide_db_shunt | 1.52985 | 1.25346 | 1.92986 | 1.79989 | 1.20001 | 1.40713 |
-| rl_in_db_shunt | 22.4617 | 25.6315 | 20.8207 | 21.3656 | 25.9048 | 25.9258 |
-| mu_dm_shunt | 1.48767 | 1.52702 | 1.6154 | 1.47307 | 1.5357 | 1.53635 |
-| mu_cm_shunt | 1.56261 | 1.62967 | 1.78789 | 1.54438 | 1.64429 | 1.64428 |
-| mu_dm_rf_shunt | 1.57662 | 1.7971 | 1.76788 | 1.674 | 1.77096 | 1.73614 |
-| mu_cm_rf_shunt | 3.09667 | 3.46588 | 2.7948 | 3.38041 | 3.43455 | 3.21658 |
-| rezin_cm_min_ohm_shunt | 26.3674 | 24.3635 | 20.723 | 27.0966 | 24.2289 | 24.0971 |
-| f_mu_dm_ghz_shunt | 0.190546 | 0.190546 | 0.190546 | 0.190546 | 0.190546 | 0.190546 |
+| gt_db_shunt | 17.3281 | 15.189 | 17.0676 | 14.2639 | 16.0276 | 16.1562 |
+| flat_db_shunt | 0.373061 | 0.173962 | 0.546791 | 0.483459 | 0.157723 | 0.233769 |
+| flat_wide_db_shunt | 1.72617 | 1.15501 | 1.9104 | 1.94723 | 1.12877 | 1.2837 |
+| rl_in_db_shunt | 22.453 | 25.6418 | 20.8301 | 21.3589 | 25.9219 | 25.9233 |
+| mu_dm_shunt | 1.44529 | 1.47329 | 1.53956 | 1.4319 | 1.48012 | 1.47417 |
+| mu_cm_shunt | 1.55878 | 1.62513 | 1.78217 | 1.54057 | 1.63971 | 1.63971 |
+| mu_dm_rf_shunt | 1.46647 | 1.52195 | 1.58661 | 1.4367 | 1.55181 | 1.47417 |
+| mu_cm_rf_shunt | 3.03756 | 3.41634 | 3.08822 | 3.0562 | 3.44126 | 3.27621 |
+| rezin_cm_min_ohm_shunt | 26.573 | 24.5615 | 20.8808 | 27.3043 | 24.3815 | 24.2351 |
+| f_mu_dm_ghz_shunt | 0.229087 | 0.229087 | 0.229087 | 0.229087 | 0.229087 | 19.9526 |
 | f_mu_cm_ghz_shunt | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
 
 ### kt
 
 | figure | ss_cold_hrlc | ff_hot_1v62 | ff_cold_lrhc | ss_hot_hrlc | sf | fs |
 |---|---|---|---|---|---|---|
-| kt_min | 1.70369 | 2.07089 | 1.95949 | 1.9374 | 2.02041 | 1.97272 |
+| kt_min | 1.72149 | 2.0589 | 1.9487 | 1.94936 | 2.00737 | 1.98691 |
 | f_kt_min_ghz | 20 | 20 | 20 | 20 | 20 | 20 |
-| kt_p | 1.70369 | 2.07089 | 1.95949 | 1.9374 | 2.02041 | 1.97272 |
+| kt_p | 1.72149 | 2.0589 | 1.9487 | 1.94936 | 2.00737 | 1.98691 |
 | f_kt_p_ghz | 20 | 20 | 20 | 20 | 20 | 20 |
-| kt_n | 1.70369 | 2.07089 | 1.95949 | 1.9374 | 2.02041 | 1.97272 |
+| kt_n | 1.72175 | 2.05922 | 1.94903 | 1.94966 | 2.00769 | 1.98722 |
 | f_kt_n_ghz | 20 | 20 | 20 | 20 | 20 | 20 |
 | n_pos_fail | 0 | 0 | 0 | 0 | 0 | 0 |
-| kt_in_min | 5.69683 | 5.40433 | 5.06769 | 6.79409 | 5.63152 | 5.81535 |
-| f_kt_in_min_ghz | 4.27387 | 3.98852 | 3.80895 | 4.47535 | 3.98852 | 3.8977 |
-| kt_in1 | 23.796 | 25.382 | 27.7487 | 24.6325 | 27.0995 | 25.7696 |
-| kt_cas | 5.69683 | 5.40433 | 5.06769 | 6.79409 | 5.63152 | 5.81535 |
-| kt_min_series | 1.70369 | 2.07089 | 1.95949 | 1.9374 | 2.02041 | 1.97272 |
-| kt_min_shunt | 1.87281 | 2.24378 | 2.09113 | 2.13951 | 2.18701 | 2.14329 |
+| kt_in_min | 6.15187 | 5.92138 | 5.53072 | 7.37912 | 6.2222 | 6.18968 |
+| f_kt_in_min_ghz | 4.27387 | 3.98852 | 3.72222 | 4.37345 | 3.8977 | 3.8977 |
+| kt_in1 | 26.3199 | 27.678 | 30.2661 | 26.9503 | 29.6312 | 28.1148 |
+| kt_cas | 6.15187 | 5.92138 | 5.53072 | 7.37912 | 6.2222 | 6.18968 |
+| kt_min_series | 1.72149 | 2.0589 | 1.9487 | 1.94936 | 2.00737 | 1.98691 |
+| kt_min_shunt | 1.92391 | 2.26561 | 2.11064 | 2.18652 | 2.20684 | 2.19394 |
 
 ### loop
 
 | figure | ss_cold_hrlc | ff_hot_1v62 | ff_cold_lrhc | ss_hot_hrlc | sf | fs |
 |---|---|---|---|---|---|---|
-| t0_db | 55.9226 | 53.7216 | 56.4719 | 54.6172 | 55.2249 | 55.5469 |
-| ugf_mhz | 83.4074 | 60.1876 | 80.4344 | 65.4821 | 68.2582 | 69.4997 |
-| pm_deg | 80.6232 | 88.6096 | 81.1335 | 86.1341 | 85.0917 | 85.35 |
+| t0_db | 55.9126 | 53.7127 | 56.4618 | 54.608 | 55.2145 | 55.5443 |
+| ugf_mhz | 73.8066 | 52.7699 | 70.8769 | 57.3518 | 60.203 | 61.2899 |
+| pm_deg | 81.4033 | 90.2242 | 83.2722 | 87.1745 | 86.665 | 86.435 |
 
 ### iq
 
 | figure | ss_cold_hrlc | ff_hot_1v62 | ff_cold_lrhc | ss_hot_hrlc | sf | fs | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|---|
-| iq_now | 0.0074299..0.0081138 (5 values) | 0.00723642..0.00800569 (5 values) | 0.00746505..0.00809191 (5 values) | 0.0074299..0.0081138 (5 values) | 0.00729683..0.00794807 (5 values) | 0.00773194..0.00836283 (5 values) | 0.00725536..0.00794319 (5 values) | 0.00771547..0.00832336 (5 values) |
-| pdc_now | 0.0188573..0.0199485 (5 values) | 0.0185408..0.0198226 (5 values) | 0.0232905..0.0246697 (5 values) | 0.0188573..0.0199485 (5 values) | 0.0208172..0.0220991 (5 values) | 0.0217266..0.0229121 (5 values) | 0.0185665..0.0196849 (5 values) | 0.0238981..0.0252251 (5 values) |
-| iq_dev_pct | 4.65388 | 5.34316 | 4.31078 | 4.65388 | 4.59273 | 4.05139 | 4.88926 | 3.95652 |
+| iq_now | 0.00736084..0.00806214 (5 values) | 0.00738228..0.00813015 (5 values) | 0.00762564..0.00822714 (5 values) | 0.00736084..0.00806214 (5 values) | 0.00747114..0.00809774 (5 values) | 0.00762805..0.00829081 (5 values) | 0.00729016..0.00797962 (5 values) | 0.00775183..0.00836099 (5 values) |
+| pdc_now | 0.0188524..0.0199445 (5 values) | 0.0186286..0.0199138 (5 values) | 0.0234165..0.0247821 (5 values) | 0.0188524..0.0199445 (5 values) | 0.0208506..0.0221493 (5 values) | 0.0217811..0.0229525 (5 values) | 0.0186042..0.0197316 (5 values) | 0.0239437..0.0252717 (5 values) |
+| iq_dev_pct | 4.81478 | 5.10804 | 4.05983 | 4.81478 | 4.34819 | 4.27588 | 4.87925 | 3.94747 |
 | t_iq_dev_c | -40 | -40 | -40 | -40 | -40 | -40 | -40 | -40 |
-| iq_ma | 7.79255 | 7.6449 | 7.80135 | 7.79255 | 7.64809 | 8.05842 | 7.62833 | 8.0333 |
-| pdc_idle_mw | 19.4435 | 19.2333 | 24.0342 | 19.4435 | 21.5162 | 22.3473 | 19.1838 | 24.5946 |
-| ratio_m40 | 0.928737 | 0.904553 | 0.933131 | 0.928737 | 0.912104 | 0.966492 | 0.90692 | 0.964433 |
-| ratio_m10 | 0.949456 | 0.927852 | 0.952214 | 0.949456 | 0.932164 | 0.984955 | 0.928379 | 0.982375 |
-| ratio_27 | 0.974069 | 0.955613 | 0.975169 | 0.974069 | 0.956011 | 1.0073 | 0.953541 | 1.00416 |
-| ratio_55 | 0.992752 | 0.976679 | 0.992469 | 0.992752 | 0.973887 | 1.02468 | 0.972258 | 1.021 |
-| ratio_85 | 1.01422 | 1.00071 | 1.01149 | 1.01422 | 0.993509 | 1.04535 | 0.992899 | 1.04042 |
+| iq_ma | 7.73317 | 7.77967 | 7.94833 | 7.73317 | 7.81076 | 7.96879 | 7.66411 | 8.0704 |
+| pdc_idle_mw | 19.436 | 19.3259 | 24.1569 | 19.436 | 21.5684 | 22.3815 | 19.226 | 24.6415 |
+| ratio_m40 | 0.920104 | 0.922785 | 0.953205 | 0.920104 | 0.933892 | 0.953506 | 0.91127 | 0.968978 |
+| ratio_m10 | 0.941425 | 0.945491 | 0.971553 | 0.941425 | 0.953357 | 0.972714 | 0.932791 | 0.986965 |
+| ratio_27 | 0.966646 | 0.972459 | 0.993542 | 0.966646 | 0.976345 | 0.996098 | 0.958014 | 1.0088 |
+| ratio_55 | 0.985772 | 0.992911 | 1.01012 | 0.985772 | 0.993478 | 1.0144 | 0.97677 | 1.02567 |
+| ratio_85 | 1.00777 | 1.01627 | 1.02839 | 1.00777 | 1.01222 | 1.03635 | 0.997452 | 1.04512 |
 
 ### comp_ext
 
 | figure | ff_cold |
 |---|---|
-| gain_ss_db | 20.1346 |
-| comp_db | 0.613797 |
-| comp1_db | 0.112455 |
-| p1db_dbm | 5.94015 |
-| pout_max_dbm | 11.4054 |
-| pdc_mw | 40.4478 |
-| vds_max_v | 1.84293 |
-| vgd_max_v | 1.24612 |
-| vds_max_9dbm_v | 1.84293 |
-| vgd_max_9dbm_v | 1.34067 |
-| pav_3dbm_dbm | -16.5208 |
-| pav_9dbm_dbm | -9.48826 |
-| drive_past_3dbm_db | 7.03256 |
+| gain_ss_db | 19.5498 |
+| comp_db | 0.560676 |
+| comp1_db | 0.114474 |
+| p1db_dbm | 6.4318 |
+| pout_max_dbm | 11.3347 |
+| pdc_mw | 42.0626 |
+| vds_max_v | 1.84229 |
+| vgd_max_v | 1.24551 |
+| vds_max_9dbm_v | 1.84229 |
+| vgd_max_9dbm_v | 1.34072 |
+| pav_3dbm_dbm | -15.9892 |
+| pav_9dbm_dbm | -8.83561 |
+| drive_past_3dbm_db | 7.15356 |
 

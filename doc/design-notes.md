@@ -141,9 +141,7 @@ from the repository and are named only so that the history reads straight. Every
   `signoff sim signoff/rebanto.toml comp` at the four corners: pdc_mw 36.4 mW at tt (read at 3.06 dBm), compression
   0.71 dB at ss_hot (0.81 dB with the 2 dB steps).
 
-## Layout (drawn core, layout/core.py)
-
-### L1. Short res_high_po strips fail Magic's own DRC
+## 17. Short res_high_po strips fail Magic's own DRC (drawn core)
 - Seen: first signoff run --only drc on the drawn gate network: Magic's P+poly.1a ("xhrpoly resistor width
   < 0.35um") on every 5.73 um strip of l = 0.5; the kit's generator cell alone, checked in Magic, gives the same.
 - Cause: at exactly 0.5 um the generated strip holds a 0.01 um sliver that Magic reads as resistor body.
@@ -151,7 +149,7 @@ from the repository and are named only so that the history reads straight. Every
   table; DRC clean at 0.51 in both decks. Shown by: signoff run signoff/rebanto_core.toml, drc and lvs pass;
   sp at ff_cold on the schematic still gives mu_dm 1.31.
 
-### L2. Output sources reached vss only through the substrate
+## 18. Output sources reached vss only through the substrate (drawn core)
 - Seen: LVS of the first complete layout: netgen matched, but signoff's LVS check failed on "the device at
   (-18.74, 62) reaches the rest of its net only through the well or substrate".
 - Cause: the source straps (m3) ran down onto the vss ring (m1 + m2) with no via2 between them, so the sources
@@ -159,16 +157,35 @@ from the repository and are named only so that the history reads straight. Every
 - Fix: a via2 array where each strap lands on the ring. The slip is kept as the planted layout fault
   (tests/faults/vss_strap_via.patch), which LVS catches.
 
-### L3. Bias line crossing shorted x to vg
+## 19. Bias line crossing shorted x to vg (drawn core)
 - Seen: LVS, port vg held the replica's drain.
 - Cause: the p half's Rb-to-vg drop (m2) crossed the x line, also m2.
 - Fix: the drop runs on m1 across the x line and lands on the vg line through via1.
 
+## 20. The extracted core lost gain and flatness at ss_hot
+- Seen: the first `signoff sim signoff/rebanto.toml sp kt` with the core's layout key (extracted, C only), tank
+  and chokes as on the schematic: gain 10.89 dB at ss_hot (12.10 on the schematic), 15.42 dB at tt (16.42),
+  flatness about 0.64 dB at every corner (about 0.26); mu_dm 1.357 and K_T 1.375 at ff_cold held.
+- Cause: the drawn gate straps and spine hold 51.6 fF to substrate a side (8 fF estimated) and the drain bars
+  and spine 78 fF (10 fF estimated); both resonances moved down. The gate-to-drain coupling came out at 9.5 fF a
+  side, inside the 10 fF allowance, so stability did not move.
+- Fix: the off-core tank retuned from 8.2 to 7.5 nH and the chokes from 18 to 14 nH (scratch sweep of 7.2 to
+  7.8 nH and 12 to 16 nH on the extracted core, sp and kt at ss_hot, ss_cold and ff_cold); the core's wire-load
+  estimates in cells/rebanto_output.spice set to the extracted figures, so that the schematic configuration sees
+  what the drawn core adds. Shown by: `signoff run signoff/rebanto.toml` (extracted core): gain 11.60 dB at
+  ss_hot, flatness at most 0.44 dB, mu_dm 1.3569 and K_T 1.3675 at ff_cold.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
-  corner (bias block scratch runs), because the input stage's bias nodes (about 4.6 pF on vb_in through
-  5.1 kohm) are charged by a 62.5 uA branch. The tran bench's windows (450 to 550 ns) pass; a faster start
-  needs more bias current or less decoupling.
-- The gain spread over the corners is about 8 dB (11.8 dB at ss_hot to 20.1 dB at ff_cold); the stability
-  margin at ff_cold is thin (mu_dm near 1.06). A bias whose output gm varies less with
-  temperature is the lever (stage 2).
+  corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
+  4.6 pF on vb_in through 5.1 kohm) are charged by a 62.5 uA branch. The tran bench's windows (450 to 550 ns)
+  pass; a faster start needs more bias current or less decoupling.
+- The gain spread over the corners is about 8 dB (11.6 dB at ss_hot to 19.6 dB at ff_cold, extracted); the
+  margins now stand at mu_dm 1.357 and K_T 1.368 at ff_cold, extracted.
+- Compression under mismatch at ss_hot reads 0.90 dB at worst of ten samples (limit 1 dB): the tank's loss
+  resistor raises the stage-1 current swing at 3 dBm (comp1_db 0.48 dB at ss_hot on the schematic).
+- Supply power is read at the drive step at or above 3 dBm output (38.0 mW at tt, extracted, read at about
+  3.1 dBm); the 32 mW design target is not met.
+- The drawn core is 229 um x 185 um (42,365 um^2), above the 200 um x 200 um (40,000 um^2) budget; no figure
+  binds it. Current density in the drawn straps (drain bars 0.6 um of metal 2 with 0.7 um of metal 3 a row,
+  about 3 mA peak a row at 3 dBm) is not checked by any run.
