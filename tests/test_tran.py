@@ -268,14 +268,18 @@ def test_record_without_the_common_mode_column_fails(tmp_path, post_runner):
     assert "line 1 has 4 columns, expected 8" in err
 
 
+def replace_cell(path, line_index, column_index, text):
+    """Overwrite one cell of a wrdata file (0-based line and column) with text."""
+    lines = path.read_text().splitlines()
+    cells = lines[line_index].split()
+    cells[column_index] = text
+    lines[line_index] = " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_garbled_common_mode_column_fails(tmp_path, post_runner):
     write_run(tmp_path)
-    path = tmp_path / "tran.txt"
-    lines = path.read_text().splitlines()
-    cells = lines[1000].split()
-    cells[5] = "1.2.3e-04"
-    lines[1000] = " ".join(cells)
-    path.write_text("\n".join(lines) + "\n")
+    replace_cell(tmp_path / "tran.txt", 1000, 5, "1.2.3e-04")
     code, _, out, err = post_runner("tran", tmp_path)
     assert code == 1 and out == ""
     assert "line 1001, column 6 (vc)" in err and "not a number" in err
@@ -283,12 +287,7 @@ def test_garbled_common_mode_column_fails(tmp_path, post_runner):
 
 def test_nan_in_the_kick_column_fails(tmp_path, post_runner):
     write_run(tmp_path)
-    path = tmp_path / "tran.txt"
-    lines = path.read_text().splitlines()
-    cells = lines[2100].split()
-    cells[7] = "nan"
-    lines[2100] = " ".join(cells)
-    path.write_text("\n".join(lines) + "\n")
+    replace_cell(tmp_path / "tran.txt", 2100, 7, "nan")
     code, _, _, err = post_runner("tran", tmp_path)
     assert code == 1 and "line 2101, column 8 (vk)" in err and "not a finite number" in err
 
