@@ -14,7 +14,7 @@ SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core
+.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core coupling
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -41,6 +41,7 @@ check: test layout lvs-netlist
 	signoff run $(CONFIG)
 	signoff run $(SCHEMATIC_CONFIG)
 	signoff run $(CORE_CONFIG)
+	@$(MAKE) --no-print-directory coupling
 
 # doc/sp_CORNER.png: GT and Mu of the sp bench, extracted core, from the last `make signoff` (or CI) run folders
 plots:
@@ -92,3 +93,8 @@ layout-png: layout
 
 signoff-core: layout lvs-netlist
 	signoff run $(CORE_CONFIG)
+
+# The drawn gate-to-drain coupling of each output device (S2), from the core's extraction: printed, in fF.
+coupling: layout lvs-netlist
+	signoff extract $(CORE_CONFIG) rebanto_core
+	$(PYTHON) -m rebanto.extracted build/extracted/rebanto_core.spice

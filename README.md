@@ -83,8 +83,8 @@ common-mode input resistance 24.1 ohm; mu_dm and mu_cm over 0.5-20 GHz 1.498 and
 0.15 dB at 3 dBm; output P1dB 7.0 dBm; idle supply power 22.0 mW; Iq 7.89 mA (both sides), Iq / (N I_rep) 0.944
 to 1.023 from -40 to 85 C (I_rep at its nominal 125 uA); bias loop 60.8 MHz unity gain, 55.4 dB at 1 kHz; tran
 residual -88 dBc, kick ring-down (V1) -135 dB differential and -67 dB common mode. The drawn core alone
-(`signoff run signoff/rebanto_core.toml`): 42,365 um^2, 79 devices and 19 ports matched by LVS, 9.5 fF extracted
-from each output gate to its drain (the allowance was 10 fF). What is not built yet stands in `signoff/pending`
+(`signoff run signoff/rebanto_core.toml`): 42,365 um^2, 79 devices and 19 ports matched by LVS; 9.48 fF extracted
+from each output gate to its drain (`make coupling`, in CI: cgd_p_ff and cgd_n_ff; the allowance was 10 fF). What is not built yet stands in `signoff/pending`
 (CI prints it). Plots: `doc/sp_tt.png`, `doc/sp_ss_hot.png`, `doc/sp_ff_cold.png` (GT and Mu of the sp bench on
 the extracted core, `make plots`) and `doc/layout.png` (`make layout-png`).
 
