@@ -221,9 +221,10 @@ Runs named below:
      - High: layout coupling erases the ff_cold margin.
      - A 10 fF gate-to-drain allowance per side in the estimated wire loads with every row met; no drain metal
        beside or over a gate strap; the extracted coupling printed.
-     - sp and kt at every corner with the allowance; the extracted coupling.
-     - 9.5 fF extracted from each output gate to its drain (allowance 10 fF) (core run); mu_dm 1.3569 and K_T
-       1.3675 at ff_cold (CI run, extracted).
+     - sp and kt at every corner with the allowance; the extracted coupling, printed by ``make coupling``
+       (rebanto.extracted, tests/test_extracted.py).
+     - 9.48 fF extracted from each output gate to its drain (allowance 10 fF) (``make coupling``, in CI); mu_dm
+       1.3569 and K_T 1.3675 at ff_cold (CI run, extracted).
    * - S3
      - The bulks of XMs and XMs2 are on x, XMref's on vdd_d, XMref2's on sh and the mirror's on vdd; one shared
        well shorts them, removes the common-gate loop and fails LVS.
