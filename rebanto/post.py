@@ -1,4 +1,4 @@
-"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, comp_ext, iq, tran.
+"""Post step of each bench: `python3 -m rebanto.post BENCH`, BENCH in sp, kt, comp, comp_ext, iq, tran, twotone.
 
 Reads the files that the bench deck wrote with `wrdata` in the folder SIGNOFF_DIR, prints the bench's figures one
 a line as `name = value` (full precision, so that a Mu of 0.99995 never reads as 1) and exits 0. A figure that
@@ -16,7 +16,7 @@ import sys  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import MeasurementError  # noqa: E402
-from . import sparams, stability, tone  # noqa: E402
+from . import sparams, stability, tone, twotone  # noqa: E402
 from .io import read_schedule, read_wrdata  # noqa: E402
 
 FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (R7)
@@ -40,6 +40,8 @@ TRAN_NAMES = ["vs", "vo", "vc", "vk"]     # source EMF and output, both differen
 TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
                  "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
                  "t_quiet_start"]
+TWOTONE_NAMES = ["vs", "vo"]             # source EMF and output, both differential
+TWOTONE_SCHEDULE = ["f1_hz", "f2_hz", "t_step_s", "n_steps", "t_settle_s"]
 COMP_POUT_DBM = 3.0                       # the compression row's output power
 COMP_EXT_POUT_DBM = 9.0                   # the comp crossing's output power, 6 dB past 3 dBm (R11)
 
@@ -269,9 +271,24 @@ def bench_tran(run_dir):
 
 
 # ---------------------------------------------------------------------------------------------------------------
+# twotone (outside CI: make oip3-transistors)
+
+def bench_twotone(run_dir):
+    """OIP3 of the whole driver from two equal tones at each drive step (rebanto.twotone)."""
+    s = read_schedule(_path(run_dir, "twotone_sched.txt"), TWOTONE_SCHEDULE)
+    n_steps = s["n_steps"]
+    if not (0 < s["f1_hz"] < s["f2_hz"] and n_steps >= 1 and abs(n_steps - round(n_steps)) < 1e-6):
+        raise MeasurementError(f"twotone_sched.txt: values out of range: {s}")
+    t, v = read_wrdata(_path(run_dir, "twotone.txt"), TWOTONE_NAMES)
+    steps = twotone.measure_steps(t, v["vs"], v["vo"], s["f1_hz"], s["f2_hz"], s["t_step_s"], int(round(n_steps)),
+                                  s["t_settle_s"], guard=tone.STEP_GUARD_CYCLES / s["f2_hz"])
+    return twotone.figures(steps)
+
+
+# ---------------------------------------------------------------------------------------------------------------
 
 BENCHES = {"sp": bench_sp, "kt": bench_kt, "comp": bench_comp, "comp_ext": bench_comp_ext, "iq": bench_iq,
-           "tran": bench_tran}
+           "tran": bench_tran, "twotone": bench_twotone}
 NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
