@@ -6,6 +6,8 @@
 #   make lvs-netlist  the core's schematic without its estimated wire loads, for LVS and extraction
 #   make layout-png   doc/layout.png from the built layout ($(PYTHON) with matplotlib and klayout)
 #   make crossings   the crossing runs (outside CI), one signoff sim each, and their table doc/crossings.md
+#   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
+#                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -14,7 +16,7 @@ SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core coupling
+.PHONY: setup sim test check signoff pending plots datasheet crossings layout lvs-netlist layout-png signoff-core coupling
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -48,6 +50,34 @@ plots:
 	@set -e; for c in tt ss_hot ff_cold; do \
 	  $(PYTHON) -m rebanto.plots build/signoff/rebanto/spec/sp/$$c doc/sp_$$c.png \
 	    "sp bench, $$c, extracted core (signoff run signoff/rebanto.toml; made by make plots)"; done
+
+# The datasheet (after `make signoff` or a CI run): the plots doc/plots/*.png from the run folders of
+# `signoff run signoff/rebanto.toml` (extracted core, schematic input stage; model_vs_transistors from the model
+# bench), then the rows of doc/datasheet.md from spec/values.csv of all three configurations (python3 -m
+# rebanto.datasheet; it fails on a row with no value that signoff/pending does not list). A missing run folder
+# fails the target and says which run to make.
+SIGNOFF_BUILD := build/signoff
+RUN := $(SIGNOFF_BUILD)/rebanto/spec
+RUN_NOTE := (signoff run $(CONFIG); make datasheet)
+DATASHEET_RUNS := $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ff_cold $(RUN)/comp/ss_hot $(RUN)/comp/tt $(RUN)/iq/tt \
+  $(RUN)/model/tt $(RUN)/model/ss_hot
+datasheet:
+	@for d in $(DATASHEET_RUNS); do [ -d $$d ] || { echo "error: $$d is missing: make the sign-off run first," \
+	  "signoff run $(CONFIG) (make signoff runs all three configurations)"; exit 1; }; done
+	@mkdir -p doc/plots
+	$(PYTHON) -m rebanto.plots gt_mu doc/plots/gt_mu.png \
+	  "GT and Mu (worse inductor form), sp bench at tt, ss_hot, ff_cold; extracted core, schematic input stage $(RUN_NOTE)" \
+	  $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ff_cold
+	$(PYTHON) -m rebanto.plots pout_gain doc/plots/pout_gain.png \
+	  "Pout and GT against Pav, comp bench at ss_hot and tt; extracted core, schematic input stage $(RUN_NOTE)" \
+	  $(RUN)/comp/ss_hot $(RUN)/comp/tt
+	$(PYTHON) -m rebanto.plots iq_temp doc/plots/iq_temp.png \
+	  "Output-stage Iq against temperature, iq bench at tt; extracted core, schematic input stage $(RUN_NOTE)" \
+	  $(RUN)/iq/tt
+	$(PYTHON) -m rebanto.plots model_vs_transistors doc/plots/model_vs_transistors.png \
+	  "Model (dashed) against transistors, extracted core (solid), model bench at tt and ss_hot $(RUN_NOTE)" \
+	  $(RUN)/model/tt $(RUN)/model/ss_hot
+	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
 # the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp

@@ -9,7 +9,8 @@ Modules:
     stability   Edwards-Sinsky Mu and the circuit stability factor K_T
     tone        harmonic fits over whole cycles, compression steps, the R3 and V1 checks of the function bench
     post        one function per bench and the command-line entry point
-    plots       PNG plots for the documentation
+    plots       PNG plots for the documentation (make plots, make datasheet)
+    datasheet   the rows of doc/datasheet.md from the sign-off runs' spec/values.csv (make datasheet)
     crossings   the crossing table doc/crossings.md from the runs of `make crossings`
 """
 
