@@ -11,6 +11,7 @@ Modules:
     post        one function per bench and the command-line entry point
     plots       PNG plots for the documentation
     crossings   the crossing table doc/crossings.md from the runs of `make crossings`
+    model       the behavioural model (model/*.sv) under Verilator: build, run, gain and two-tone OIP3
 """
 
 
