@@ -12,6 +12,7 @@ Modules:
     plots       PNG plots for the documentation (make plots, make datasheet)
     datasheet   the rows of doc/datasheet.md from the sign-off runs' spec/values.csv (make datasheet)
     crossings   the crossing table doc/crossings.md from the runs of `make crossings`
+    model       the behavioural model (model/*.sv) under Verilator: build, run, gain and two-tone OIP3
 """
 
 
