@@ -5,9 +5,10 @@
 //   1. AM-AM law, memoryless and odd, on u = vs:
 //        y(u) = a1 u + a3 u^3 + a5 u^5                       for |u| <= us
 //        y(u) = sign(u) y(us)                                for |u| >  us
-//      us is the law's first extremum: the smallest root u > 0 of dy/du = a1 + 3 a3 u^2 + 5 a5 u^4 = 0,
-//      from the quadratic 5 a5 x^2 + 3 a3 x + a1 = 0 in x = u^2 (smallest positive real root);
-//      with no such root the law runs unlimited (us = infinity).
+//      us is the law's first extremum, the smallest root u > 0 of dy/du = a1 + 3 a3 u^2 + 5 a5 u^4 = 0
+//      (from the quadratic 5 a5 x^2 + 3 a3 x + a1 = 0 in x = u^2, smallest positive real root), or umax, the
+//      largest drive that the law was fitted to, whichever is smaller: past it the polynomial is not the
+//      driver's law, so the model holds its output rather than let a fifth-order term run away.
 //   2. Band response about f0, unity gain at f0:
 //        H(s) = (w0 / q) s / (s^2 + (w0 / q) s + w0^2),      w0 = 2 pi f0
 //      discretised by the bilinear transform s = K (z - 1) / (z + 1), K = w0 / tan(w0 DT / 2) (prewarped at f0,
@@ -18,7 +19,8 @@
 //
 // Sampling: the model takes sample n of vs at (n + 1/2) DT, half a step after the grid time n DT, so that a source
 // that changes on the grid is read without a race; vo[n] is ready from (n + 1/2) DT until (n + 3/2) DT.
-// Parameters come from plusargs +a1= +a3= +a5= +f0= +q= +tau= (volts, hertz, seconds); a missing one is fatal.
+// Parameters come from plusargs +a1= +a3= +a5= +umax= +f0= +q= +tau= (volts, hertz, seconds); a missing one is
+// fatal.
 // Nothing is fitted here.
 
 module rebanto_model #(
@@ -34,8 +36,8 @@ module rebanto_model #(
   localparam real PI = 3.14159265358979323846;
   localparam real HALF = DT / 2.0e-12;    // half a step in time units (ps)
 
-  real a1, a3, a5, f0, q, tau;            // plusargs
-  real us, ys;                            // the law's first extremum and its value (us < 0: none)
+  real a1, a3, a5, umax, f0, q, tau;      // plusargs
+  real us, ys;                            // where the law is held (the first extremum or umax) and its value
   real g, c1, c2;                         // band-pass coefficients
   int  n_delay;                           // delay in samples
 
@@ -68,6 +70,8 @@ module rebanto_model #(
     if (!$value$plusargs("a1=%f", a1))  $fatal(1, "rebanto_model: missing plusarg +a1=");
     if (!$value$plusargs("a3=%f", a3))  $fatal(1, "rebanto_model: missing plusarg +a3=");
     if (!$value$plusargs("a5=%f", a5))  $fatal(1, "rebanto_model: missing plusarg +a5=");
+    if (!$value$plusargs("umax=%f", umax)) $fatal(1, "rebanto_model: missing plusarg +umax=");
+    if (!(umax > 0.0)) $fatal(1, "rebanto_model: umax = %g, must be positive", umax);
     if (!$value$plusargs("f0=%f", f0))  $fatal(1, "rebanto_model: missing plusarg +f0=");
     if (!$value$plusargs("q=%f", q))    $fatal(1, "rebanto_model: missing plusarg +q=");
     if (!$value$plusargs("tau=%f", tau)) $fatal(1, "rebanto_model: missing plusarg +tau=");
@@ -76,8 +80,8 @@ module rebanto_model #(
     if (!(tau >= 0.0 && tau / DT + 0.5 < N_DELAY_MAX))
       $fatal(1, "rebanto_model: tau = %g s outside [0, %g) s", tau, (N_DELAY_MAX - 0.5) * DT);
     x  = smallest_positive_root(5.0 * a5, 3.0 * a3, a1);
-    us = (x > 0.0) ? $sqrt(x) : -1.0;
-    ys = (x > 0.0) ? poly(us) : 0.0;
+    us = (x > 0.0 && $sqrt(x) < umax) ? $sqrt(x) : umax;
+    ys = poly(us);
     t  = $tan(PI * f0 * DT);              // tan(w0 DT / 2)
     d  = 1.0 + t / q + t * t;
     g  = (t / q) / d;

@@ -141,8 +141,10 @@ def group_delay_at(f, phase_rad, f_at, what="model delay"):
 
 
 def model_params(law, band, tau_ac, f_tone):
-    """The model's plusargs: the law divided by the band-pass's |H| at the tone, the band, and the delay that the
-    band-pass leaves of the AC group delay (at least 0)."""
+    """The model's plusargs: the law divided by the band-pass's |H| at the tone, the largest drive fitted (umax,
+    past which the model holds its output), the band, and the delay that the band-pass leaves of the AC group
+    delay (at least 0)."""
     h = abs(complex(band.h(f_tone)))
     tau = max(0.0, tau_ac - float(band.group_delay(f_tone)))
-    return {"a1": law.a1 / h, "a3": law.a3 / h, "a5": law.a5 / h, "f0": band.f0, "q": band.q, "tau": tau}
+    return {"a1": law.a1 / h, "a3": law.a3 / h, "a5": law.a5 / h, "umax": law.a_max, "f0": band.f0, "q": band.q,
+            "tau": tau}

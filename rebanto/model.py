@@ -26,7 +26,7 @@ from .twotone import TwoTone
 
 MODEL_DIR = pathlib.Path(__file__).resolve().parent.parent / "model"
 SOURCES = ("rebanto_model.sv", "rebanto_tb.sv")
-PARAMS = ("a1", "a3", "a5", "f0", "q", "tau")
+PARAMS = ("a1", "a3", "a5", "umax", "f0", "q", "tau")
 DT = 1e-12              # s, the model's step (rebanto_model.sv parameter DT)
 WINDOW = 200e-9         # s, the measuring window: 200 000 steps, whole cycles of any multiple of 5 MHz
 SETTLE_MIN = 20e-9      # s, the shortest settle before the window
@@ -84,7 +84,7 @@ def read_record(path):
 
 
 def run(exe, params, tones, t_start, t_stop, out_file):
-    """Run the harness: params {a1 a3 a5 f0 q tau}, tones [(peak EMF V, f Hz)] (one or two); returns (t, vs, vo)."""
+    """Run the harness: params {a1 a3 a5 umax f0 q tau}, tones [(peak EMF V, f Hz)] (one or two); returns (t, vs, vo)."""
     missing = [p for p in PARAMS if p not in params]
     if missing:
         raise MeasurementError(f"model run: missing parameter(s) {', '.join(missing)}")

@@ -93,6 +93,7 @@ def test_model_params_divide_by_h_at_the_tone():
     p = fit.model_params(law, band, 800e-12, 2.45e9)
     assert p["a1"] == pytest.approx(2.0 / h) and p["a3"] == pytest.approx(-1.0 / h) and p["a5"] == pytest.approx(0.5 / h)
     assert p["tau"] == pytest.approx(800e-12 - band.group_delay(2.45e9)) and p["tau"] > 0
+    assert p["umax"] == 0.5
     assert fit.model_params(law, band, 1e-12, 2.45e9)["tau"] == 0.0
 
 

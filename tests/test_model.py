@@ -26,7 +26,7 @@ def exe(tmp_path_factory):
 
 
 def params(**kw):
-    p = dict(a1=1.7, a3=0.0, a5=0.0, f0=F0, q=5.0, tau=0.0)
+    p = dict(a1=1.7, a3=0.0, a5=0.0, umax=1e3, f0=F0, q=5.0, tau=0.0)
     p.update(kw)
     return p
 
@@ -121,13 +121,15 @@ def clipped_fundamental(a1, a3, a5, us, amp, points=1 << 16):
     return 2.0 / points * np.sum(y * np.cos(theta))
 
 
-@pytest.mark.parametrize("a1, a3, a5, us", [
-    (3.0, -0.4, 0.0, math.sqrt(2.5)),       # dy/du = 3 - 1.2 u^2
-    (2.0, -0.5, 0.05, math.sqrt(2.0)),      # dy/du = 2 - 1.5 u^2 + 0.25 u^4: u^2 = 2 or 4, the first is 2
-    (1.0, -0.1, 0.01, None),                # dy/du = 1 - 0.3 u^2 + 0.05 u^4 > 0: no extremum, no limit
+@pytest.mark.parametrize("a1, a3, a5, umax, us", [
+    (3.0, -0.4, 0.0, 1e3, math.sqrt(2.5)),    # dy/du = 3 - 1.2 u^2
+    (2.0, -0.5, 0.05, 1e3, math.sqrt(2.0)),   # dy/du = 2 - 1.5 u^2 + 0.25 u^4: u^2 = 2 or 4, the first is 2
+    (1.0, -0.1, 0.01, 1e3, None),             # dy/du = 1 - 0.3 u^2 + 0.05 u^4 > 0: no extremum, no limit here
+    (1.0, -0.1, 0.01, 2.0, 2.0),              # the same law held at the end of its fitted range, umax = 2
+    (3.0, -0.4, 0.0, 1.0, 1.0),               # umax below the extremum (1.58) holds first
 ])
-def test_saturation_holds_the_extremum(exe, tmp_path, a1, a3, a5, us):
-    p = params(a1=a1, a3=a3, a5=a5)
+def test_saturation_holds_the_extremum(exe, tmp_path, a1, a3, a5, umax, us):
+    p = params(a1=a1, a3=a3, a5=a5, umax=umax)
     fundamentals = []
     for amp in (3.0, 9.0):
         gain = model.gain_db(exe, p, F0, pav_of(amp), tmp_path)

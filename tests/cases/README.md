@@ -16,7 +16,7 @@ differ from run to run).
 Made by the model harness:
 
 - `model_record.txt`: four lines of the model harness (model/rebanto_tb.sv, built by `rebanto.model.build`), run
-  as `rebanto_tb +a1=3 +a3=-0.4 +a5=0 +f0=2.45e9 +q=5 +tau=37e-12 +amp1=0.3 +f1=2.45e9 +amp2=0 +f2=2.455e9
+  as `rebanto_tb +a1=3 +a3=-0.4 +a5=0 +umax=1e3 +f0=2.45e9 +q=5 +tau=37e-12 +amp1=0.3 +f1=2.45e9 +amp2=0 +f2=2.455e9
   +tstart=20e-9 +tstop=20.004e-9 +out=model_record.txt`. Garbled copies, each refused by `rebanto.model.read_record`:
   `model_record_columns.txt` (line 3 lost its vo), `model_record_token.txt` (a digit of line 2 made a `-`),
   `model_record_step.txt` (line 3 removed, so t skips a step).
