@@ -13,7 +13,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rebanto.toml
 SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
-BENCHES := sp kt comp iq tran loop
+BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
 .PHONY: setup sim test check signoff pending plots datasheet crossings layout lvs-netlist layout-png signoff-core coupling

@@ -174,3 +174,44 @@ def test_project_configurations_read():
     assert datasheet.load_config("signoff/rebanto_core.toml")[2:] == (["rebanto_core"], [])
     assert datasheet.load_config("signoff/rebanto_schematic.toml")[2:] == ([], ["rebanto_input", "rebanto_core"])
     assert (ROOT / "doc" / "datasheet.md").read_text().count(datasheet.BEGIN) == 1
+
+
+# ---- the model's table (model_lines), from the model bench's run folders
+
+def _model_run(root, corner, params=None, figures=None):
+    run = root / "rebanto" / "spec" / "model" / corner
+    run.mkdir(parents=True)
+    p = dict(a1=3.0, a3=-4.0, a5=2.0, umax=0.6, f0=2.457e9, q=4.4, tau=26e-12)
+    p.update(params or {})
+    (run / "model_params.txt").write_text("# the model's plusargs\n" + "".join(f"{k} = {v!r}\n" for k, v in p.items()))
+    f = dict(gain_err_db=0.04, oip3_dbm=17.15, gt_ac_db=15.90, gt_model_db=15.94)
+    f.update(figures or {})
+    (run / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in f.items()))
+
+
+def test_model_lines_one_row_a_corner(tmp_path):
+    for corner in datasheet.MODEL_CORNERS:
+        _model_run(tmp_path, corner, figures={"oip3_dbm": {"tt": 17.15, "ss_hot": 14.16}.get(corner, 16.0)})
+    lines = datasheet.model_lines(str(tmp_path)).splitlines()
+    assert [ln.split("|")[1].strip() for ln in lines] == list(datasheet.MODEL_CORNERS)
+    tt = [c.strip() for c in lines[0].split("|")[1:-1]]
+    assert tt == ["tt", "3", "-4", "2", "0.6", "2.4570", "4.400", "26.0", "15.94", "15.90", "17.15"]
+    assert lines[1].rstrip("|").split("|")[-1].strip() == "14.16"
+
+
+@pytest.mark.parametrize("damage", ["missing_corner", "missing_param", "garbled_figure", "twice"])
+def test_model_lines_refuse_damaged_runs(tmp_path, damage):
+    for corner in datasheet.MODEL_CORNERS:
+        if damage == "missing_corner" and corner == "ss_cold":
+            continue
+        _model_run(tmp_path, corner)
+    run = tmp_path / "rebanto" / "spec" / "model" / "tt"
+    if damage == "missing_param":
+        text = (run / "model_params.txt").read_text()
+        (run / "model_params.txt").write_text("".join(ln + "\n" for ln in text.splitlines() if not ln.startswith("umax")))
+    elif damage == "garbled_figure":
+        (run / "command.log").write_text((run / "command.log").read_text().replace("17.15", "17.1.5"))
+    elif damage == "twice":
+        (run / "command.log").write_text((run / "command.log").read_text() + "oip3_dbm = 3\n")
+    with pytest.raises(MeasurementError):
+        datasheet.model_lines(str(tmp_path))

@@ -29,8 +29,9 @@ Three sign-off configurations, all run by CI (`make check`):
 - `signoff/rebanto.toml`: every row of the specification on the whole driver with **the drawn core extracted**
   from its layout (C only) and the input stage, which is not drawn, from its schematic. This is the "extracted"
   column below (signoff's own table says "on the schematic" for these rows because the input stage stays
-  schematic; the core's netlist in each run is the extracted one). Ends SIGNOFF OPEN: only model_agreement
-  (no model yet) is open.
+  schematic; the core's netlist in each run is the extracted one). It also holds the model bench (model),
+  which fits the behavioural model at each corner and judges model_agreement and oip3 on it, and the planted
+  fault that moves a model figure. Ends SIGNOFF PASS (`--release` too).
 - `signoff/rebanto_schematic.toml`: the rows the specification states on the schematic (mu_dm, mu_cm, kt,
   iq_tracking, supply_power), both cells from cells/ with their estimated wire loads; with the planted
   stabilization fault. Ends SIGNOFF PASS.
@@ -62,9 +63,9 @@ run ten fixed seeds. Shift: extracted minus schematic at the worst corner.
 | mu_cm_mismatch | > 1 | not run | 1.3812 (tt, 10 seeds) | - | met |
 | iq_tracking_mismatch | <= 15 % | not run | 7.54 % (tt, 10 seeds) | - | met |
 | compression_mismatch | <= 1 dB | not run | 0.90 dB (ss_hot, 10 seeds) | - | met |
-| model_agreement (model.gain_err_db) | <= 0.5 dB | - | - | - | pending: the model is not built |
+| model_agreement (model.gain_err_db; model against the extracted transistors) | <= 0.5 dB | - | 0.04 / 0.22 dB (ss_hot) | - | met (model) |
 | band_1db, 2.30-2.60 GHz (stretch) | <= 1 dB | 1.69 / 2.10 dB (ff_cold) | 1.27 / 1.70 dB (ff_cold) | -0.41 dB | missed (stretch, gates nothing) |
-| oip3 (stretch, model) | >= 12 dBm | - | - | - | not measured: the model is not built |
+| oip3 (stretch; the model fitted to the extracted transistors) | >= 12 dBm | - | 17.15 / 14.16 dBm (ss_hot) | - | met (model) |
 | drain_peak (own row, comp.vds_max_v) | <= 1.98 V | 1.69 / 1.84 V (ff_cold) | 1.69 / 1.84 V (ff_cold) | -0.002 V | met |
 | gate_drain_peak (own row, comp.vgd_max_v) | <= 1.98 V | 1.13 / 1.25 V (ff_cold) | 1.12 / 1.25 V (ff_cold) | -0.001 V | met |
 | bias_loop_pm (own row, loop.pm_deg) | >= 45 deg | 85.2 / 67.3 deg (ff_cold) | 86.5 / 71.4 deg (ff_cold) | +4.1 deg | met |
@@ -84,11 +85,28 @@ common-mode input resistance 24.1 ohm; mu_dm and mu_cm over 0.5-20 GHz 1.498 and
 to 1.023 from -40 to 85 C (I_rep at its nominal 125 uA); bias loop 60.8 MHz unity gain, 55.4 dB at 1 kHz; tran
 residual -88 dBc, kick ring-down (V1) -135 dB differential and -67 dB common mode. The drawn core alone
 (`signoff run signoff/rebanto_core.toml`): 42,365 um^2, 79 devices and 19 ports matched by LVS; 9.48 fF extracted
-from each output gate to its drain (`make coupling`, in CI: cgd_p_ff and cgd_n_ff; the allowance was 10 fF). What is not built yet stands in `signoff/pending`
-(CI prints it). Plots: `doc/sp_tt.png`, `doc/sp_ss_hot.png`, `doc/sp_ff_cold.png` (GT and Mu of the sp bench on
+from each output gate to its drain (`make coupling`, in CI: cgd_p_ff and cgd_n_ff; the allowance was 10 fF). What
+is unmet stands in `signoff/pending` (CI prints it): only the stretch row band_1db. Plots: `doc/sp_tt.png`, `doc/sp_ss_hot.png`, `doc/sp_ff_cold.png` (GT and Mu of the sp bench on
 the extracted core, `make plots`) and `doc/layout.png` (`make layout-png`). After a sign-off run of the three
 configurations, `make datasheet` draws `doc/plots/` (gt_mu, pout_gain, iq_temp, model_vs_transistors) from the run
 folders of `signoff run signoff/rebanto.toml` and regenerates the table of rows in `doc/datasheet.md`.
+
+## The model and the datasheet
+
+`model/rebanto_model.sv` is the behavioural model that transmitter simulations include: a timed real-number
+SystemVerilog model (source EMF in, voltage across the 100 ohm load out; an odd quintic AM-AM law held past its
+extremum or its fitted range, a second-order band-pass about its fitted centre, a group delay), run under
+Verilator. The model bench (`python3 -m rebanto.modelbench`, bench model in signoff/rebanto.toml) simulates the
+whole driver at each corner (AC gain in both inductor forms, and a 16-step transient power sweep at 2.45 GHz),
+fits the parameters (`rebanto/fit.py`), builds and runs the model, and prints gain_err_db (the model's gain
+against the transistors' AC transducer gain, the gain row's figure) and oip3_dbm (two tones of -20 dBm each on
+the model). Release run, extracted core: gain_err_db 0.039 dB at tt and at most 0.215 dB (ss_hot); oip3_dbm
+17.15 dBm at tt and at least 14.16 dBm (ss_hot). The planted fault `ind_shunt_loss_slip` (an extra zero in the
+shunt-loss inductor form's resistor) separates the transient law from the AC gain by about 4 dB and is caught
+by model_agreement. `make oip3-transistors` (outside CI) runs a two-tone transient on the extracted transistors
+at tt and compares its OIP3 with the model's (doc/oip3.md). `doc/datasheet.md` is the datasheet: pins,
+conditions, the table of every row with its source and run, power-up, area, how to use the model, plots; its
+tables and `doc/plots/` are regenerated by `make datasheet` after a sign-off run.
 
 The tran bench also kicks the p input through its 50 ohm source resistor in the tone-off window (20 mV, 1 ns, V1)
 and refuses the gain figure unless both the differential and the common-mode output ring down by 20 dB or more
@@ -100,14 +118,15 @@ output), on the extracted core, are in `doc/crossings.md`, written by `make cros
 
 Two commands; each installs what it needs (the Python packages in `requirements.txt`) on a fresh machine:
 
-    make sim      # the layout, then every bench at the typical corner (extracted core), then the results table
+    make sim      # the layout, then every bench at the typical corner (extracted core; the model bench too),
+                  # then the results table
     make check    # the tests, the layout, then the three sign-off runs and the pending list (CI, via .ci/run)
 
 Outside CI, `make crossings` runs the crossing corners (benches/crossings/crossings.toml, one `signoff sim` a bench
 and corner, about six minutes on 8 cores with the extracted core) and writes doc/crossings.md from them.
 
 The project needs these tools on PATH: ngspice 45, Magic (the kit's device generators draw the layout's devices),
-Python 3 with pip, a Python with the klayout module (`$PYTHON_EXE`, default python3), make, and `signoff`, the
+Verilator 5 (the model), Python 3 with pip, a Python with the klayout module (`$PYTHON_EXE`, default python3), make, and `signoff`, the
 sign-off command,
 which judges every row at every corner. Its last line decides: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list; `SIGNOFF FAIL` fails CI.
@@ -116,10 +135,13 @@ means that everything that failed is on the pending list; `SIGNOFF FAIL` fails C
 
     cells/     one block a file: rebanto_input, rebanto_output, rebanto_stab, rebanto_bias, rebanto_core,
                ind_q10 (Q-10 inductor, series- and shunt-loss forms), rebanto (top level: wiring and inductors)
-    benches/   plain ngspice decks: sp, kt, comp, iq, tran, loop, and the shared fixture; crossings/ holds the
-               crossing configuration and the comp crossing bench (outside CI)
-    rebanto/   the measurement package (mixed-mode S-parameters, Mu, K_T, tone fits, compression, Iq, the
-               crossing table)
+    benches/   plain ngspice decks: sp, kt, comp, iq, tran, loop, and the shared fixture; model/ holds the two
+               decks the model bench runs (ac, sweep); crossings/ holds the crossing configuration and the comp
+               crossing bench, oip3/ the transistors' two-tone run (both outside CI)
+    model/     rebanto_model.sv (the behavioural model) and rebanto_tb.sv (its harness), for Verilator
+    rebanto/   the measurement package (mixed-mode S-parameters, Mu, K_T, tone fits, compression, Iq, two-tone
+               intercept, the crossing table), the model's fit (fit), its bench (modelbench) and runner (model),
+               the datasheet's plots and tables (plots, datasheet)
     tests/     pytest for the measurements; tests/cases (written here), tests/faults (planted faults)
     layout/    core.py: the drawn core (klayout.db, placing cells from the kit's Magic device generators)
     signoff/   rebanto.toml, rebanto_schematic.toml, rebanto_core.toml, their locked limits copies, pending

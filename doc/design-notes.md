@@ -175,6 +175,25 @@ from the repository and are named only so that the history reads straight. Every
   what the drawn core adds. Shown by: `signoff run signoff/rebanto.toml` (extracted core): gain 11.60 dB at
   ss_hot, flatness at most 0.44 dB, mu_dm 1.3569 and K_T 1.3675 at ff_cold.
 
+## 21. A scratch run of the model's AC deck read 0.26 dB above the gain row
+- Seen: the model bench's AC deck, run by hand at ss_hot on the corner's header and extracted cells: 11.855 dB
+  (series-loss inductors) where `signoff sim signoff/rebanto.toml sp --corner ss_hot` prints 11.597 dB.
+- Cause: signoff runs ngspice with its own start-up file (SPICE_USERINIT_DIR: `ngbehavior=hsa`, which sets
+  the kit's `scale`); ngspice started by hand read no start-up file and sized the devices differently.
+- Fix: the model bench is a signoff command bench and runs its decks only there, with signoff's environment; it
+  refuses to run without SIGNOFF_DIR. Shown by: the same deck under signoff, 11.597 dB at ss_hot.
+
+## 22. The fitted law at ff_cold has no extremum
+- Seen: `signoff run --release signoff/rebanto.toml`, model bench at ff_cold: a1 4.74, a3 -15.4, a5 +48.0;
+  dy/du = a1 + 3 a3 u^2 + 5 a5 u^4 has no real root, so the model's saturation (held at the law's first
+  extremum) never acts, and past the 13 fitted steps (3 dB of compression) the fifth-order term would make the
+  model expand.
+- Cause: over the fitted range the driver's compression steepens and then eases; an odd quintic follows it
+  there (fit error 0.14 dB) but has no reason to stay bounded past it.
+- Fix: the model holds its law past umax, the largest drive fitted, as well as past the first extremum; the
+  bench passes umax. Shown by: tests/test_model.py (held at umax below and above the extremum); the rows at
+  2.45 GHz (small-signal gain, two tones of -20 dBm each) lie inside the fitted range and did not move.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
   corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
