@@ -6,6 +6,7 @@
 #   make lvs-netlist  the core's schematic without its estimated wire loads, for LVS and extraction
 #   make layout-png   doc/layout.png from the built layout ($(PYTHON) with matplotlib and klayout)
 #   make crossings   the crossing runs (outside CI), one signoff sim each, and their table doc/crossings.md
+#   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -14,7 +15,8 @@ SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core coupling
+.PHONY: setup sim test check signoff pending plots crossings layout lvs-netlist layout-png signoff-core coupling \
+  oip3-transistors
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -67,6 +69,15 @@ crossings: setup
 	  if [ -d build/signoff/crossings.sim.$$b/spec ]; then cp -r build/signoff/crossings.sim.$$b/spec build/crossings/$$b.$$c; fi; \
 	done
 	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)
+
+# Two-tone OIP3 (outside CI): the whole driver with the extracted core under two equal tones at tt
+# (benches/oip3/oip3.toml, bench twotone, about nine minutes), then the model bench at tt, then doc/oip3.md from both
+# run folders (python3 -m rebanto.oip3report), which fails when a figure of either run is missing.
+OIP3_CONFIG := benches/oip3/oip3.toml
+oip3-transistors: setup layout lvs-netlist
+	signoff sim $(OIP3_CONFIG) twotone --corner tt --samples 0
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) -m rebanto.oip3report
 
 # ---- drawn core (architecture, section 7)
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for

@@ -103,6 +103,9 @@ Two commands; each installs what it needs (the Python packages in `requirements.
 
 Outside CI, `make crossings` runs the crossing corners (benches/crossings/crossings.toml, one `signoff sim` a bench
 and corner, about six minutes on 8 cores with the extracted core) and writes doc/crossings.md from them.
+`make oip3-transistors` (outside CI) runs the two-tone bench (benches/oip3/oip3.toml, two equal tones at 2.445 and
+2.455 GHz, -20 and -14 dBm available each, extracted core, tt), then the model bench at tt, and writes doc/oip3.md
+with both OIP3 figures and their difference; it fails until the model bench exists.
 
 The project needs these tools on PATH: ngspice 45, Magic (the kit's device generators draw the layout's devices),
 Python 3 with pip, a Python with the klayout module (`$PYTHON_EXE`, default python3), make, and `signoff`, the

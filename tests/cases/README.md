@@ -9,6 +9,10 @@ reader is also tried on what the simulator writes:
   `wrdata_sched_padded.txt`: the same vector written from the transient plot, which ngspice pads to the length of
   that plot's scale with rows of unset memory (the reader must refuse it). Deck: `wrdata_tran.cir`.
 - `wrdata_sp.txt`: four complex S-parameter vectors of a 2-port (20 ohm series, 1 pF shunt). Deck: `wrdata_sp.cir`.
+- `oip3report/`: two run folders laid out as signoff keeps a bench's run at a corner, for the OIP3 comparison
+  (rebanto.oip3report): `twotone/` with the first line of its deck (`run.sp`), an excerpt of ngspice's `run.log`
+  and a `post.log` of round figures in the twotone post step's names; `model/` with a `run.log` whose deck printed
+  `oip3_dbm` and `gain_db`. Written by hand; they are not simulator output.
 
-Remake them with `ngspice -b wrdata_tran.cir` and `ngspice -b wrdata_sp.cir` in this folder (the padded rows
-differ from run to run).
+Remake the ngspice files with `ngspice -b wrdata_tran.cir` and `ngspice -b wrdata_sp.cir` in this folder (the
+padded rows differ from run to run).
