@@ -30,3 +30,7 @@ Hand-written cases (typed here, not simulated):
 - `model/tt/`, `model/ss_hot/`: `model_sweep.txt` and `model_band.txt` in the form that the model bench writes in
   its run folder (a header line `# pav_dbm pout_transistors_dbm pout_model_dbm`, resp.
   `# f_hz gt_transistors_db gt_model_db`, then rows); plausible made-up values, for tests/test_plots.py.
+- `oip3report/`: two run folders laid out as signoff keeps a bench's run at a corner, for the OIP3 comparison
+  (rebanto.oip3report): `twotone/` with the first line of its deck (`run.sp`), an excerpt of ngspice's `run.log`
+  and a `post.log` of round figures in the twotone post step's names; `model/` with a `run.log` whose deck printed
+  `oip3_dbm` and `gain_db`. Written by hand; they are not simulator output.
