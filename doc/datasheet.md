@@ -98,7 +98,8 @@ and Iq tracking at tt) shows that corner. model_agreement compares the model's g
 of one -30 dBm tone) with the transistors' AC transducer gain of the worse inductor form, the gain row's own
 figure; the model's law comes from a transient sweep with the shunt-loss form, which is 0.21 to 0.29 dB above
 the series-loss form in AC at every corner, and this is most of the worst difference, 0.22 dB at ss_hot. OIP3 is
-the model's, from two tones of -20 dBm available each (2.445 and 2.455 GHz). band_1db is a stretch row and is
+the model's, from two tones of -20 dBm available each (2.445 and 2.455 GHz); the transistors' at tt is 12.14
+dBm, 5.0 dB lower (Large signal, below). band_1db is a stretch row and is
 missed: two tuned nodes (interstage tank, output drain) make the band narrower than 300 MHz.
 
 ## Power, idle current and power-up
@@ -128,7 +129,16 @@ ss_hot, 7.04 dBm at tt, 7.52 dBm at ss_cold and 6.43 dBm at ff_cold (comp bench,
 output-device drain-source voltage at 3 dBm output is 1.84 V and the gate-drain voltage 1.25 V, both at ff_cold,
 below the device's 1.98 V.
 
-OIP3: OIP3_AT_TT_TEXT
+OIP3, two tones at 2.445 and 2.455 GHz. On the model (row oip3, -20 dBm available per tone): 17.15 dBm at tt,
+14.16 dBm at ss_hot, 18.04 dBm at ss_cold, 16.27 dBm at ff_cold (CI run). On the extracted transistors at tt
+(`make oip3-transistors`, outside CI, doc/oip3.md): **12.14 dBm** at -20 dBm per tone (IM3 -32.6 dBc) and
+14.85 dBm at -14 dBm per tone; IM3 rises 1.88 dB per dB of drive between the two, not 3. The model's OIP3 is
+5.0 dB above the transistors' at tt: read it as optimistic. The transistors' IM3 at -20 dBm per tone is about 7
+dB above what their own single-tone compression implies for a memoryless law (0.09 dB of gain lost at -20 dBm in
+the sweep, about -40 dBc), and their two-tone figures take about 100 ns to settle after the tones start (a window
+from 20 ns reads OIP3 0.29 dB high; the two-tone deck's settling study): the class-AB bias follows the 10 MHz envelope of two tones, a memory the model does not have
+(design notes 23). The stretch row is judged on the model, as the specification states it, and is met there; on
+the transistors at tt it is met by 0.14 dB.
 
 ## The behavioural model
 
@@ -170,7 +180,9 @@ and runs it from Python.
 
 The model's gain at 2.45 GHz agrees with the transistors' AC transducer gain within 0.22 dB at every corner (row
 model_agreement), and its large-signal curve and band with the transistors' within a few tenths of a dB
-(plot below). The planted fault `ind_shunt_loss_slip` (an extra zero in the shunt-loss inductor form's
+(plot below). Its two-tone intermodulation does not: at tt its OIP3 is 5.0 dB above the transistors' (Large
+signal, above), because it has no envelope memory; use it for gain, band and single-tone compression, and take
+IM3 from the transistors. The planted fault `ind_shunt_loss_slip` (an extra zero in the shunt-loss inductor form's
 resistor) lifts the transient law about 4 dB above the AC gain (4.14 dB at tt, 3.95 dB at ff_cold in
 `signoff sim` runs of the slip) and fails that row.
 

@@ -194,6 +194,19 @@ from the repository and are named only so that the history reads straight. Every
   bench passes umax. Shown by: tests/test_model.py (held at umax below and above the extremum); the rows at
   2.45 GHz (small-signal gain, two tones of -20 dBm each) lie inside the fitted range and did not move.
 
+## 23. The model's OIP3 stands 5 dB above the transistors'
+- Seen: `make oip3-transistors` at tt, extracted core, two tones at 2.445 and 2.455 GHz of -20 dBm available
+  each: OIP3 12.14 dBm (IM3 -32.6 dBc), 14.85 dBm at -14 dBm per tone, IM3 slope 1.88 dB/dB; the model bench at
+  tt, same tones: 17.15 dBm (IM3 -42.8 dBc).
+- Cause: the model is memoryless, its law taken from a single-tone sweep whose steps settle 5 ns. The
+  transistors' single-tone compression at -20 dBm (0.09 dB) implies about -40 dBc of IM3 for any memoryless law;
+  the two-tone IM3 is about 7 dB higher, and the two-tone figures take about 100 ns to settle after the tones
+  start (a window from 20 ns reads OIP3 0.29 dB high; the two-tone deck's settling study): the class-AB average current and the bias nodes follow the 10 MHz
+  envelope, which mixes with the tones. AM-PM is small (0.3 degrees at -20 dBm, 2 degrees at -10 dBm, tt sweep).
+- Fix: none yet. The datasheet states the model's OIP3 as optimistic and gives the transistors' figure. A model
+  with envelope memory (a bias state driven by the envelope through a fitted time constant) and a two-tone
+  transistor run per corner to fit it would close it; the two-tone transistor run takes about 9 minutes a corner.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
   corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
