@@ -100,7 +100,15 @@ def transistor_steps(folder):
 def report(twotone_dir, model_dir):
     """The text of doc/oip3.md."""
     steps, slope = transistor_steps(twotone_dir)
-    model_oip3 = need(read_figures(model_dir), "oip3_dbm", model_dir)
+    model_fig = read_figures(model_dir)
+    model_oip3 = need(model_fig, "oip3_dbm", model_dir)
+    model_pav = need(model_fig, "two_tone_pav_dbm", model_dir)
+    model_im3 = need(model_fig, "im3_dbc", model_dir)
+    model_pout = model_oip3 + model_im3 / 2.0      # OIP3 = P1 - IM3_dBc / 2
+    same = [st for st in steps if abs(st["pav"] - model_pav) < 0.05]
+    if not same:
+        raise MeasurementError(f"{model_dir}: the model's two tones ({model_pav:.2f} dBm each) match no drive step "
+                               f"of the transistors' run ({', '.join(format(st['pav'], '.2f') for st in steps)} dBm)")
     ours = f"`{TWOTONE_RUN}` ({twotone_dir}, {conditions(twotone_dir) or 'conditions not recorded'})"
     theirs = f"`{MODEL_RUN}` ({model_dir}, {conditions(model_dir) or 'conditions not recorded'})"
     lines = [
@@ -119,9 +127,10 @@ def report(twotone_dir, model_dir):
         lines.append(f"| transistors, extracted core | {s['pav']:.2f} | {s['pout']:.2f} | {s['gain']:.2f} | "
                      f"{s['im3']:.2f} | {s['im3_low']:.2f} / {s['im3_high']:.2f} | {s['oip3']:.2f} |")
     lines += [
-        f"| model | - | - | - | - | - | {model_oip3:.2f} |",
-        f"| model minus transistors, at {steps[0]['pav']:.0f} dBm | | | | | | {model_oip3 - steps[0]['oip3']:+.2f} |",
-        f"| model minus transistors, at {steps[1]['pav']:.0f} dBm | | | | | | {model_oip3 - steps[1]['oip3']:+.2f} |",
+        f"| model | {model_pav:.2f} | {model_pout:.2f} | {model_pout - model_pav:.2f} | {model_im3:.2f} | - | "
+        f"{model_oip3:.2f} |",
+        f"| model minus transistors, at {same[0]['pav']:.0f} dBm | | | | {model_im3 - same[0]['im3']:+.2f} | | "
+        f"{model_oip3 - same[0]['oip3']:+.2f} |",
         "",
         f"IM3 slope of the transistors from {steps[0]['pav']:.0f} to {steps[1]['pav']:.0f} dBm: {slope:.2f} dB per dB "
         "of drive (3 for a third-order product alone).",

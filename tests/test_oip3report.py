@@ -28,9 +28,10 @@ def test_report_from_both_runs(tmp_path):
     assert "make oip3-transistors" in text and "Generated file" in text
     assert "| transistors, extracted core | -20.00 | -4.25 | 15.75 | -33.00 | -37.25 / -38.00 | 12.25 |" in text
     assert "| transistors, extracted core | -14.00 | 1.00 | 15.00 | -28.00 | -27.50 / -27.00 | 15.00 |" in text
-    assert "| model | - | - | - | - | - | 13.50 |" in text
-    assert "| model minus transistors, at -20 dBm | | | | | | +1.25 |" in text
-    assert "| model minus transistors, at -14 dBm | | | | | | -1.50 |" in text
+    # the model's output from OIP3 = P1 - IM3_dBc / 2: 13.50 - 40 / 2 = -6.50 dBm, gain 13.50 dB
+    assert "| model | -20.00 | -6.50 | 13.50 | -40.00 | - | 13.50 |" in text
+    assert "| model minus transistors, at -20 dBm | | | | -7.00 | | +1.25 |" in text
+    assert "at -14 dBm | |" not in text      # the model is compared at its own drive only
     assert "1.75 dB per dB" in text
     assert f"`{oip3report.TWOTONE_RUN}`" in text and f"`{oip3report.MODEL_RUN}`" in text
     assert text.count("run at tt, 1.8 V, 27 C") == 2
@@ -38,7 +39,7 @@ def test_report_from_both_runs(tmp_path):
 
 def test_figures_are_read_from_run_and_post_logs():
     fig = oip3report.read_figures(str(CASE / "model"))
-    assert fig == {"gain_db": 15.75, "oip3_dbm": 13.5}
+    assert fig == {"gain_db": 15.75, "oip3_dbm": 13.5, "two_tone_pav_dbm": -20.0, "im3_dbc": -40.0}
     assert oip3report.read_figures(str(CASE / "twotone"))["oip3_s1_dbm"] == 15.0
 
 
@@ -94,4 +95,12 @@ def test_steps_out_of_order_fail(tmp_path):
     log = twotone / "post.log"
     log.write_text(log.read_text().replace("pav_s1_dbm = -14.0", "pav_s1_dbm = -26.0"))
     with pytest.raises(MeasurementError, match="not in order of drive"):
+        oip3report.report(str(twotone), str(model))
+
+
+def test_model_drive_matching_no_step_fails(tmp_path):
+    twotone, model = copy_case(tmp_path)
+    log = model / "run.log"
+    log.write_text(log.read_text().replace("two_tone_pav_dbm = -2.000000e+01", "two_tone_pav_dbm = -1.700000e+01"))
+    with pytest.raises(MeasurementError):
         oip3report.report(str(twotone), str(model))
