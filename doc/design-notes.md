@@ -221,3 +221,8 @@ from the repository and are named only so that the history reads straight. Every
 - The drawn core is 229 um x 185 um (42,365 um^2), above the 200 um x 200 um (40,000 um^2) budget; no figure
   binds it. Current density in the drawn straps (drain bars 0.6 um of metal 2 with 0.7 um of metal 3 a row,
   about 3 mA peak a row at 3 dBm) is not checked by any run.
+- The transient figures move with ngspice's largest time step: in the two-tone deck (tt, extracted core) the gain
+  at -14 dBm per tone reads 15.165, 15.388 and 15.546 dB at 10, 2.5 and 1.25 ps, and OIP3 at -20 dBm per tone
+  11.995, 12.140 and 12.162 dBm. The comp, tran and model sweep decks run at 4 ps; how far their compression and
+  the model's law move at 1.25 ps is not measured. The small-signal agreement (model_agreement, 0.04 dB at tt)
+  says the low-drive steps are close.
