@@ -265,7 +265,8 @@ def _name_values(path, names, what):
 def model_lines(build_dir):
     """The table rows of the model's parameters and figures at each corner, from the model bench's run folders
     (model_params.txt, and command.log for its printed figures)."""
-    lines = []
+    lines = ["| corner | a1 | a3 (1/V^2) | a5 (1/V^4) | umax (V) | f0 (GHz) | q | tau (ps) | model GT (dB) | AC GT (dB) "
+             "| OIP3 (dBm) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in MODEL_CORNERS:
         run = os.path.join(build_dir, "rebanto", "spec", "model", corner)
         p = _name_values(os.path.join(run, "model_params.txt"), MODEL_PARAMS, "the model's parameters")

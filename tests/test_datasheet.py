@@ -193,6 +193,8 @@ def test_model_lines_one_row_a_corner(tmp_path):
     for corner in datasheet.MODEL_CORNERS:
         _model_run(tmp_path, corner, figures={"oip3_dbm": {"tt": 17.15, "ss_hot": 14.16}.get(corner, 16.0)})
     lines = datasheet.model_lines(str(tmp_path)).splitlines()
+    assert lines[0].startswith("| corner | a1 |") and lines[1].startswith("|---|")
+    lines = lines[2:]
     assert [ln.split("|")[1].strip() for ln in lines] == list(datasheet.MODEL_CORNERS)
     tt = [c.strip() for c in lines[0].split("|")[1:-1]]
     assert tt == ["tt", "3", "-4", "2", "0.6", "2.4570", "4.400", "26.0", "15.94", "15.90", "17.15"]

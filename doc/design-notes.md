@@ -196,7 +196,7 @@ from the repository and are named only so that the history reads straight. Every
 
 ## 23. The model's OIP3 stands 5 dB above the transistors'
 - Seen: `make oip3-transistors` at tt, extracted core, two tones at 2.445 and 2.455 GHz of -20 dBm available
-  each: OIP3 12.14 dBm (IM3 -32.6 dBc), 14.85 dBm at -14 dBm per tone, IM3 slope 1.88 dB/dB; the model bench at
+  each: OIP3 12.14 dBm (IM3 -32.6 dBc), 14.84 dBm at -14 dBm per tone, IM3 slope 1.88 dB/dB; the model bench at
   tt, same tones: 17.15 dBm (IM3 -42.8 dBc).
 - Cause: the model is memoryless, its law taken from a single-tone sweep whose steps settle 5 ns. The
   transistors' single-tone compression at -20 dBm (0.09 dB) implies about -40 dBc of IM3 for any memoryless law;
