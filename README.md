@@ -100,7 +100,7 @@ Verilator. The model bench (`python3 -m rebanto.modelbench`, bench model in sign
 whole driver at each corner (AC gain in both inductor forms, and a 16-step transient power sweep at 2.45 GHz),
 fits the parameters (`rebanto/fit.py`), builds and runs the model, and prints gain_err_db (the model's gain
 against the transistors' AC transducer gain, the gain row's figure) and oip3_dbm (two tones of -20 dBm each on
-the model). CI run (`signoff run signoff/rebanto.toml`, extracted core; the release run gave the same): gain_err_db 0.039 dB at tt and at most 0.215 dB (ss_hot); oip3_dbm
+the model). CI run (`signoff run signoff/rebanto.toml`, extracted core; `signoff run --release` on this tree also passed): gain_err_db 0.039 dB at tt and at most 0.215 dB (ss_hot); oip3_dbm
 17.15 dBm at tt and at least 14.16 dBm (ss_hot). The planted fault `ind_shunt_loss_slip` (an extra zero in the
 shunt-loss inductor form's resistor) separates the transient law from the AC gain by about 4 dB and is caught
 by model_agreement. `make oip3-transistors` (outside CI) runs a two-tone transient on the extracted transistors

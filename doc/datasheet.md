@@ -12,8 +12,8 @@ with the input stage from its schematic), **schematic** (both blocks from cells/
 otherwise the runs are the three of CI (`make check`: `signoff run signoff/rebanto.toml`, `signoff run
 signoff/rebanto_schematic.toml`, `signoff run signoff/rebanto_core.toml`) on this tree in a clean clone, each of
 which ended `SIGNOFF PASS`; the table of rows, the model's table and the plots were generated from their run
-folders by `make datasheet`. `signoff run --release` on each configuration, run once on this design before the
-model's fitted-range hold was added (design notes 22), also ended `SIGNOFF PASS` with the same row figures.
+folders by `make datasheet`. `signoff run --release` on each configuration of this tree, in the same clone after CI,
+also ended `SIGNOFF PASS` (as it did once before the model's fitted-range hold was added, design notes 22).
 Corners: tt (1.8 V, 27 C, typical), ss_hot (ss, 1.62 V, 85 C, low R, high C), ss_cold (ss, 1.62 V, -40 C, low R,
 high C), ff_cold (ff, 1.98 V, -40 C, high R, low C); mismatch rows run ten fixed seeds.
 
