@@ -1,4 +1,4 @@
-"""Reading the data files that the bench decks write with ngspice `wrdata`.
+"""Reading the data files that the bench decks write with ngspice `wrdata`, and the figures that a run printed.
 
 `wrdata FILE v1 v2 ...` writes one row per point; for each vector in turn the row holds the vector's scale
 (frequency or time) and then its value: one column for a real vector, two (real, imaginary) for a complex one.
@@ -10,7 +10,9 @@ from 1): a missing or empty file, a wrong column count, a token that is not a nu
 repeated scale column that disagrees with the first, a scale that does not increase.
 """
 
+import math
 import os
+import re
 
 import numpy as np
 
@@ -137,3 +139,53 @@ def read_schedule(path, names):
             f"{label}: {len(values)} rows, expected {len(names)} ({', '.join(names)}); write the schedule vector "
             f"in a plot of its own (setplot new) so that no scale longer than the vector pads it")
     return dict(zip(names, (float(v) for v in values)))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# figures that a run printed: signoff keeps a bench's run at a corner in a folder holding the deck's output
+# (run.log), its post step's (post.log), or a command bench's (command.log); each `name = number` line is a figure
+
+FIGURE_LOGS = ("run.log", "post.log", "command.log")
+FIGURE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
+ERROR_RE = re.compile(r"^\s*(error:|Error\b)")
+
+
+def read_figures(folder):
+    """{name: value} of every `name = number` line in the run folder's logs; refuses a missing folder or log, an
+    error line, and a name printed with two different values."""
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"{folder}: no run folder (run the bench first)")
+    found, logs = {}, [name for name in FIGURE_LOGS if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise MeasurementError(f"{folder}: none of {', '.join(FIGURE_LOGS)} is there")
+    for log in logs:
+        path = os.path.join(folder, log)
+        with open(path, errors="replace") as handle:
+            for line_no, line in enumerate(handle, start=1):
+                if ERROR_RE.match(line):
+                    raise MeasurementError(f"{path}: line {line_no}: {line.strip()}")
+                m = FIGURE_RE.match(line)
+                if not m:
+                    continue
+                try:
+                    value = float(m.group(2))
+                except ValueError:
+                    if log == "run.log":
+                        continue        # ngspice's own lines, such as `temp = 27.0C`, are no figures
+                    raise MeasurementError(f"{path}: line {line_no}: {m.group(2)!r} is not a number") from None
+                name = m.group(1).lower()
+                if name in found and found[name][0] != value:
+                    raise MeasurementError(f"{path}: line {line_no}: {name} printed again as {value!r}, first "
+                                           f"{found[name][0]!r} ({found[name][1]})")
+                found.setdefault(name, (value, f"{log}, line {line_no}"))
+    return {name: value for name, (value, _) in found.items()}
+
+
+def need(figures, name, folder):
+    """figures[name], refused when it was not printed or is not finite."""
+    if name not in figures:
+        raise MeasurementError(f"{folder}: no figure {name} was printed")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise MeasurementError(f"{folder}: {name} is {value!r}, not a finite number")
+    return value

@@ -13,12 +13,11 @@ naming its run and its source. A figure that is missing, printed twice with two 
 step that printed an error, or a missing folder stops it with MeasurementError (exit 1) and no file is written.
 """
 
-import math
 import os
-import re
 import sys
 
 from . import MeasurementError
+from .io import need, read_figures
 
 GENERATOR = "python3 -m rebanto.oip3report"
 TWOTONE_RUN = "signoff sim benches/oip3/oip3.toml twotone --corner tt --samples 0"
@@ -26,53 +25,10 @@ MODEL_RUN = "signoff sim signoff/rebanto.toml model --corner tt --samples 0"
 TWOTONE_DIR = "build/signoff/oip3.sim.twotone/spec/twotone/tt"
 MODEL_DIR = "build/signoff/rebanto.sim.model/spec/model/tt"
 OUT = "doc/oip3.md"
-LOGS = ("run.log", "post.log", "command.log")
-FIGURE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
-ERROR_RE = re.compile(r"^\s*(error:|Error\b)")
 # the twotone post step's figures: the smallest drive unsuffixed, the next with _s1 (rebanto.twotone.figures)
 STEP_KEYS = ("pav", "pout", "gain", "im3", "im3_low", "im3_high", "oip3")
 STEP_UNITS = {"pav": "dbm", "pout": "dbm", "gain": "db", "im3": "dbc", "im3_low": "dbm", "im3_high": "dbm",
               "oip3": "dbm"}
-
-
-def read_figures(folder):
-    """{name: value} of every `name = number` line in the run folder's logs; refuses a missing folder or log, an
-    error line, and a name printed with two different values."""
-    if not os.path.isdir(folder):
-        raise MeasurementError(f"{folder}: no run folder (run the bench first)")
-    found, logs = {}, [name for name in LOGS if os.path.isfile(os.path.join(folder, name))]
-    if not logs:
-        raise MeasurementError(f"{folder}: none of {', '.join(LOGS)} is there")
-    for log in logs:
-        path = os.path.join(folder, log)
-        with open(path, errors="replace") as handle:
-            for line_no, line in enumerate(handle, start=1):
-                if ERROR_RE.match(line):
-                    raise MeasurementError(f"{path}: line {line_no}: {line.strip()}")
-                m = FIGURE_RE.match(line)
-                if not m:
-                    continue
-                try:
-                    value = float(m.group(2))
-                except ValueError:
-                    if log == "run.log":
-                        continue        # ngspice's own lines, such as `temp = 27.0C`, are no figures
-                    raise MeasurementError(f"{path}: line {line_no}: {m.group(2)!r} is not a number") from None
-                name = m.group(1).lower()
-                if name in found and found[name][0] != value:
-                    raise MeasurementError(f"{path}: line {line_no}: {name} printed again as {value!r}, first "
-                                           f"{found[name][0]!r} ({found[name][1]})")
-                found.setdefault(name, (value, f"{log}, line {line_no}"))
-    return {name: value for name, (value, _) in found.items()}
-
-
-def need(figures, name, folder):
-    if name not in figures:
-        raise MeasurementError(f"{folder}: no figure {name} was printed")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise MeasurementError(f"{folder}: {name} is {value!r}, not a finite number")
-    return value
 
 
 def conditions(folder):
