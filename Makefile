@@ -109,7 +109,7 @@ oip3-transistors: setup layout lvs-netlist
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) -m rebanto.oip3report
 
-# ---- drawn core (architecture, section 7)
+# ---- drawn core
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for
 # the kit's device generators; it writes build/layout/rebanto_core.gds. layout-png draws doc/layout.png from it.
 CORE_CONFIG := signoff/rebanto_core.toml
@@ -122,12 +122,12 @@ layout:
 	$(PYTHON_EXE) layout/core.py
 
 # The netlist that LVS and extraction match: the core's blocks in one file, without the estimated wire loads
-# (every capacitor whose instance name starts with Cw) and without the .include lines.
+# (every element whose instance name starts with Cw, Rw or Lw) and without the .include lines.
 lvs-netlist: $(LVS_NETLIST)
 $(LVS_NETLIST): $(CORE_CELLS) Makefile
 	@mkdir -p $(@D)
-	{ echo "* rebanto_core for LVS: made by make lvs-netlist from $(CORE_CELLS); estimated wire loads (Cw*) left out"; \
-	  sed -e '/^\.include/d' -e '/^[Cc][Ww]/d' $(CORE_CELLS); } > $@
+	{ echo "* rebanto_core for LVS: made by make lvs-netlist from $(CORE_CELLS); estimated wire loads (Cw*, Rw*, Lw*) left out"; \
+	  sed -e '/^\.include/d' -e '/^[CcRrLl][Ww]/d' $(CORE_CELLS); } > $@
 
 layout-png: layout
 	$(PYTHON) layout/core.py --png

@@ -8,12 +8,14 @@ iq_core: quiescent current of the drawn core alone from -40 to 85 C, typical cor
 * transient settles for 300 ns, Iq is the chokes' DC current averaged over the next 100 ns, and the post step
 * (python3 -m rebanto.post iq) prints iq_dev_pct, iq_ma, Iq / (N I_rep) at each temperature and pdc_idle_mw.
 .include ../cells/ind_q10.spice
+.include ../cells/rebanto_wires.spice
 .include ../cells/rebanto_core.spice
 .include fixture.sp
 Vsup vsup 0 {vdd}
-Xcore dp dn gp gn drp drn outp outn lfp lfn iref vg vg vb_tail vb_casc vb_in vdd vdd_d vss rebanto_core
-Xlcp drp vdd_d ind_q10 l=14n form={lform}
-Xlcn drn vdd_d ind_q10 l=14n form={lform}
+Xcore dp dn gp gn drp drn outp outn lfp lfn iref vg vg vb_tail vb_casc vb_in vddc vdd_d vss vsp vsn rebanto_core
+Xw vddc vdd_d drp drn vsp vsn vdd vdd_dp vdd_dn drp_l drn_l vss rebanto_wires
+Xlcp drp_l vdd_dp ind_q10 l=14n form={lform}
+Xlcn drn_l vdd_dn ind_q10 l=14n form={lform}
 Xllp lfp vss ind_q10 l=68n form={lform}
 Xlln lfn vss ind_q10 l=68n form={lform}
 Xltp dp vdd ind_q10 l=7.5n form={lform}

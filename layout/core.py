@@ -2,26 +2,34 @@
 
 Run by `make layout` with $PYTHON_EXE (which has klayout.db); Magic (on PATH) draws the device cells with the
 kit's generators (sky130A.tcl) into build/layout/dev_*.gds; this script places them, draws every wire as a
-named rectangle, labels one pin per port on metal in the top cell and writes build/layout/rebanto_core.gds and
-build/layout/wires.txt (every wire's name and box). `layout/core.py --png` (make layout-png) draws
-doc/layout.png from the built GDS. The wiring of the bias block is a fixed scheme (a track per net, a stub per
-terminal), not a router.
+named rectangle, labels the pins on metal in the top cell and writes build/layout/rebanto_core.gds,
+build/layout/wires.txt (every wire's name and box) and build/layout/dc_paths.txt (the DC path segments, read by
+rebanto.em), prints each DC path's drawn resistance and stops when cells/rebanto_wires.spice does not carry it.
+`layout/core.py --png` (make layout-png) draws doc/layout.png from the built GDS. The wiring of the bias block is
+a fixed scheme (a track per net, a stub per terminal), not a router.
 
-Floorplan (architecture, section 7): mirror-symmetric about x = 0, p side left, n side right, RF bottom to top
-in each half: dp/dn at the bottom edge into Cc, the gate network (Rb, Rg-Cg), the output device's four rows,
-the drain spine up through the resistor band (Rch, Rd, Rs) to Cout, outp/outn, Rlf and lfp/lfn at the top
-edge. The replica XMr sits on the centre line between the two output devices; the bias block fills the p half's
-middle column, its vg capacitor the n half's; Cd (vdd_d) and Cs (sx) are the outer columns with the vdd_d
-pin on the left side and the vdd pin on the right. A vss ring with substrate taps runs round the core.
+Floorplan: mirror-symmetric about x = 0, p side left, n side right, RF bottom to top in each half: dp/dn at the
+bottom edge into Cc, the gate network (Rb, Rg-Cg), the output device's four rows under their source plate (m4),
+the drain spine up through the resistor band (Rch, Rs) to Cout, and the top band with the half's drp, vdd_d and
+vdd pins, the drain feed Rd and Rlf. Each half's sources leave on their own strap to their own vss pin at the
+bottom edge. The replica XMr sits on the centre line between the two output devices; the bias block fills the p
+half's middle column, its vg capacitor the n half's; Cd (vdd_d) and Cs (sx) are the outer columns. A vss ring
+with substrate taps runs round the core.
 """
+import math
 import os
+import re
 import subprocess
 import sys
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from rebanto import em  # noqa: E402  (pure Python: the limits and resistances of the DC path table)
+
 OUT = os.path.join(ROOT, "build", "layout")
+PDK_DEFAULT = "/opt/pdk"              # where the kit is installed on this project's machines
 
 # ---------------------------------------------------------------------------------------------------------------
 # Sizes, from cells/ (rebanto_output, rebanto_stab, rebanto_bias): a change there is a one-line edit here.
@@ -35,7 +43,7 @@ CG_SIDE = 10.0                       # Cg, one 10 um unit per side
 # generator's strip at exactly 0.5 um fails Magic's own P+poly.1a (a 0.01 um sliver), at 0.51 it is clean.
 RES = {
     "Rb": (0.35, 4.5, 1), "Rg": (5.73, 0.51, 2), "Rlf": (2.85, 0.51, 1),
-    "Rd": (5.73, 1.2, 3), "Rs": (5.73, 0.51, 3), "Rch": (5.73, 1.3, 2),
+    "Rd": (5.73, 1.2, 3), "Rs": (5.73, 0.51, 3), "Rch": (5.73, 2.0, 2),
     "Rf": (0.35, 9.08, 1), "Rpd": (0.35, 11.9, 1), "Rh": (0.35, 13.5, 1), "Rc": (0.35, 8.09, 1),
     "Rt": (1.41, 9.82, 2),           # XRt (l = 19.64) as two strips in series, joined at their top heads
 }
@@ -66,16 +74,17 @@ BIAS_MOS = [
 # ---------------------------------------------------------------------------------------------------------------
 # Layers (sky130 GDS numbers) and the via rules used here: cut size, cut space, enclosure by lower/upper metal.
 LY = {"li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "v1": (68, 44), "m2": (69, 20), "v2": (69, 44),
-      "m3": (70, 20), "v3": (70, 44), "m4": (71, 20), "bnd": (235, 4)}
-LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+      "m3": (70, 20), "v3": (70, 44), "m4": (71, 20), "v4": (71, 44), "m5": (72, 20), "bnd": (235, 4)}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 VIA = {"v1": ("m1", "m2", 0.15, 0.17, 0.055, 0.085), "v2": ("m2", "m3", 0.20, 0.20, 0.065, 0.085),
-       "v3": ("m3", "m4", 0.20, 0.20, 0.065, 0.09)}
-STACK = ["m1", "v1", "m2", "v2", "m3", "v3", "m4"]
+       "v3": ("m3", "m4", 0.20, 0.20, 0.065, 0.09), "v4": ("m4", "m5", 0.80, 0.80, 0.31, 0.31)}
+STACK = ["m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5"]
 
 
 def magic_devices(specs):
     """Draw every device cell with the kit's Magic generators (sky130A.tcl), one GDS each; returns cell names."""
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    pdk = os.environ.get("PDK_ROOT", PDK_DEFAULT)
+    rc = os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     tcl = [f"set out [open {OUT}/devices.txt w]"]
     for key, (gen, params) in specs.items():
         p = " ".join(f"{k} {v}" for k, v in params.items())
@@ -88,8 +97,9 @@ def magic_devices(specs):
     tcl += ["close $out", "quit -noprompt"]
     with open(os.path.join(OUT, "devices.tcl"), "w") as f:
         f.write("\n".join(tcl) + "\n")
+    # the kit's start-up file reads PDK_ROOT itself: hand it the default where the caller has none
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, os.path.join(OUT, "devices.tcl")],
-                       cwd=OUT, capture_output=True, text=True, timeout=600)
+                       cwd=OUT, capture_output=True, text=True, timeout=600, env=dict(os.environ, PDK_ROOT=pdk))
     log = r.stdout + r.stderr
     with open(os.path.join(OUT, "magic.log"), "w") as f:
         f.write(log)
@@ -133,6 +143,16 @@ class Layout:
         self.top = self.ly.create_cell("rebanto_core")
         self.L = {k: self.ly.layer(*v) for k, v in LY.items()}
         self.wires = []
+        self.dc = []                     # DC path segments (rebanto.em.Segment), written to dc_paths.txt
+        self.strap_nh = {}               # each half's source strap inductance, estimated from its size
+
+    def metal(self, path, name, layer, width, length, share=1.0):
+        """Record a metal run of a DC path: width across the current, length along it (um)."""
+        self.dc.append(em.Segment(path, name, layer, width_um=width, length_um=length, share=share))
+
+    def cut(self, path, name, layer, n, share=1.0):
+        """Record a cut array of n cuts of a DC path."""
+        self.dc.append(em.Segment(path, name, layer, cuts=n, share=share))
 
     def box(self, name, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (self.snap(v) for v in (x0, y0, x1, y1))
@@ -147,12 +167,14 @@ class Layout:
     def via(self, name, lo, hi, b):
         """Metal pads on every layer from lo to hi over box b, with cut arrays filling b between them."""
         i0, i1 = STACK.index(lo), STACK.index(hi)
+        n = {}
         for k in range(i0, i1 + 1):
             lay = STACK[k]
             if lay.startswith("v"):
-                self.cuts(lay, b)
+                n[lay] = self.cuts(lay, b)
             else:
                 self.box(name, lay, b.left, b.bottom, b.right, b.top)
+        return n
 
     def cuts(self, v, b):
         """Cut array filling b: enclosure e_max where the box allows it, else e_min on one axis only."""
@@ -170,6 +192,7 @@ class Layout:
             for j in range(ny):
                 x, y = x0 + i * (s + sp), y0 + j * (s + sp)
                 self.top.shapes(self.L[v]).insert(db.DBox(x, y, x + s, y + s))
+        return nx * ny
 
     def snap(self, v):
         return round(v / 0.005) * 0.005
@@ -230,6 +253,10 @@ class Mos(Dev):
         self.bot_pads = sorted([b for b in inner if b.top < d.bottom], key=lambda b: b.left)
         self.ring_m1 = [b for b in m1 if b not in self.strips + inner]
 
+    def mcons(self, strip):
+        """The number of mcon cuts that the generator drew on a diffusion strip (local coordinates)."""
+        return sum(1 for b in self.boxes("mcon") if strip.contains(b.center()))
+
 
 # ---------------------------------------------------------------------------------------------------------------
 # Floorplan (um). The n half is drawn at x = +u, the p half mirrored at x = -u; y runs bottom (RF in) to top.
@@ -246,7 +273,18 @@ Y_BUS = {"vdd_d": (101.6, 103.4), "vdd": (103.9, 105.7), "sx": (106.2, 107.2)}  
 U_DRAIN = (C2 + 0.5, C2 + 3.5)        # drain spine (m3), inner side of the rows
 GSP = (C2 + 29.1, C2 + 30.1)          # gate spine (m1), outer side of the rows
 U_ROW = C2 + 5.0                      # rows' inner edge
-U_VSS = (C2 + PX + 1.0, C2 + PX + 4.4)   # source strap (m2 + m3) in the gap, down to the ring
+U_VSS = (C2 + PX + 1.0, C2 + PX + 4.4)   # source strap (m2 + m3) in the gap, down to the half's vss pin
+U_VSS4 = (C2 + PX - 0.4, C2 + PX + 4.75)  # its m4, 0.4 um clear of Cc's top plate and the bias tracks' ends
+U_DRAIN4 = 1.0                        # the drain spine's m4 reaches from here to the spine's outer edge
+D3_HALF = 0.2                         # half width of each row's m3 drain bar, 0.3 um clear of the source pads
+SRC_STACK_EVERY = 2                   # a via2 + via3 stack on the source bars every second gap between strips
+# top band (between the r5 MIM row and the ring), from the centre line out: drp tab, vdd_d tab, the out tab (m4,
+# over the vdd_d tab), the feed Rd under the vdd tab, the links down the gap between the Cout columns, Rlf
+U_DRP = (1.0, 10.5)
+U_VDDD = (11.0, 27.3)
+U_RD, Y_RD = 37.5, YT - RING_W - 3.75
+U_LINK_VDDD, U_LINK_VDD = (39.7, 40.7), (42.0, 43.0)    # 1.2 um from the Cout plates, 1.34 um from their capm
+Y_FEED_LO = Y_MIM[4] + 16.4           # the vdd_d plate's lower edge, 1.2 um over the r5 plates
 RING_C = RING_IN + RING_W / 2
 TAPS = {"tap_h": (round(2 * RING_C - 2.0, 2), 0), "tap_v": (round(YT - 5.0, 2), 0)}
 
@@ -262,8 +300,11 @@ class Half:
         return self.lay.box(f"{name}_{self.k}", layer, self.s * u0, y0, self.s * u1, y1)
 
     def V(self, name, lo, hi, u0, y0, u1, y1):
-        b = db.DBox(min(self.s * u0, self.s * u1), min(y0, y1), max(self.s * u0, self.s * u1), max(y0, y1))
-        self.lay.via(f"{name}_{self.k}", lo, hi, b)
+        return self.lay.via(f"{name}_{self.k}", lo, hi, self.box_u(u0, y0, u1, y1))
+
+    def box_u(self, u0, y0, u1, y1):
+        """A box in top coordinates from the half's own (u, y)."""
+        return db.DBox(min(self.s * u0, self.s * u1), min(y0, y1), max(self.s * u0, self.s * u1), max(y0, y1))
 
     def place(self, key, u, y, flip=False, rot=0, cls=Dev):
         """flip mirrors the cell about its own vertical axis (before the half's mirror)."""
@@ -329,6 +370,7 @@ def draw_half(lay, names, s):
         rows.append(h.place("out_row", U_ROW + lay.ly.cell(names["out_row"]).dbbox().width() / 2, y, cls=Mos))
     gsp = GSP                             # gate spine (m1), outer side
     top_g = 0.0
+    src_stacks = []                       # (via2, via3) cut counts of each source stack
     for r, m in enumerate(rows):
         w = mos_wire(lay, m, f"xm{k}{r}", [("S", 0.46, 0.9), ("D", -0.3, 0.3), ("S", -0.9, -0.46)],
                      d_exit=h.u(U_DRAIN[1]), s_exit=h.u(U_VSS[0] + 1))
@@ -342,21 +384,69 @@ def draw_half(lay, names, s):
             h.B(f"g_jumper{r}{key}", "m2", uo - 0.32, y0, gsp[1], y1)
             h.V(f"g_spine_v1_{r}{key}", "m1", "m2", gsp[0], y0, gsp[1], y1)
             top_g = max(top_g, y1)
-        # drain bar doubled on m3 with via2 along it
+        # drain bar doubled on m3 (narrow enough for the source pads beside it), via2 along the row and over
+        # the spine
         d = w["D"][0]
-        h.B(f"d_bar3_{r}", "m3", U_DRAIN[0], d.bottom - 0.05, abs(d.right) if s > 0 else abs(d.left), d.top + 0.05)
-        lay.cuts("v2", db.DBox(d.left + 0.3, d.bottom, d.right - 0.3, d.top))
-        # guard ring (vss): its outer side's m1 to the source bars that cross it, through via1
-        side = max((m.T(b) for b in m.ring_m1), key=lambda b: abs(b.center().x))
-        uc = abs(side.center().x)
+        yd = d.center().y
+        ext = [abs(v) for st in map(m.T, m.strips) for v in (st.left, st.right)]
+        strips_x = (min(ext), max(ext))           # the strips' inner and outer edge, in u
+        h.B(f"d_bar3_{r}", "m3", U_DRAIN[0], yd - D3_HALF, strips_x[1], yd + D3_HALF)
+        n_row = lay.cuts("v2", h.box_u(U_DRAIN[1] + 0.5, yd - 0.3, strips_x[1] - 0.3, yd + 0.3))
+        row_len = (strips_x[1] - strips_x[0]) / 3 + (strips_x[0] - U_DRAIN[1])   # fed along the row, then out
+        g2, g3 = 0.6 / em.SHEET_OHM["m2"], 2 * D3_HALF / em.SHEET_OHM["m3"]       # conductance per um of each bar
+        lay.metal(f"drain_rows_{k}", "d_bar", "m2", 0.6, row_len, g2 / (g2 + g3) / OUT_ROWS)
+        lay.metal(f"drain_rows_{k}", "d_bar", "m3", 2 * D3_HALF, row_len, g3 / (g2 + g3) / OUT_ROWS)
+        lay.cut(f"drain_rows_{k}", "d_bar_v2", "v2", n_row, g2 / (g2 + g3) / OUT_ROWS)   # m2's share up to m3
+        # sources: via2 + via3 stacks along both source bars up to the source plate (m4) over the rows; the
+        # stacks sit between the source strips' via1 pads
+        xs = [m.T(st).center().x for i, st in enumerate(m.strips) if i % 2 == 0]
         for sb in w["S"]:
-            lay.cuts("v1", h.B(f"ring_v1pad{r}", "m1", uc - 0.15, sb.bottom, uc + 0.15, sb.top))
+            yc = sb.center().y
+            for j in range(0, len(xs) - 1, SRC_STACK_EVERY):
+                xm = (xs[j] + xs[j + 1]) / 2       # over the drain strip between two source strips
+                pad = lay.box(f"src_pad{r}_{k}", "m3", xm - 0.395, yc - 0.165, xm + 0.395, yc + 0.165)   # 2 + 2 cuts
+                n2, n3 = lay.cuts("v2", pad), lay.cuts("v3", pad)
+                src_stacks.append((n2, n3))
+        # the row's strips: five mcon and the via1 of each strip (an inner strip serves two fingers)
+        for i, st in enumerate(m.strips):
+            role = f"source_rows_{k}" if i % 2 == 0 else f"drain_rows_{k}"
+            if r == 0 and i in (2, 3):          # one inner strip of each kind stands for all in parallel
+                lay.cut(role, "strip_mcon", "mcon", m.mcons(m.strips[i]), 2 / (OUT_ROWS * OUT_NF))
+                lay.cut(role, "strip_v1", "v1", 2 if i % 2 == 0 else 1, 2 / (OUT_ROWS * OUT_NF))
     h.B("g_spine", "m1", gsp[0], Y_MIM[0] + 22.0, gsp[1], top_g)
-    h.B("d_spine", "m3", U_DRAIN[0], Y_ROW0 - 2, U_DRAIN[1], Y_MIM[3] - 14)
-    h.B("vss_strap_m3", "m3", U_VSS[0], 0.5, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
-    h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
-    h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], Y_ROW0 + 3 * ROW_PITCH + 1.2)
-    h.V("vss_strap_ring_v2", "m2", "m3", U_VSS[0], 0.5, U_VSS[1], RING_W - 0.1)
+    # source stacks, then the source plate (m4) over the rows and the gap to the strap
+    n_st = len(src_stacks)
+    lay.cut(f"source_rows_{k}", "stack_v2", "v2", src_stacks[0][0], 1 / n_st)
+    lay.cut(f"source_rows_{k}", "stack_v3", "v3", src_stacks[0][1], 1 / n_st)
+    y_rows = (Y_ROW0 - 2.3, Y_ROW0 + (OUT_ROWS - 1) * ROW_PITCH + 2.4)
+    h.V("src_plate", "m4", "m5", U_ROW - 0.2, y_rows[0], U_VSS4[1], y_rows[1])      # m4 and m5, via4 between
+    for layer in ("m4", "m5"):
+        lay.metal(f"source_{k}", "src_plate", layer, y_rows[1] - y_rows[0], U_VSS[0] - sum(strips_x) / 2,
+                  (1 / em.SHEET_OHM[layer]) / (1 / em.SHEET_OHM["m4"] + 1 / em.SHEET_OHM["m5"]))
+    # source strap to the vss pin of this half at the bottom edge: m3 and m4 side by side all the way, m2 beside
+    # the rows, via3 along it; it lands on nothing else (the ring is vss, this is the half's own source net)
+    h.B("vss_strap_m3", "m3", U_VSS[0], 0.0, U_VSS[1], y_rows[1] - 0.8)
+    h.V("vss_strap_m4", "m4", "m5", U_VSS4[0], 0.0, U_VSS4[1], y_rows[0] + 0.1)         # m4 and m5, via4 between
+    h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], y_rows[1] - 0.8)
+    h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], y_rows[1] - 0.8)
+    n3 = lay.cuts("v3", h.box_u(U_VSS[0], 0.5, U_VSS[1], y_rows[1] - 0.8))
+    strap_len = (y_rows[0] + y_rows[1]) / 2
+    w3, w4 = U_VSS[1] - U_VSS[0], U_VSS4[1] - U_VSS4[0]
+    g = {"m3": w3 / em.SHEET_OHM["m3"], "m4": w4 / em.SHEET_OHM["m4"], "m5": w4 / em.SHEET_OHM["m5"]}
+    for layer, w in (("m3", w3), ("m4", w4), ("m5", w4)):         # parallel, shared by their conductance
+        lay.metal(f"source_{k}", "strap", layer, w, strap_len, g[layer] / sum(g.values()))
+    lay.label("vss_" + k, "m3", h.u(sum(U_VSS) / 2), 1.0)
+    l_mm, w_mm = strap_len / 1e3, w4 / 1e3               # a flat strap: 0.2 l (ln(2 l / w) + 0.5) nH, l in mm
+    lay.strap_nh[f"strap_nh_{k}"] = 0.2 * l_mm * (math.log(2 * l_mm / w_mm) + 0.5)
+    # drain spine (m3) doubled on m4 (the m4 reaches toward the centre line) from the rows up to Cout
+    y_sp = (Y_ROW0 - 2, Y_MIM[3] - 14)
+    h.B("d_spine", "m3", U_DRAIN[0], y_sp[0], U_DRAIN[1], y_sp[1])
+    h.B("d_spine_m4", "m4", U_DRAIN4, y_sp[0], U_DRAIN[1], Y_MIM[3] - 16.5)
+    lay.cuts("v3", h.box_u(U_DRAIN[0], y_sp[0], U_DRAIN[1], Y_MIM[3] - 16.5))
+    sp_len = Y_MIM[3] - 15.2 - (y_rows[0] + y_rows[1]) / 2
+    w3, w4 = U_DRAIN[1] - U_DRAIN[0], U_DRAIN[1] - U_DRAIN4
+    lay.metal(f"drain_{k}", "spine", "m3", w3, sp_len, w3 / (w3 + w4))
+    lay.metal(f"drain_{k}", "spine", "m4", w4, sp_len, w4 / (w3 + w4))
     # ---- gate network just below the rows: Cg (10 um; its bottom-plate contact on the inner side), Rg, Rb
     cg = h.place("cg", C2 + 6.9, Y_MIM[0] + 23.9, flip=True)
     cg_bot, cg_top, _ = mim_plates(cg)
@@ -402,10 +492,9 @@ def draw_half(lay, names, s):
     h.B("cc_gp_m4", "m4", gsp[0] - 0.2, cc_top.top - 1.0, gsp[1] + 0.2, yb + 1.0)
     # vg line (m2) from this Rb to the centre; x line (m2) across the p half to the bias block
     h.B("vg_line", "m2", 0.0, Y_VG[0], abs(rb_lo.center().x) + 0.16, Y_VG[1])
-    # ---- resistor band: Rch (drp - vdd_d), Rd (vdd_d - vdd), Rs (vdd - sx); m2 bars on the heads, m3 risers
-    # to the supply buses
+    # ---- resistor band: Rch (drp - vdd_d), Rs (vdd - sx); m2 bars on the heads, m3 risers to the buses (no DC)
     risers = iter([C2 + 26.0 + 1.2 * i for i in range(6)])
-    res_rows = (("Rch", 74.6, "drp", "vdd_d"), ("Rd", 83.2, "vdd_d", "vdd"), ("Rs", 91.4, "vdd", "sx"))
+    res_rows = (("Rch", 74.6, "drp", "vdd_d"), ("Rs", 91.4, "vdd", "sx"))
     for key, y, lo_net, hi_net in res_rows:
         d = h.place(key, U_ROW + abs(lay.ly.cell(names[key]).dbbox().left), y)
         hs = heads(d)
@@ -447,8 +536,15 @@ def draw_half(lay, names, s):
     h.B("outp_bus", "m4", C2 + PX / 2 - 4, y_out[0], C1 + PX / 2 + 4, y_out[1])
     h.B("out_tab", "m4", C2 + PX / 2 - 3, y_out[0], C2 + PX / 2 + 3, YT)
     lay.label("out" + k, "m4", h.u(C2 + PX / 2), YT - 1.0)
-    h.B("drp_tab", "m3", C2 + 1.0, Y_MIM[4] + 10, C2 + 4.0, YT)
-    lay.label("dr" + k, "m3", h.u(C2 + 2.5), YT - 1.0)
+    # drain: the spine reaches the r4 plates; the DC path goes on through both rows of plates to the drp tab
+    bot4, bot5 = units["c2r4"][0], units["c2r5"][0]
+    for name, b in (("cout_r4", bot4), ("cout_r5", bot5)):
+        lay.metal(f"drain_{k}", name, "m3", b.width(), b.height())
+    lay.metal(f"drain_{k}", "cout_bridge", "m3", 8.0, bot5.bottom - bot4.top + 2)
+    h.B("drp_tab", "m3", U_DRP[0], Y_MIM[4] + 10, U_DRP[1], YT)
+    lay.metal(f"drain_{k}", "drp_tab", "m3", U_DRP[1] - U_DRP[0], YT - bot5.top + 2)
+    lay.label("dr" + k, "m3", h.u(sum(U_DRP) / 2), YT - 1.0)
+    draw_feed(lay, h)
     # Rlf (outp - lfp) in the top band
     rl = h.place("Rlf", C1 + 8.0, YT - 6.4)
     rl_lo, rl_hi = heads(rl)[0], heads(rl)[-1]
@@ -459,6 +555,54 @@ def draw_half(lay, names, s):
     h.B("lfp_tab", "m3", uc - 1.0, rl_hi.center().y - 0.5, uc + 1.0, YT)
     lay.label("lf" + k, "m3", h.u(uc), YT - 1.0)
     return dict(rows=rows, cc=cc, rb=rb, gsp=gsp)
+
+
+def draw_feed(lay, h):
+    """The drain feed Rd of this half in the top band, between the half's own vdd pin (above its vdd heads) and
+    vdd_d pin (beside the drp pin, where the off-core choke lands); m2 links down the gap between the Cout columns
+    join the vdd and vdd_d buses, which carry no DC but the bias's."""
+    k = h.k
+    rd = h.place("Rd", U_RD, Y_RD)
+    hs = sorted([rd.T(b) for b in rd.boxes("m1")], key=lambda b: (b.center().y, abs(b.center().x)))
+    lo, hi = hs[:RES["Rd"][2]], hs[RES["Rd"][2]:]            # the vdd_d heads below, the vdd heads above
+    u0 = min(min(abs(b.left), abs(b.right)) for b in hs)
+    u1 = max(max(abs(b.left), abs(b.right)) for b in hs)
+    mcon = lambda b: sum(1 for c in rd.boxes("mcon") if b.contains(rd.T(c).center()))
+    for grp, net in ((hi, "vdd"), (lo, "vdd_d")):
+        y0, y1 = grp[0].bottom, grp[0].top
+        h.B(f"rd_{net}_bar", "m2", u0, y0, u1, y1)
+        for b in grp:
+            n1 = lay.cuts("v1", b)
+            lay.cut(f"{net}_{k}", "rd_head_v1", "v1", n1, 1 / len(grp))
+            lay.cut(f"{net}_{k}", "rd_head_mcon", "mcon", mcon(b), 1 / len(grp))
+    # vdd: the tab (m3) over the vdd heads is the pin
+    y0 = hi[0].bottom
+    h.B("vdd_tab", "m3", u0, y0, u1, YT)
+    lay.cut(f"vdd_{k}", "tab_v2", "v2", lay.cuts("v2", h.box_u(u0, y0, u1, hi[0].top)))
+    lay.metal(f"vdd_{k}", "tab", "m3", u1 - u0, YT - (y0 + hi[0].top) / 2)
+    lay.label("vdd", "m3", h.u((u0 + u1) / 2), YT - 1.0)
+    # vdd_d: a plate (m3) under the vdd_d heads but the last, across to the vdd_d tab beside the drp tab
+    y1 = lo[0].top
+    h.B("vdd_d_plate", "m3", U_VDDD[0], Y_FEED_LO, U_LINK_VDD[0] - 0.5, y1)
+    n2 = lay.cuts("v2", h.box_u(u0, lo[0].bottom, U_LINK_VDD[0] - 0.5, y1))
+    h.B("vdd_d_tab", "m3", U_VDDD[0], Y_FEED_LO, U_VDDD[1], YT)
+    lay.label("vdd_d", "m3", h.u(sum(U_VDDD) / 2), YT - 1.0)
+    last = max(lo, key=lambda b: abs(b.center().x))
+    lay.metal(f"vdd_d_{k}", "rd_bar", "m2", y1 - lo[0].bottom, abs(last.center().x) - (U_LINK_VDD[0] - 0.5),
+              1 / len(lo))
+    lay.cut(f"vdd_d_{k}", "plate_v2", "v2", n2)
+    lay.metal(f"vdd_d_{k}", "plate", "m3", y1 - Y_FEED_LO, (u0 + U_LINK_VDD[0] - 0.5) / 2 - U_VDDD[1])
+    lay.metal(f"vdd_d_{k}", "tab", "m3", U_VDDD[1] - U_VDDD[0], YT - (Y_FEED_LO + y1) / 2)
+    # links to the buses: m2 down the gap, m3 over the buses they cross
+    y_hop = Y_MIM[3] - 15.5                    # below the r4 plates
+    h.B("vdd_link_top", "m3", U_LINK_VDD[0], Y_FEED_LO + 0.8, U_LINK_VDD[1], y0 + 0.3)
+    h.V("vdd_link_v2", "m2", "m3", U_LINK_VDD[0], Y_FEED_LO + 0.8, U_LINK_VDD[1], Y_FEED_LO + 1.8)
+    for net, (a, b) in (("vdd", U_LINK_VDD), ("vdd_d", U_LINK_VDDD)):
+        top = Y_FEED_LO + 1.8 if net == "vdd" else lo[0].top
+        h.B(f"{net}_link", "m2", a, y_hop - 1.0, b, top)
+        h.V(f"{net}_link_hop", "m2", "m3", a, y_hop - 1.0, b, y_hop)
+        h.B(f"{net}_link_m3", "m3", a, Y_BUS[net][0], b, y_hop)
+        h.V(f"{net}_link_bus", "m2", "m3", a, Y_BUS[net][0], b, Y_BUS[net][1])
 
 
 def draw_xmr(lay, names):
@@ -526,7 +670,7 @@ def draw_decaps(lay, names):
     h = Half(lay, names, 1)
     cdb = h.place("mim30", C1 + PX / 2, Y_MIM[0])
     bot, top, _ = mim_plates(cdb)
-    h.B("cdb_vss", "m3", U_VSS[1] - 1, Y_MIM[0] - 8, C1 + 2, Y_MIM[0] + 8)
+    h.B("cdb_vss", "m3", C1 + PX - 1.0, Y_MIM[0] - 4, C0 + 1.0, Y_MIM[0] + 4)   # to Cs's bottom plate (vss)
     h.B("vg_to_cdb", "m2", C2 + 27.0, Y_VG[0], C1 + 3.4, Y_VG[1])
     h.B("vg_cdb_up", "m2", C1 + 2.6, Y_VG[0], C1 + 3.4, 39.0)
     h.V("vg_cdb_stack", "m2", "m4", C1 + 2.6, 38.1, C1 + 3.4, 39.0)
@@ -557,12 +701,13 @@ def draw_ring(lay, names):
 
 
 def draw_buses(lay):
-    span = {"vdd_d": (-(C0 + PX / 2) - 1, C2 + PX), "vdd": (-(C1 + PX), RING_IN - 0.5),
+    """The vdd_d, vdd and sx buses (m2) across the core: they join each half's vdd and vdd_d to the other
+    loads of those nets (Rch, Rs, Cd, the bias), which draw no DC but the bias's; the pins are each half's, in the
+    top band."""
+    span = {"vdd_d": (-(C0 + PX / 2) - 1, U_LINK_VDDD[1] + 0.5), "vdd": (-(C1 + PX), U_LINK_VDD[1] + 0.5),
             "sx": (-(C2 + PX), C0 + PX / 2 + 1)}
     for n, (x0, x1) in span.items():
         lay.box(f"{n}_bus", "m2", x0, Y_BUS[n][0], x1, Y_BUS[n][1])
-    lay.label("vdd_d", "m2", -(C0 + PX / 2) + 3, sum(Y_BUS["vdd_d"]) / 2)
-    lay.label("vdd", "m2", RING_IN - 2.0, sum(Y_BUS["vdd"]) / 2)
 
 # ---------------------------------------------------------------------------------------------------------------
 # Bias block (p half, middle column): devices in rows beside two channels of m4 tracks, one track per net; every
@@ -707,11 +852,7 @@ def draw_bias(lay, names):
     for ch in ("A", "B"):
         for net in (CH_A if ch == "A" else CH_B)[1]:
             ty = track_y(ch, net)
-            lay.box(f"track{ch}_{net}", "m4", BX[0], ty[0], -U_VSS[0] - 0.5 if net.startswith("vss") else
-                    BD[1] + 0.45 + PITCH * 5 + 0.2, ty[1])
-            if net.startswith("vss"):
-                lay.via(f"track{ch}_{net}_strap_v3", "m3", "m4", db.DBox(-U_VSS[1] + 0.3, ty[0], -U_VSS[0] - 0.5,
-                                                                        ty[1]))
+            lay.box(f"track{ch}_{net}", "m4", BX[0], ty[0], BD[1] + 0.45 + PITCH * 5 + 0.2, ty[1])
     # left strip: one riser per net with tracks in both channels (or two in one), joining all its tracks
     tracks = [("A", n) for n in CH_A[1]] + [("B", n) for n in CH_B[1]]
     base = lambda n: n[:-3] if n.endswith("_hi") else n
@@ -723,8 +864,18 @@ def draw_bias(lay, names):
         lay.box(f"riser_{net}", "m3", x - 0.2, min(y[0] for y in ys), x + 0.2, max(y[1] for y in ys))
         for j, y in enumerate(ys):
             lay.via(f"riser_{net}_v3_{j}", "m3", "m4", db.DBox(x - 0.2, y[0], x + 0.2, y[1]))
+    # vss: channel A's lower vss track down the left strip's first slot to the ring (that slot's riser starts at a
+    # higher track); its upper vss track joined to the lower one in the right strip, under the x riser
     if BX[0] + 0.45 + PITCH * (len(multi) - 1) + 0.2 > BD[0]:
         sys.exit("error: too many risers for the bias block's left strip")
+    x, (lo_vss, hi_vss) = BX[0] + 0.45, (track_y("A", "vss"), track_y("A", "vss_hi"))
+    lay.box("riser_vss", "m3", x - 0.2, 0.5, x + 0.2, lo_vss[1])
+    lay.via("riser_vss_v3", "m3", "m4", db.DBox(x - 0.2, lo_vss[0], x + 0.2, lo_vss[1]))
+    lay.via("riser_vss_ring_v2", "m2", "m3", db.DBox(x - 0.2, 0.5, x + 0.2, RING_W - 0.5))
+    x = BD[1] + 0.45 + PITCH * 5
+    lay.box("vss_join", "m3", x - 0.2, lo_vss[0], x + 0.2, hi_vss[1])
+    for nm, y in (("lo", lo_vss), ("hi", hi_vss)):
+        lay.via(f"vss_join_v3_{nm}", "m3", "m4", db.DBox(x - 0.2, y[0], x + 0.2, y[1]))
     strip = [BD[1] + 0.45 + PITCH * j for j in range(6)]
     for j, net in enumerate(["iref", "vb_tail", "vb_casc", "vb_in", "vgo"]):
         ya = track_y("A", net)
@@ -778,7 +929,49 @@ def build():
     with open(os.path.join(OUT, "wires.txt"), "w") as f:
         for name, layer, b in lay.wires:
             f.write(f"{name} {layer} {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f}\n")
+    write_dc_paths(lay.dc, lay.strap_nh, os.path.join(ROOT, em.TABLE))
     return lay
+
+
+WIRES = os.path.join(ROOT, "cells", "rebanto_wires.spice")
+
+
+def write_dc_paths(segments, strap_nh, path):
+    """build/layout/dc_paths.txt (rebanto.em reads it) and each path's drawn resistance, printed; then the
+    values that cells/rebanto_wires.spice carries at the core's pins are held to them (5 %)."""
+    ohm = em.path_ohm(segments)
+    with open(path, "w") as f:
+        f.write("# DC path segments of rebanto_core, written by layout/core.py (make layout); one a line:\n"
+                f"# {' '.join(em.COLUMNS)}\n# share: part of the half's current; one name in a path = one "
+                "stage of parallel branches\n")
+        for p in sorted(ohm):
+            f.write(f"# drawn resistance of {p}: {ohm[p]:.4f} ohm\n")
+        for seg in segments:
+            f.write(seg.line() + "\n")
+    print("drawn resistance of the DC paths (sheet and cut resistance, typical; layout/core.py):")
+    for p in sorted(ohm):
+        print(f"  {p:16s} {ohm[p]:.4f} ohm")
+    for p in sorted(strap_nh):
+        print(f"  {p:16s} {strap_nh[p]:.4f} nH (source strap)")
+    drawn = dict(ohm, **strap_nh)
+    bad = []
+    for line in open(WIRES):
+        m = re.match(r"^([RL]w\w*)\s+\S+\s+\S+\s+([0-9.]+)(n?)\s*\$\s*drawn:\s*(.+)$", line.strip())
+        if not m:
+            if re.match(r"^[RL]w", line):
+                bad.append(f"{line.split()[0]}: no value with a '$ drawn:' sum")
+            continue
+        name, value, terms = m.group(1), float(m.group(2)), m.group(4)
+        par = "||" in terms
+        names = [t.strip() for t in re.split(r"\|\||\+", terms)]
+        if any(n not in drawn for n in names):
+            bad.append(f"{name}: {terms} names a path that the layout has not")
+            continue
+        want = 1 / sum(1 / drawn[n] for n in names) if par else sum(drawn[n] for n in names)
+        if abs(value - want) > 0.05 * want:
+            bad.append(f"{name} is {value:g}, the layout gives {want:.4f}")
+    if bad:
+        sys.exit("error: cells/rebanto_wires.spice does not carry the drawn paths: " + "; ".join(bad))
 
 
 

@@ -16,7 +16,7 @@ import sys  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import MeasurementError  # noqa: E402
-from . import sparams, stability, tone, twotone  # noqa: E402
+from . import em, sparams, stability, tone, twotone  # noqa: E402
 from .io import read_schedule, read_wrdata  # noqa: E402
 
 FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (R7)
@@ -192,12 +192,23 @@ def comp_steps(run_dir):
 def comp_figures(steps):
     fig = tone.compression_figures(steps, COMP_POUT_DBM)
     order = ["gain_ss_db", "comp_db", "comp1_db", "p1db_dbm", "p1db_lower_bound_dbm", "pout_max_dbm", "pdc_mw",
-             "vds_max_v", "vgd_max_v"]
+             "idd_ma", "vds_max_v", "vgd_max_v"]
     return [(key, fig[key]) for key in order if key in fig]
 
 
+def em_figures(idd_ma):
+    """em_ratio of the drawn core's DC paths (rebanto.em) at the supply current of the 3 dBm point, from the
+    layout's table (build/layout/dc_paths.txt, or the file that REBANTO_DC_PATHS names). Each half's current is
+    taken as half the whole supply current, which overstates the output stage's share by the input stage's and
+    the bias's."""
+    i_half = idd_ma / 2 * 1e-3
+    ratio, _ = em.worst(em.read_table(os.environ.get("REBANTO_DC_PATHS", em.TABLE)), i_half)
+    return [("em_ratio", ratio), ("i_half_ma", i_half * 1e3)]
+
+
 def bench_comp(run_dir):
-    return comp_figures(comp_steps(run_dir))
+    figures = comp_figures(comp_steps(run_dir))
+    return figures + em_figures(dict(figures)["idd_ma"])
 
 
 def bench_comp_ext(run_dir):

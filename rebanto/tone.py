@@ -144,6 +144,7 @@ class Step:
     pdc_w: float            # mean supply power over the window, reference included
     vds_max: float          # largest instantaneous drain-source voltage of either output device
     vgd_max: float          # largest |gate-drain voltage| of either output device
+    idd_a: float = float("nan")   # mean supply current over the window (the reference's 100 uA not included)
 
     @property
     def gain_db(self):
@@ -173,10 +174,12 @@ def measure_steps(t, v, f0, t_step, n_steps, t_settle, p_ref_w):
         if abs(vs1) == 0 or abs(vo1) == 0:
             raise MeasurementError(f"{what}: no fundamental at {'vs' if abs(vs1) == 0 else 'vo'}")
         pdc = window_mean(t, v["vsup"] * v["idd"], t0, t1, what + " supply") + p_ref_w
+        idd = window_mean(t, v["idd"], t0, t1, what + " supply current")
         vds = max(window_max(t, v["vdsp"], t0, t1, what), window_max(t, v["vdsn"], t0, t1, what))
         vgd = max(window_max(t, np.abs(v["vgdp"]), t0, t1, what), window_max(t, np.abs(v["vgdn"]), t0, t1, what))
         steps.append(Step(index=k, pav_w=float(available_power_w(vs1)), pout_w=float(output_power_w(vo1)),
-                          interstage=float(abs(vi1) / abs(vs1)), pdc_w=pdc, vds_max=vds, vgd_max=vgd))
+                          interstage=float(abs(vi1) / abs(vs1)), pdc_w=pdc, vds_max=vds, vgd_max=vgd,
+                          idd_a=float(idd)))
     return steps
 
 
@@ -245,6 +248,7 @@ def compression_figures(steps, pout_target_dbm=3.0):
     fig["comp_db"] = float(gain[0] - at_target(gain))
     fig["comp1_db"] = float(inter[0] - at_target(inter))
     fig["pdc_mw"] = 1e3 * max(s.pdc_w for s in steps[:j + 1])
+    fig["idd_ma"] = 1e3 * max(s.idd_a for s in steps[:j + 1])
     peaks = peaks_up_to(steps, pout_target_dbm)
     fig["vds_max_v"], fig["vgd_max_v"] = peaks["vds_max_v"], peaks["vgd_max_v"]
 

@@ -48,6 +48,7 @@ def run_post(bench, run_dir, monkeypatch, capsys):
     from rebanto import post
 
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    monkeypatch.setenv("REBANTO_DC_PATHS", str(CASES / "dc_paths.txt"))   # the layout's table is not built here
     code = post.main([bench])
     out, err = capsys.readouterr()
     figures = {}
