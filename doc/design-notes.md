@@ -148,6 +148,13 @@ from the repository and are named only so that the history reads straight. Every
 - Fix: l = 0.51 for the strips the schematic had at 0.5 (Rg, Rs, Rlf), in cells/ and in the layout's size
   table; DRC clean at 0.51 in both decks. Shown by: signoff run signoff/rebanto_core.toml, drc and lvs pass;
   sp at ff_cold on the schematic still gives mu_dm 1.31.
+- Later: the input stage, which is not drawn, still held 16 strips at l = 0.5 (termination, degeneration, tank
+  supply and its common-mode return), and its comments still gave the centre tap as 10 pF where its five 30 um
+  units are 9.1 pF. We moved those strips to 0.51 too, so that the stage can be drawn with the kit's generator;
+  one strip of w = 5.73 reads 100.7 ohm at tt, 27 C (100.2 ohm at 0.5), and ngspice gives the tank loss XRtk
+  3.87 kohm and the gate-bias resistors 5.33 kohm, where the comments had carried hand estimates of 3.95 and
+  5.4 kohm. Shown by: `signoff sim signoff/rebanto_schematic.toml sp --corner tt --samples 0` (schematic):
+  gt_db 16.027 dB, rl_in_db 25.853 dB, mu_dm 1.3908, mu_cm 1.3911.
 
 ## 18. Output sources reached vss only through the substrate (drawn core)
 - Seen: LVS of the first complete layout: netgen matched, but signoff's LVS check failed on "the device at
