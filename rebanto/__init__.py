@@ -10,7 +10,7 @@ Modules:
     tone        harmonic fits over whole cycles, compression steps, the R3 and V1 checks of the function bench
     post        one function per bench and the command-line entry point
     plots       PNG plots for the documentation (make plots, make datasheet)
-    datasheet   the rows of doc/datasheet.md from the sign-off runs' spec/values.csv (make datasheet)
+    datasheet   the generated blocks of doc/datasheet.md and README.md from the sign-off runs (make datasheet)
     crossings   the crossing table doc/crossings.md from the runs of `make crossings`
     model       the behavioural model (model/*.sv) under Verilator: build, run, gain and two-tone OIP3
 """

@@ -13,11 +13,32 @@ A row with no value is printed as "not measured"; the table is written, and the 
 such row is listed in the pending file (key NAME:spec:ROW or NAME:spec, * allowed in NAME and ROW). A missing
 values.csv, a garbled one, or a value for a row that its configuration does not hold raises MeasurementError
 (exit 1, the file untouched).
+
+Figures are rounded for readers by their unit (ROUNDING): dB and dBm to 0.01, a figure without unit (Mu, K_T,
+ratios) to three decimals, mW to 0.1, mA and V to 0.01, % to 0.1, ns to 0.1, deg to 0.1, um^2 to 1, ohm to
+0.1, GHz to 0.01, MHz to 0.1. A value that rounding
+would carry onto the other side of its row's limit keeps the digits that show which side it is on (Mu 0.99995
+is printed 0.99995, not 1.000). A unit with no stated rounding, or a value that is not a finite number, fails.
+
+Other marked blocks, each written only where its markers stand, from the same run folders:
+- runs (datasheet): each configuration's verdict from its report.json, and whether the files it read have changed;
+- core (datasheet): figures that signoff records itself in a run's report.json (REPORT_BLOCKS: the core's area);
+- model (datasheet): the model's parameters and figures at each corner (model bench, signoff/rebanto.toml);
+- powerup, small_signal, device_stability, bias_loop, large_signal, idle (datasheet): figures that the tran, sp,
+  kt, loop, comp and iq benches print at each corner
+  (FIGURE_BLOCKS). A figure that a run did not print fails, unless the pending file lists the figure as
+  BENCH.FIGURE (for example tran.t_powerup_ns); a figure listed there that the runs did print fails too, so that
+  the line is removed;
+- headline (README.md, the project's front page): the rows of HEADLINE, cut from the table of rows. The README is
+  the one in the folder above the datasheet's when that folder is named doc (it must then hold the markers), or
+  the file given with --readme.
 """
 
 import argparse
 import csv
 import fnmatch
+import hashlib
+import json
 import math
 import os
 import re
@@ -140,8 +161,32 @@ def worst(row, values):
     return min(values, key=lambda item: margin(row, item[0]))
 
 
-def _number(value, unit):
-    return f"{value:.5g} {unit}".strip()
+# Decimals shown for each unit: what a reader needs, finer than any limit's margin is read to.
+ROUNDING = {"dB": 2, "dBm": 2, "": 3, "mW": 1, "mA": 2, "V": 2, "%": 1, "ns": 1, "deg": 1, "um^2": 0, "ohm": 1,
+            "GHz": 2, "MHz": 1}
+
+
+def reading(value, unit, row=None):
+    """The value as printed for readers: rounded to ROUNDING[unit] decimals, with its unit. With a row, a value
+    that the rounding would carry onto the other side of the row's limit keeps the digits that show its side."""
+    if unit not in ROUNDING:
+        raise MeasurementError(f"unit {unit!r} has no stated rounding (known: "
+                               f"{', '.join(repr(u) for u in ROUNDING)})")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{value!r} is not a finite number (unit {unit!r})")
+    decimals = ROUNDING[unit]
+    if row is not None and ("min" in row or "max" in row):
+        inside = margin(row, value) >= 0
+        while decimals < 9 and (margin(row, round(value, decimals)) >= 0) != inside:
+            decimals += 1
+    text = f"{value:.{decimals}f}"
+    if text.startswith("-") and float(text) == 0:
+        text = text[1:]
+    return f"{text} {unit}".strip()
+
+
+def _number(value, unit, row=None):
+    return reading(value, unit, row)
 
 
 def limit_text(row):
@@ -173,14 +218,15 @@ def status_text(row, value):
     return word + (" (stretch, gates nothing)" if row.get("stretch") else "")
 
 
-def table_lines(config_path, build_dir, pending_keys):
-    """(lines of the table for one configuration, names of its rows with no value and not pending)."""
+def row_cells(config_path, build_dir, pending_keys):
+    """([(row name, cells of its table line)], names of rows with no value and not pending) of one configuration;
+    the cells are row, what it is, limit, typical, worst (where), source, status, run."""
     name, rows, extracted, schematic = load_config(config_path)
     csv_path = os.path.join(build_dir, name, "spec", "values.csv")
     if not os.path.isfile(csv_path):
         raise MeasurementError(f"{csv_path}: missing file; make the sign-off run first: signoff run {config_path}")
     values = read_values(csv_path, rows)
-    lines, unmeasured = [], []
+    out, unmeasured = [], []
     for row in rows:
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         cells = [label, row.get("about", "").replace("|", r"\|"), limit_text(row)]
@@ -197,20 +243,28 @@ def table_lines(config_path, build_dir, pending_keys):
             typical = [item for item in plain if item[1].split()[0] == TYPICAL]
             samples = [item for item in found if "sample" in item[1]]
             if typical:
-                cells.append(_number(worst(row, typical)[0], unit))
+                cells.append(_number(worst(row, typical)[0], unit, row))
             elif samples:
                 numbers = [item[0] for item in samples]
-                cells.append(f"{len(samples)} samples: {_number(min(numbers), '')} to {_number(max(numbers), unit)}")
+                low = _number(min(numbers), unit, row)
+                low = low[:-len(unit)].rstrip() if unit else low
+                cells.append(f"{len(samples)} samples: {low} to {_number(max(numbers), unit, row)}")
             else:
                 cells.append(f"not run at {TYPICAL}")
             value, where, _ = worst(row, found)
             if samples and "sample" in where:
                 where += f", worst of {len(samples)} samples"
-            cells += [f"{_number(value, unit)} ({where})",
+            cells += [f"{_number(value, unit, row)} ({where})",
                       source_text(row, [item[2] for item in found], extracted, schematic), status_text(row, value)]
         cells.append(f"signoff run {config_path}")
-        lines.append("| " + " | ".join(cells) + " |")
-    return lines, unmeasured
+        out.append((row["name"], cells))
+    return out, unmeasured
+
+
+def table_lines(config_path, build_dir, pending_keys):
+    """(lines of the table for one configuration, names of its rows with no value and not pending)."""
+    rows, unmeasured = row_cells(config_path, build_dir, pending_keys)
+    return ["| " + " | ".join(cells) + " |" for _, cells in rows], unmeasured
 
 
 def render(configs, build_dir, pending_keys):
@@ -279,28 +333,234 @@ def model_lines(build_dir):
     return "\n".join(lines) + "\n"
 
 
+# ---- blocks of printed figures: a bench's figures at each corner it runs, from the run folders of rebanto.toml
+
+def block_markers(key):
+    """The BEGIN and END lines of a generated block."""
+    return (f"<!-- BEGIN {key}: generated by make datasheet (python3 -m rebanto.datasheet) from the sign-off run "
+            f"folders; do not edit -->", f"<!-- END {key} -->")
+
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# key: (configuration, bench, corners, columns); a column is (figure, header, unit) or, for a figure that the bench
+# may print as a bound instead, (figure, header, unit, (other figure, prefix)).
+FIGURE_BLOCKS = {
+    "powerup": ("signoff/rebanto.toml", "tran", CORNERS, (
+        ("t_powerup_ns", "power-up from the supply ramp's start (ns, t_powerup_ns)", "ns"),
+        ("settle_ns", "tone start to output envelope within 0.1 dB (ns, settle_ns)", "ns"),
+        ("kick_decay_dm_db", "kick ring-down, differential (dB)", "dB"),
+        ("kick_decay_cm_db", "kick ring-down, common mode (dB)", "dB"))),
+    "small_signal": ("signoff/rebanto.toml", "sp", CORNERS, (
+        ("mu_dm_rf", "least Mu, differential, 0.5 to 20 GHz", ""),
+        ("mu_cm_rf", "least Mu, common mode, 0.5 to 20 GHz", ""),
+        ("rezin_cm_min_ohm", "least Re Zin, common mode (ohm)", "ohm"))),
+    "device_stability": ("signoff/rebanto.toml", "kt", CORNERS, (
+        ("kt_min", "least K_T, output devices", ""),
+        ("f_kt_min_ghz", "at (GHz)", "GHz"),
+        ("kt_in_min", "least K_T, input device and cascode", ""))),
+    "bias_loop": ("signoff/rebanto.toml", "loop", CORNERS, (
+        ("t0_db", "loop gain at 1 kHz (dB)", "dB"),
+        ("ugf_mhz", "unity-gain frequency (MHz)", "MHz"),
+        ("pm_deg", "phase margin (deg)", "deg"))),
+    "large_signal": ("signoff/rebanto.toml", "comp", CORNERS, (
+        ("comp_db", "compression at 3 dBm output (dB)", "dB"),
+        ("comp1_db", "of which interstage (dB)", "dB"),
+        ("p1db_dbm", "output P1dB (dBm)", "dBm", ("p1db_lower_bound_dbm", "above ")),
+        ("pdc_mw", "supply power at 3 dBm output (mW)", "mW"),
+        ("vds_max_v", "largest drain-source voltage (V)", "V"),
+        ("vgd_max_v", "largest gate-drain voltage (V)", "V"))),
+    "idle": ("signoff/rebanto.toml", "iq", ("tt",), (
+        ("pdc_idle_mw", "idle supply power, reference included (mW)", "mW"),
+        ("iq_ma", "output-stage Iq at 27 C, both sides (mA)", "mA"),
+        ("iq_dev_pct", "largest Iq deviation, -40 to 85 C (%)", "%"),
+        ("ratio_m40", "Iq / (N I_rep) at -40 C", ""),
+        ("ratio_27", "at 27 C", ""),
+        ("ratio_85", "at 85 C", ""))),
+}
+
+
+def _figure_pending(bench, figure, keys):
+    return any(fnmatch.fnmatchcase(f"{bench}.{figure}", key) for key in keys if "." in key and ":" not in key)
+
+
+def figure_block(key, build_dir, pending_keys, blocks=None):
+    """The text of one block of printed figures: a line naming the run and source, then one table line a corner."""
+    config, bench, corners, columns = (blocks or FIGURE_BLOCKS)[key]
+    name, _, extracted, schematic = load_config(config)
+    source = (f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}" if extracted and schematic
+              else "extracted" if extracted else "schematic")
+    printed = {}
+    for corner in corners:
+        run = os.path.join(build_dir, name, "spec", bench, corner)
+        if not os.path.isdir(run):
+            raise MeasurementError(f"{run}: no run folder; make the sign-off run first: signoff run {config}")
+        printed[corner] = read_figures(run)
+    header = "| corner | " + " | ".join(col[1] for col in columns) + " |"
+    lines = [f"Run: `signoff run {config}`, bench {bench}; source: {source}.", "", header,
+             "|---" * (len(columns) + 1) + "|"]
+    for corner in corners:
+        cells = [corner]
+        for col in columns:
+            figure, unit = col[0], col[2]
+            run = os.path.join(build_dir, name, "spec", bench, corner)
+            if figure in printed[corner]:
+                cells.append(reading(need(printed[corner], figure, run), unit).removesuffix(unit).rstrip())
+            elif len(col) > 3 and col[3][0] in printed[corner]:
+                other, prefix = col[3]
+                cells.append(prefix + reading(need(printed[corner], other, run), unit).removesuffix(unit).rstrip())
+            elif _figure_pending(bench, figure, pending_keys):
+                cells.append("not printed (pending)")
+            else:
+                raise MeasurementError(f"{run}: no figure {figure} was printed, and the pending list does not "
+                                       f"list {bench}.{figure}")
+        lines.append("| " + " | ".join(cells) + " |")
+    for col in columns:
+        if _figure_pending(bench, col[0], pending_keys) and all(col[0] in printed[c] for c in corners):
+            raise MeasurementError(f"{bench}.{col[0]} is printed at every corner but still stands in the pending "
+                                   f"list: remove its line")
+    return "\n".join(lines) + "\n"
+
+
+# ---- the runs: each configuration's verdict, from the report.json of its last run
+
+def runs_block(configs, build_dir):
+    """One table line a configuration: its run, the verdict, whether the release bars were applied, and which of
+    the files that the run read (outside build/) differ from the tree now."""
+    lines = ["| run | verdict | release bars | files read by the run that have changed since |", "|---|---|---|---|"]
+    for config in configs:
+        path, report = _report(config, build_dir)
+        verdict = report.get("verdict")
+        if verdict not in ("PASS", "OPEN", "FAIL", "PARTIAL", "ERROR"):
+            raise MeasurementError(f"{path}: no verdict (found {verdict!r})")
+        inputs = report.get("inputs", {})
+        if not isinstance(inputs, dict):
+            raise MeasurementError(f"{path}: inputs is not a table of file digests")
+        changed = []
+        for file_path, digest in sorted(inputs.items()):
+            if file_path.startswith("build/") or os.path.isabs(file_path):
+                continue
+            if not os.path.isfile(file_path):
+                changed.append(f"{file_path} (gone)")
+                continue
+            with open(file_path, "rb") as handle:
+                if hashlib.sha256(handle.read()).hexdigest() != digest:
+                    changed.append(file_path)
+        lines.append(f"| `signoff run {config}` | SIGNOFF {verdict} | {'yes' if report.get('release') else 'no'} | "
+                     f"{', '.join(changed) if changed else 'none'} |")
+    return "\n".join(lines) + "\n"
+
+
+# ---- figures that signoff itself records in a run's report.json (the drawn core's area)
+
+REPORT_BLOCKS = {
+    "core": ("signoff/rebanto_core.toml", (("rebanto_core.area_um2", "area of the drawn core", "um^2"),)),
+}
+
+
+def _report(config, build_dir):
+    name = load_config(config)[0]
+    path = os.path.join(build_dir, name, "report.json")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: missing file; make the sign-off run first: signoff run {config}")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            report = json.load(handle)
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise MeasurementError(f"{path}: not JSON ({err})") from None
+    if not isinstance(report, dict):
+        raise MeasurementError(f"{path}: not a table")
+    return path, report
+
+
+def report_block(key, build_dir, blocks=None):
+    """One table line a figure that signoff recorded in the run's report.json, with the run that recorded it."""
+    config, figures = (blocks or REPORT_BLOCKS)[key]
+    path, report = _report(config, build_dir)
+    recorded = report.get("figures", {})
+    lines = ["| figure | value | run |", "|---|---|---|"]
+    for figure, label, unit in figures:
+        if not isinstance(recorded, dict) or figure not in recorded:
+            raise MeasurementError(f"{path}: no figure {figure}")
+        lines.append(f"| {label} ({figure}) | {reading(recorded[figure], unit)} | `signoff run {config}` |")
+    return "\n".join(lines) + "\n"
+
+
+# ---- the README's headline: a few rows of the table, each from the configuration the specification states it on
+
+HEADLINE = (("signoff/rebanto.toml", "gain"), ("signoff/rebanto.toml", "mu_dm"), ("signoff/rebanto.toml", "mu_cm"),
+            ("signoff/rebanto_schematic.toml", "kt"), ("signoff/rebanto.toml", "compression"),
+            ("signoff/rebanto_schematic.toml", "supply_power"), ("signoff/rebanto_schematic.toml", "iq_tracking"),
+            ("signoff/rebanto.toml", "model_agreement"))
+
+
+def headline_block(build_dir, pending_keys, picks=None):
+    """The headline rows (HEADLINE unless picks): row, limit, typical, worst (where), source, status, run, as in the
+    table of rows."""
+    picks = HEADLINE if picks is None else picks
+    lines = ["| row | limit | typical (tt) | worst (where) | source | status | run |", "|---|---|---|---|---|---|---|"]
+    tables = {}
+    for config, row in picks:
+        if config not in tables:
+            tables[config] = dict(row_cells(config, build_dir, pending_keys)[0])
+        if row not in tables[config]:
+            raise MeasurementError(f"{config}: no row {row} for the headline")
+        cells = tables[config][row]
+        lines.append("| " + " | ".join([cells[0]] + cells[2:]) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def readme_path(datasheet_path, given):
+    """The README that holds the headline block: the one given, else README.md above a datasheet in doc/."""
+    if given:
+        return given
+    folder = os.path.dirname(os.path.abspath(datasheet_path))
+    return os.path.join(os.path.dirname(folder), "README.md") if os.path.basename(folder) == "doc" else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rebanto.datasheet", description=__doc__.splitlines()[0])
     parser.add_argument("datasheet")
     parser.add_argument("--build", default="build/signoff", help="where the sign-off runs are (build/signoff)")
     parser.add_argument("--pending", default="signoff/pending", help="the pending list (signoff/pending)")
     parser.add_argument("--config", action="append", help="a configuration (default: the three in signoff/)")
+    parser.add_argument("--readme", help="the file with the headline block (default: README.md above doc/)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    configs = args.config or CONFIGS
     try:
         if not os.path.isfile(args.datasheet):
             raise MeasurementError(f"{args.datasheet}: missing file")
         with open(args.datasheet, encoding="utf-8") as handle:
             text = handle.read()
         replace_block(text, "", args.datasheet)                  # the markers first: fail before any reading
-        has_model = MODEL_BEGIN in text
-        if has_model:
-            replace_block(text, "", args.datasheet, MODEL_BEGIN, MODEL_END)
-        block, unmeasured = render(args.config or CONFIGS, args.build, read_pending(args.pending))
+        optional = [(MODEL_BEGIN, MODEL_END, lambda: model_lines(args.build))]
+        optional += [(*block_markers("runs"), lambda: runs_block(configs, args.build))]
+        optional += [(*block_markers(key), lambda key=key: figure_block(key, args.build, pending_keys))
+                     for key in FIGURE_BLOCKS]
+        optional += [(*block_markers(key), lambda key=key: report_block(key, args.build)) for key in REPORT_BLOCKS]
+        present = [block for block in optional if block[0] in text]
+        for begin, end, _ in present:
+            replace_block(text, "", args.datasheet, begin, end)
+        readme = readme_path(args.datasheet, args.readme)
+        readme_text = None
+        if readme:
+            if not os.path.isfile(readme):
+                raise MeasurementError(f"{readme}: missing file (the headline block's home)")
+            with open(readme, encoding="utf-8") as handle:
+                readme_text = handle.read()
+            replace_block(readme_text, "", readme, *block_markers("headline"))
+        pending_keys = read_pending(args.pending)
+        block, unmeasured = render(configs, args.build, pending_keys)
         text = replace_block(text, block, args.datasheet)
-        if has_model:
-            text = replace_block(text, model_lines(args.build), args.datasheet, MODEL_BEGIN, MODEL_END)
+        for begin, end, make in present:
+            text = replace_block(text, make(), args.datasheet, begin, end)
+        if readme:
+            readme_text = replace_block(readme_text, headline_block(args.build, pending_keys), readme,
+                                        *block_markers("headline"))
         with open(args.datasheet, "w", encoding="utf-8") as handle:
             handle.write(text)
+        if readme:
+            with open(readme, "w", encoding="utf-8") as handle:
+                handle.write(readme_text)
     except MeasurementError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

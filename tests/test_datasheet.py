@@ -46,16 +46,16 @@ def test_worst_and_typical_in_both_orders(tmp_path, values):
     lines, unmeasured = datasheet.table_lines(CONFIG, build(tmp_path, values), [])
     table = cells_of(lines)
     # min row: the least value; max row: the largest
-    assert table["gain"][2:5] == ["at least 10 dB", "12 dB", "10.5 dB (ss_hot)"]
-    assert table["flatness"][2:5] == ["at most 1 dB", "0.3 dB", "0.8 dB (ff_cold)"]
-    assert table["mu_dm"][1:5] == ["Least Mu | differential mode", "at least 1", "1.39", "1.36 (ff_cold)"]
+    assert table["gain"][2:5] == ["at least 10 dB", "12.00 dB", "10.50 dB (ss_hot)"]
+    assert table["flatness"][2:5] == ["at most 1 dB", "0.30 dB", "0.80 dB (ff_cold)"]
+    assert table["mu_dm"][1:5] == ["Least Mu | differential mode", "at least 1", "1.390", "1.360 (ff_cold)"]
     assert table["drain_peak"][4] == "1.84 V (ff_cold)"
     # a row at one corner only, and a mismatch row: its worst sample
     assert table["compression"][3:5] == ["not run at tt", "0.71 dB (ss_hot)"]
-    assert table["gain_mismatch"][3:5] == ["3 samples: 14.7 to 15.1 dB",
-                                           "14.7 dB (tt sample 10002, worst of 3 samples)"]
+    assert table["gain_mismatch"][3:5] == ["3 samples: 14.70 to 15.10 dB",
+                                           "14.70 dB (tt sample 10002, worst of 3 samples)"]
     # stretch row: marked, missed, gates nothing
-    assert table["band_1db (stretch)"][4:7] == ["1.7 dB (ff_cold)", "extracted blk_core; schematic blk_in",
+    assert table["band_1db (stretch)"][4:7] == ["1.70 dB (ff_cold)", "extracted blk_core; schematic blk_in",
                                                 "missed (stretch, gates nothing)"]
     assert table["gain"][6:8] == ["met", f"signoff run {CONFIG}"]
     # no value: printed, and listed as unmeasured (no pending list here)
@@ -70,7 +70,7 @@ def test_row_order_included_rows_first(tmp_path):
 
 
 @pytest.mark.parametrize("first, second, worst", [
-    ("9.5", "10.5", "9.5 dB (tt)"), ("10.5", "9.5", "9.5 dB (ss_hot)"),
+    ("9.5", "10.5", "9.50 dB (tt)"), ("10.5", "9.5", "9.50 dB (ss_hot)"),
 ])
 def test_missed_min_row_either_order(tmp_path, first, second, worst):
     text = f"row,where,value,unit,netlist\ngain,tt,{first},dB,schematic\ngain,ss_hot,{second},dB,schematic\n"
@@ -217,3 +217,197 @@ def test_model_lines_refuse_damaged_runs(tmp_path, damage):
         (run / "command.log").write_text((run / "command.log").read_text() + "oip3_dbm = 3\n")
     with pytest.raises(MeasurementError):
         datasheet.model_lines(str(tmp_path))
+
+
+# ---- rounding for readers (reading)
+
+@pytest.mark.parametrize("value, unit, text", [
+    (15.916, "dB", "15.92 dB"), (14.16, "dBm", "14.16 dBm"), (1.39079, "", "1.391"), (38.043, "mW", "38.0 mW"),
+    (7.891, "mA", "7.89 mA"), (1.8423, "V", "1.84 V"), (4.2902, "%", "4.3 %"), (431.66, "ns", "431.7 ns"),
+    (71.398, "deg", "71.4 deg"), (-0.004, "dB", "0.00 dB"), (-88.04, "dB", "-88.04 dB"), (3, "mW", "3.0 mW"),
+])
+def test_reading_known_values(value, unit, text):
+    assert datasheet.reading(value, unit) == text
+
+
+@pytest.mark.parametrize("value, row, text", [
+    (0.99995, {"min": 1}, "0.99995"),             # missed: not printed as 1.000
+    (1.00004, {"min": 1}, "1.000"),               # met, and 1.000 is still on the limit's side
+    (1.0004, {"max": 1}, "1.0004"),               # a max row missed by less than the rounding
+    (0.9996, {"max": 1}, "1.000"),
+    (1.3569, {"min": 1}, "1.357"),
+])
+def test_reading_keeps_the_side_of_the_limit(value, row, text):
+    assert datasheet.reading(value, "", row) == text
+
+
+@pytest.mark.parametrize("value, unit", [
+    ("15.9", "dB"), (None, "dB"), (float("nan"), "dB"), (float("inf"), "mW"), (True, ""), (1.0, "furlong"),
+    (1.0, "db"),
+])
+def test_reading_refuses_garbled_values_and_unknown_units(value, unit):
+    with pytest.raises(MeasurementError):
+        datasheet.reading(value, unit)
+
+
+# ---- blocks of printed figures (figure_block)
+
+BLOCKS = {"powerup": (CONFIG, "tran", ("tt", "ss_hot"), (
+    ("t_powerup_ns", "power-up (ns)", "ns"), ("settle_ns", "settle (ns)", "ns"),
+    ("p1db_dbm", "P1dB (dBm)", "dBm", ("p1db_lower_bound_dbm", "above "))))}
+
+
+def _tran_runs(tmp_path, edit=None):
+    """tt and ss_hot run folders of bench tran with the case post.log (ss_hot with its figures edited)."""
+    base = (CASE / "tran_tt" / "post.log").read_text()
+    for corner, text in (("tt", base + "p1db_dbm = 7.041\n"),
+                         ("ss_hot", (edit or (lambda t: t))(base.replace("431.66", "388.21")
+                                                            + "p1db_lower_bound_dbm = 4.3\n"))):
+        run = tmp_path / "build" / "case" / "spec" / "tran" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+    return str(tmp_path / "build")
+
+
+def test_figure_block_known_answer(tmp_path):
+    lines = datasheet.figure_block("powerup", _tran_runs(tmp_path), [], BLOCKS).splitlines()
+    assert lines[0] == f"Run: `signoff run {CONFIG}`, bench tran; source: extracted blk_core; schematic blk_in."
+    assert lines[2] == "| corner | power-up (ns) | settle (ns) | P1dB (dBm) |"
+    assert lines[4:] == ["| tt | 431.7 | 9.4 | 7.04 |", "| ss_hot | 388.2 | 9.4 | above 4.30 |"]
+
+
+def test_figure_block_missing_figure_fails_unless_pending(tmp_path):
+    build_dir = _tran_runs(tmp_path, edit=lambda t: t.replace("t_powerup_ns = 388.21\n", ""))
+    with pytest.raises(MeasurementError, match="no figure t_powerup_ns.*tran.t_powerup_ns"):
+        datasheet.figure_block("powerup", build_dir, ["band_1db"], BLOCKS)
+    lines = datasheet.figure_block("powerup", build_dir, ["tran.t_powerup_ns"], BLOCKS).splitlines()
+    assert lines[-1] == "| ss_hot | not printed (pending) | 9.4 | above 4.30 |"
+
+
+def test_figure_block_pending_but_printed_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="remove its line"):
+        datasheet.figure_block("powerup", _tran_runs(tmp_path), ["tran.t_powerup_ns"], BLOCKS)
+
+
+@pytest.mark.parametrize("damage", ["garbled", "twice", "no_folder"])
+def test_figure_block_refuses_damaged_runs(tmp_path, damage):
+    edits = {"garbled": lambda t: t.replace("388.21", "388.2.1"), "twice": lambda t: t + "settle_ns = 3\n",
+             "no_folder": None}
+    build_dir = _tran_runs(tmp_path, edit=edits[damage])
+    if damage == "no_folder":
+        shutil.rmtree(tmp_path / "build" / "case" / "spec" / "tran" / "ss_hot")
+    with pytest.raises(MeasurementError):
+        datasheet.figure_block("powerup", build_dir, [], BLOCKS)
+
+
+# ---- the runs' verdicts (runs_block)
+
+def _report(tmp_path, **fields):
+    digest = datasheet.hashlib.sha256((ROOT / CONFIG).read_bytes()).hexdigest()
+    report = {"name": "case", "verdict": "PASS", "release": False,
+              "inputs": {CONFIG: digest, "build/layout/blk_core.gds": "0" * 64}}
+    report.update(fields)
+    folder = tmp_path / "build" / "case"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(datasheet.json.dumps(report))
+    return str(tmp_path / "build")
+
+
+def test_runs_block_verdict_and_unchanged_inputs(tmp_path):
+    lines = datasheet.runs_block([CONFIG], _report(tmp_path)).splitlines()
+    assert lines[2] == f"| `signoff run {CONFIG}` | SIGNOFF PASS | no | none |"
+
+
+def test_runs_block_names_changed_inputs(tmp_path):
+    build_dir = _report(tmp_path, verdict="OPEN", release=True,
+                        inputs={CONFIG: "0" * 64, "tests/cases/datasheet/gone.toml": "0" * 64})
+    assert datasheet.runs_block([CONFIG], build_dir).splitlines()[2] == (
+        f"| `signoff run {CONFIG}` | SIGNOFF OPEN | yes | {CONFIG}, tests/cases/datasheet/gone.toml (gone) |")
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"verdict": "GREAT"}', '["PASS"]', '{"verdict": "PASS", "inputs": []}'])
+def test_runs_block_refuses_garbled_reports(tmp_path, text):
+    folder = tmp_path / "build" / "case"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(text)
+    with pytest.raises(MeasurementError, match="report.json"):
+        datasheet.runs_block([CONFIG], str(tmp_path / "build"))
+
+
+def test_runs_block_missing_report_names_the_run(tmp_path):
+    with pytest.raises(MeasurementError, match=f"signoff run {CONFIG}"):
+        datasheet.runs_block([CONFIG], str(tmp_path / "build"))
+
+
+# ---- the README's headline (headline_block) and main with a datasheet in doc/
+
+def test_headline_block_cuts_rows_from_the_table(tmp_path):
+    lines = datasheet.headline_block(str(build(tmp_path)), [], [(CONFIG, "mu_dm"), (CONFIG, "gain")]).splitlines()
+    assert lines[2:] == [
+        f"| mu_dm | at least 1 | 1.390 | 1.360 (ff_cold) | extracted blk_core; schematic blk_in | met | signoff run {CONFIG} |",
+        f"| gain | at least 10 dB | 12.00 dB | 10.50 dB (ss_hot) | extracted blk_core; schematic blk_in | met | "
+        f"signoff run {CONFIG} |"]
+    with pytest.raises(MeasurementError, match="no row loss"):
+        datasheet.headline_block(str(build(tmp_path)), [], [(CONFIG, "loss")])
+
+
+def _project(tmp_path, readme=True):
+    (tmp_path / "doc").mkdir()
+    sheet = tmp_path / "doc" / "datasheet.md"
+    sheet.write_text(SKELETON)
+    begin, end = datasheet.block_markers("headline")
+    if readme:
+        (tmp_path / "README.md").write_text(f"# Front\n{begin}\nstale table\n{end}\n")
+    return sheet
+
+
+def test_main_writes_the_readme_headline_beside_doc(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "HEADLINE", [(CONFIG, "gain")])
+    sheet = _project(tmp_path)
+    assert datasheet.main([str(sheet), "--build", str(build(tmp_path)), "--pending", PENDING, "--config", CONFIG]) == 0
+    readme = (tmp_path / "README.md").read_text()
+    assert "| gain | at least 10 dB | 12.00 dB | 10.50 dB (ss_hot) |" in readme and "stale table" not in readme
+    assert "| gain | Transducer gain" in sheet.read_text()
+
+
+def test_main_fails_without_the_readme_of_a_datasheet_in_doc(tmp_path):
+    sheet = _project(tmp_path, readme=False)
+    assert datasheet.main([str(sheet), "--build", str(build(tmp_path)), "--pending", PENDING, "--config", CONFIG]) == 1
+    assert sheet.read_text() == SKELETON
+
+
+def test_main_fails_on_a_figure_block_with_a_missing_run(tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    begin, end = datasheet.block_markers("powerup")
+    text = SKELETON + f"{begin}\n{end}\n"
+    sheet.write_text(text)
+    assert datasheet.main([str(sheet), "--build", str(build(tmp_path)), "--pending", PENDING, "--config", CONFIG]) == 1
+    assert sheet.read_text() == text
+
+
+def test_project_datasheet_and_readme_hold_their_blocks():
+    sheet = (ROOT / "doc" / "datasheet.md").read_text()
+    for key in ("runs", *datasheet.FIGURE_BLOCKS, *datasheet.REPORT_BLOCKS):
+        assert sheet.count(datasheet.block_markers(key)[0]) == 1, key
+    assert (ROOT / "README.md").read_text().count(datasheet.block_markers("headline")[0]) == 1
+
+
+# ---- figures that signoff records in report.json (report_block)
+
+CORE = {"core": (DRAWN, (("blk_core.area_um2", "area of the drawn core", "um^2"),))}
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({"blk_core.area_um2": 42365.2}, None), ({}, "no figure blk_core.area_um2"),
+    ({"blk_core.area_um2": "wide"}, "not a finite number"), ({"blk_core.area_um2": float("nan")}, "not a finite"),
+])
+def test_report_block(tmp_path, figures, words):
+    folder = tmp_path / "build" / "case_drawn"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(datasheet.json.dumps({"verdict": "PASS", "figures": figures}))
+    if words is None:
+        lines = datasheet.report_block("core", str(tmp_path / "build"), CORE).splitlines()
+        assert lines[2] == f"| area of the drawn core (blk_core.area_um2) | 42365 um^2 | `signoff run {DRAWN}` |"
+    else:
+        with pytest.raises(MeasurementError, match=words):
+            datasheet.report_block("core", str(tmp_path / "build"), CORE)

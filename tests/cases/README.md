@@ -26,7 +26,9 @@ Hand-written cases (typed here, not simulated):
 - `datasheet/`: a configuration (`case.toml`, one cell drawn and one schematic) including its limits
   (`case.limits.toml`: min, max, one-corner, mismatch, stretch and model rows), a drawn block (`case_drawn.toml`),
   their `values.csv` in signoff's layout (`values_a.csv`; `values_b.csv` is the same lines in reverse order;
-  `values_drawn.csv`) and a pending list (`pending`), for tests/test_datasheet.py.
+  `values_drawn.csv`) and a pending list (`pending`), for tests/test_datasheet.py; `datasheet/tran_tt/post.log`, a
+  tran post step's figures at one corner in its names (round made-up values, with the power-up figure
+  t_powerup_ns), which the tests copy into run folders and damage.
 - `model/tt/`, `model/ss_hot/`: `model_sweep.txt` and `model_band.txt` in the form that the model bench writes in
   its run folder (a header line `# pav_dbm pout_transistors_dbm pout_model_dbm`, resp.
   `# f_hz gt_transistors_db gt_model_db`, then rows); plausible made-up values, for tests/test_plots.py.
