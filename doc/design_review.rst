@@ -1,23 +1,24 @@
 Design review table
 ===================
 
-One row for each finding (R1 to R11, P1, P2, V1 to V3, S1 to S5). Each row gives the failing case, its severity
-and why, the fix or the reason for none, the test or run that covers it, and its figure now with the run that
-made it and its source.
+One row for each finding (R1 to R11, P1, P2, V1 to V3, S1 to S5, D1 to D5, M1 to M4, E1 to E3). Each row gives
+the failing case, its severity and why, the fix or the reason for none ("not built yet" where the fix is still to
+be made), the test or run that covers it, and where its figure stands. A figure that the datasheet holds is named
+there by its row or table rather than copied; the datasheet's tables are generated from the sign-off runs and name
+them (doc/datasheet.md, the runs table). Any other figure names the run that made it and its source.
 
 Runs named below:
 
-- **CI run**: ``signoff run signoff/rebanto.toml`` (``make check``) on this tree: every row at the four locked
-  corners (tt 1.8 V 27 C; ss_hot 1.62 V 85 C, low R, high C; ss_cold 1.62 V -40 C, low R, high C; ff_cold
-  1.98 V -40 C, high R, low C) and ten fixed mismatch seeds. Source: the drawn core extracted (C only) with the
-  input stage from its schematic.
-- **schematic runs**: ``signoff sim signoff/rebanto_schematic.toml sp kt comp iq tran loop --corner
-  tt,ss_hot,ss_cold,ff_cold --samples 0`` on this tree. Source: the schematic (cells/ with the estimated wire
-  loads).
-- **core run**: ``signoff run signoff/rebanto_core.toml`` on this tree: DRC, LVS, extraction, iq_tracking_core and
-  the planted layout fault. Source: the drawn core.
-- **crossing runs**: ``make crossings`` (``doc/crossings.md``, which names each run and its conditions). Source:
-  the extracted core with the schematic input stage.
+- **CI run**: ``signoff run`` on signoff/rebanto.toml (every row at the four locked corners, tt 1.8 V 27 C;
+  ss_hot 1.62 V 85 C, low R, high C; ss_cold 1.62 V -40 C, low R, high C; ff_cold 1.98 V -40 C, high R, low C;
+  and ten fixed mismatch seeds; source: the drawn core extracted, C only, with the input stage from its
+  schematic), on signoff/rebanto_schematic.toml (the rows stated on the schematic) and on
+  signoff/rebanto_core.toml (DRC, LVS, extraction, iq_tracking_core and the planted layout fault), as ``make
+  check`` runs them. The datasheet's tables come from these runs.
+- **crossing runs**: ``make crossings`` (``doc/crossings.md``, generated, which names each run, its conditions and
+  its source).
+- **scratch run**: an ngspice run outside the repository, named only so that the history reads straight; not
+  reproducible from the repository.
 - **tests**: ``python3 -m pytest -q tests`` (all pass).
 
 .. list-table::
@@ -29,7 +30,7 @@ Runs named below:
      - Severity
      - Fix, or the reason for none
      - Test or run
-     - Figure now (run, source)
+     - Figure: where it stands (run, source)
    * - R1
      - Rg, Rch, tank and termination resistors are shunt losses; a lock that paired fast-cold with low
        resistance and slow-hot with high resistance gave the stability corner about 24 % more damping than its
@@ -38,21 +39,21 @@ Runs named below:
      - The lock pairs ss_hot and ss_cold with low resistance and high capacitance, ff_cold with high resistance
        and low capacitance; the other pairings are crossing runs.
      - Every row at the four locked corners (signoff run, CI); the crossing runs.
-     - Least mu_dm 1.3569 and K_T 1.3675, both at ff_cold; least gain 11.60 dB at ss_hot (CI run, extracted).
-       Crossings: least mu_dm 1.3514 and least gain 14.09 dB (ss, 1.62 V, 85 C, high R, low C), least K_T 1.721
-       (ss, 1.62 V, -40 C, high R, low C); every binding row met; the stretch row band_1db missed at all six
-       (1.28 to 2.16 dB) (crossing runs, extracted).
+     - Datasheet, table of rows: mu_dm and kt (worst at ff_cold), gain (worst at ss_hot), extracted, CI run. The
+       other pairings: doc/crossings.md (crossing runs), which names each run and source; band_1db is missed there
+       as in the rows.
    * - R2
      - At a frequency where Re Y11 and Re Y22 are both negative, K_T can read 2 to 3 on an unstable circuit
-       (Re Y11 = Re Y22 = -4 mS, Y12 Y21 = j 1e-5 S^2 gives 3.2); K_T was planned at the output devices only.
+       (Re Y11 = Re Y22 = -4 mS, Y12 Y21 = j 1e-5 S^2 gives 3.2); K_T was computed at the output devices only.
      - High: an unstable device port would pass the kt row.
      - The kt post counts a frequency with Re Y11 <= 0 or Re Y22 <= 0 as failing (K_T taken negative), prints
        the frequency of the minimum, and also runs at the input device and its cascode (printed, not the row).
      - Tests ``test_kt_both_conductances_negative_fails``, ``test_kt_one_conductance_not_positive_fails``
        (tests/test_stability.py), ``test_negative_conductances_fail_although_the_formula_reads_high``
        (tests/test_post_kt.py); kt at every corner.
-     - kt_min 1.995 at tt and 1.368 at ff_cold (both at 20 GHz), n_pos_fail 0 at every corner; kt_in_min 6.20 at
-       tt, 4.70 at ff_cold (CI run, extracted).
+     - Datasheet: row kt; Stability beyond the rows (the frequency of the least K_T, and K_T of the input device
+       and its cascode, at each corner; CI run, extracted). The kt bench prints n_pos_fail, the count of
+       frequencies with a conductance not positive, at every corner.
    * - R3
      - The function figure was one 2.45 GHz bin in a late window; a 50 mV oscillation at 300 MHz or 8 GHz
        would leave gain_db near 14 dB and both function rows met.
@@ -64,10 +65,10 @@ Runs named below:
        ``test_oscillation_in_the_tone_off_window_fails`` (tests/test_tran.py); tran at every corner. The planted
        fault ``rch_length_slip`` fails mu_dm, not a function row: with it the driver stays stable in the tran
        bench's own 100 ohm terminations (Mu below 1 says that some passive termination oscillates, not this one).
-     - Residual -88.0 dBc, drift 3.3e-4 dB, quiet -134.1 dBc (differential) and -114.4 dBc (common mode) at tt;
-       worst residual -78.2 dBc at ff_cold (CI run, extracted). The planted fault ``rch_length_slip`` fails
-       mu_dm at every corner (faults check of ``signoff run signoff/rebanto_schematic.toml``, schematic); applied
-       by hand to a copy of the drawable schematic before the retune, sp at ff_cold gave mu_dm 0.7065 while tran
+     - Datasheet: rows function_tt and function; the tran bench prints residual_dbc, drift_db, quiet_dbc and
+       quiet_cm_dbc at every corner (CI run). The planted fault rch_length_slip fails mu_dm at every corner
+       (faults check of signoff run signoff/rebanto_schematic.toml, schematic). Scratch run: the slip applied by
+       hand to a copy of the drawable schematic before the retune gave mu_dm 0.7065 in sp at ff_cold, while tran
        at ff_cold still gave 22.17 dB with both modes ringing down.
    * - R4
      - With DC-blocked output ports Mu tends to 1 / abs(S22), 1.0001 to 1.0003 below about 100 MHz; the row would be
@@ -77,19 +78,19 @@ Runs named below:
        200 MHz; Mu printed at full precision with the frequency of each minimum; mu_dm_rf and mu_cm_rf printed
        over 0.5 to 20 GHz.
      - Test ``test_mu_just_below_one_prints_below_one`` (tests/test_post_sp.py, 0.99995); sp at every corner.
-     - mu_dm 1.3908 at 10 MHz and mu_dm_rf 1.4978 at tt; least mu_dm 1.3569 at 10 MHz at ff_cold, mu_dm_rf 1.3953
-       there (CI run, extracted).
+     - Datasheet: rows mu_dm and mu_cm (printed to three decimals, and with the digits that show the side of the
+       limit wherever rounding would hide it); Stability beyond the rows (Mu over 0.5 to 20 GHz at each corner).
+       The sp bench prints each figure at full precision with the frequency of its minimum.
    * - R5
      - A 100 ohm resistor across inp-inn terminates the differential mode only; in common mode the input pair
        is a source follower into the tail capacitance (about -0.4 mS at 2.45 GHz), so abs(S11cc) > 1 and mu_cm
        < 1 near 2 to 6 GHz at ff_cold.
      - High: a common-mode oscillation through the input.
-     - The termination is two 50 ohm halves whose centre goes to vss through a 10 pF MIM capacitor (common mode
-       sees about 25 ohm); sp prints the least Re Zin_cm.
+     - The termination is two 50 ohm halves whose centre goes to vss through five 30 um MIM units, 9.1 pF (common
+       mode sees about 25 ohm); sp prints the least Re Zin_cm.
      - sp at every corner (rezin_cm_min_ohm, mu_cm); crossing runs.
-     - Least Re Zin_cm 24.1 ohm at tt (3.55 GHz), 20.4 ohm at ss_cold, 26.8 ohm at ff_cold; mu_cm 1.3571 at
-       ff_cold (CI run, extracted); least over the crossings 20.8 ohm (ff, 1.98 V, -40 C, low R, high C)
-       (crossing runs, extracted).
+     - Datasheet: Stability beyond the rows (least common-mode Re Zin at each corner), row mu_cm (CI run,
+       extracted); doc/crossings.md (crossing runs).
    * - R6
      - The 1 nH supply line and about 10 pF of Cs resonate near 1.6 GHz, leaving about 12 ohm on vdd at 2.45 GHz;
        output common-mode current returns through the interstage tank to the output gates, loop gain 0.6 to 1.6
@@ -99,7 +100,8 @@ Runs named below:
        (design notes, item 4). The loop gain itself (budget <= 0.3 at ff_cold) is computed by no bench: the
        common-mode rows stand for it.
      - kt and sp.mu_cm at ff_cold; tran at ff_cold, whose kick now rings the common mode (V1).
-     - mu_cm 1.3571, kt_min 1.368, tran common-mode ring-down -59.6 dB at ff_cold (CI run, extracted).
+     - Datasheet: rows mu_cm and kt (worst at ff_cold); Power-up (the common-mode kick ring-down at each corner)
+       (CI run, extracted).
    * - R7
      - An inductor with a fixed series R of w0 L / 10 has Q 0.04 at 10 MHz and 1.2 at 300 MHz, so choke and tank
        modes are damped 5 to 200 times more than a Q-10 part allows; vss at an ideal ground hides coupling
@@ -111,15 +113,16 @@ Runs named below:
        item 6).
      - sp, kt and loop at every corner, both forms; test ``test_sp_figures_worse_of_both_forms``
        (tests/test_post_sp.py).
-     - mu_dm series 1.3908, shunt 1.4803 at tt; series 1.3569, shunt 1.3953 at ff_cold (CI run, extracted).
+     - Datasheet: rows mu_dm, mu_cm and kt, each the worse of the two forms (CI run); the sp bench prints each
+       form's figures (for example mu_dm_series, mu_dm_shunt).
    * - R8
      - At 3 dBm out the input pair steers 3.2 mA of a 4 mA tail at tt and 92 to 105 % at ss_hot, losing 0.5 to
        1.8 dB before the output stage compresses.
      - Medium: it eats the margin of the 1 dB compression row at ss_hot.
      - Stage 1 degenerated with res_high_po for linear range; comp prints the interstage compression (comp1_db).
      - comp at ss_hot (compression row) and at tt.
-     - comp1_db 0.145 dB at tt, 0.484 dB at ss_hot; comp_db 0.708 dB at ss_hot, 0.899 dB worst of ten mismatch
-       samples there (CI run, extracted).
+     - Datasheet: rows compression and compression_mismatch; Large signal (compression and its interstage part at
+       each corner) (CI run, extracted).
    * - R9
      - A diode-connected replica at Vds about 0.6 V against output drains near 1.75 V: I_out / (N I_rep) near
        1.7 to 2.1, moving 7 to 9 % between 1.62 and 1.98 V and 6 to 7 % over temperature.
@@ -127,17 +130,18 @@ Runs named below:
      - The replica's drain is held at the output drains' supply node vdd_d by a common-gate loop (its stability:
        P2); iq prints Iq / (N I_rep) at each temperature; iq crossing runs at 1.62 and 1.98 V.
      - iq at every corner; iq crossings at 1.62 and 1.98 V (typical process); tests in tests/test_iq.py.
-     - At tt iq_dev_pct 4.29 %, ratio 0.944 (-40 C) to 1.023 (85 C) (CI run, extracted); 4.30 % on the core
-       alone (core run, extracted). At 1.62 V 4.88 %, ratio 0.911 to 0.997; at 1.98 V 3.95 %, ratio 0.969 to 1.045
-       (crossing runs, extracted).
+     - Datasheet: rows iq_tracking (extracted and schematic) and iq_tracking_core; Power, idle current and power-
+       up (Iq / (N I_rep) at -40, 27 and 85 C, tt). The iq crossings at 1.62 and 1.98 V: doc/crossings.md
+       (crossing runs).
    * - R10
      - Idle power 26.5 mW at tt was the budget; at 3 dBm the class-AB current and the bias branches bring it to
        about 34 mW against a 30 mW target.
      - Low: the 40 mW row still holds; the target is a budget.
      - comp.pdc_mw is the largest supply power from idle to 3 dBm output, reference included. The 32 mW design
-       target is not met; no change made, as the row holds with 1.8 mW to spare.
+       target is not met; no change made, as the row holds (datasheet, row supply_power).
      - comp at tt (supply_power row); iq prints pdc_idle_mw.
-     - pdc_mw 38.04 mW (read at the step at or above 3 dBm), idle 21.97 mW at tt (CI run, extracted).
+     - Datasheet: row supply_power (extracted and schematic); the idle table and Large signal (supply power at 3
+       dBm output at each corner) (CI run).
    * - R11
      - Choke-fed drains swing above vdd: at 3 dBm and 1.98 V the drain peaks near 2.3 V with about 2.0 V
        gate-to-drain; 6 dB more drive reaches 2.6 to 2.9 V; no figure recorded it.
@@ -146,25 +150,24 @@ Runs named below:
        corner; a comp crossing bench (benches/crossings/comp_ext.sp) steps the drive past 9 dBm output at
        ff_cold and prints the peaks up to 9 dBm.
      - comp at every corner; the comp crossing at ff_cold; tests ``test_ext_*`` (tests/test_comp.py).
-     - 1.842 V and 1.246 V at 3 dBm at ff_cold (CI run, extracted). Up to 9 dBm out at ff_cold, 7.2 dB of drive
-       past the 3 dBm point: 1.842 V drain-source (the largest at the smallest drive), 1.341 V gate-drain
-       (crossing runs, extracted).
+     - Datasheet: rows drain_peak and gate_drain_peak; Large signal (both peaks at each corner) (CI run,
+       extracted). Past 3 dBm, up to 9 dBm output at ff_cold: doc/crossings.md (comp crossing).
    * - P1
      - The choke-fed drains exceeded the 1.98 V device limit at 3 dBm at ff_cold (the same failure as R11, found
-       again on the plan's circuit).
+       again on the circuit as first built).
      - High: oxide stress on the output devices.
-     - Both chokes are fed from vdd through a 23.5 ohm feed (six strips) decoupled by 10 pF, the replica's drain
+     - Both chokes are fed from vdd through a 23.5 ohm feed (six strips) decoupled by five 30 um MIM units (9.1 pF), the replica's drain
        held at that node; own row drain_peak at every corner.
      - comp at every corner (drain_peak, gate_drain_peak).
-     - 1.842 V at ff_cold, 1.685 V at tt (CI run, extracted).
+     - Datasheet: row drain_peak (CI run, extracted).
    * - P2
      - The replica bias loop (common-gate hold of the replica's drain) was not shown stable.
      - Medium: a bias loop that rings or oscillates would move every figure.
      - The loop bench: Tian's two-injection loop gain at the break between vgo and vg, with the real vg load, both
        inductor forms; own row bias_loop_pm >= 45 deg at every corner.
      - loop at every corner; loop crossings.
-     - Phase margin 86.5 deg at tt (unity gain 60.8 MHz), 71.4 deg at ff_cold (CI run, extracted); least over the
-       crossings 81.4 deg (crossing runs, extracted).
+     - Datasheet: row bias_loop_pm; Stability beyond the rows (bias loop gain at 1 kHz, unity-gain frequency and
+       phase margin at each corner) (CI run, extracted). Loop crossings: doc/crossings.md.
    * - V1
      - The driver is exactly symmetric and the tran bench saved only the differential output: the differential
        output stayed at 1e-13 V through power-up at ff_cold, so no differential mode was excited before the tone,
@@ -180,20 +183,20 @@ Runs named below:
        ``test_sustained_ring_is_refused``, ``test_slow_ring_down_is_refused`` (each mode),
        ``test_growing_common_mode_ring_is_refused``, ``test_common_mode_oscillation_in_the_quiet_window_fails``,
        missing, garbled or short kick and columns; tran at every corner.
-     - Ring-down, differential / common mode: -135.3 / -67.0 dB at tt, -130.3 / -62.1 dB at ss_hot, -129.5 /
-       -61.0 dB at ss_cold, -136.5 / -59.6 dB at ff_cold; quiet common mode -114.4 dBc at tt, -82.7 dBc at
-       ss_hot (CI run, extracted).
+     - Datasheet: Power-up (the ring-down of each mode after the kick at each corner) (CI run, extracted); the
+       tran bench prints quiet_dbc and quiet_cm_dbc at every corner.
    * - V2
      - mu_dm 1.064, in band, and K_T 1.204, both at ff_cold, where the gain is 20.1 dB against 11.85
-       dB at ss_hot; the plan asks Mu >= 1.1 extracted and layout adds gate-to-drain coupling (S2).
+       dB at ss_hot; the layout step's design target is Mu >= 1.1 extracted, and layout adds gate-to-drain coupling
+       (S2).
      - High: the stability margin is gone before layout.
      - Restore margin on the schematic before drawing, with the layout allowances in place: the drawable
        schematic (tank loss, two-strip gate RC, 73 ohm Rch, wider input pair).
      - mu_dm and kt on the extracted core at every corner.
-     - Extracted: mu_dm 1.3569 and K_T 1.3675 at ff_cold, gain 11.60 dB at ss_hot and 19.61 dB at ff_cold (CI
-       run). The design targets (Mu >= 1.1, K_T >= 1.2 at every corner, gain >= 11.5 dB at ss_hot) hold. The
-       first schematic with the allowances and the old networks read mu_dm 1.0041 and K_T 0.9946 at ff_cold
-       (design notes 14).
+     - Datasheet: rows mu_dm and kt (worst at ff_cold) and gain (worst at ss_hot), extracted (CI run); the layout
+       step's design targets (Mu >= 1.1, K_T >= 1.2 at every corner, gain >= 11.5 dB at ss_hot) are read against
+       them. The first schematic with the allowances and the old networks read mu_dm 1.0041 and K_T 0.9946 at
+       ff_cold (design notes 14).
    * - V3
      - The review table was docs/review.md with columns finding, test, status, figure; the specification asks
        for doc/design_review.rst with the failing case, its severity, the fix or the reason for none, and the test
@@ -211,8 +214,8 @@ Runs named below:
        1.41 um wide, every strip at least 0.51 um long (design notes 17); all corners rerun on the schematic
        before drawing.
      - sp at every corner on the schematic with legal sizes, then on the extracted core.
-     - Every core resistor at a kit width and at least 0.51 um long (design notes 17); Rch 73 ohm as two 146 ohm
-       strips a side. DRC clean in both decks and LVS match (core run); mu_dm 1.3569 at ff_cold (CI run,
+     - Every core resistor at a kit width and at least 0.51 um long, and the input stage's strips too (design
+       notes 17); DRC of both decks and LVS in the core run (datasheet, runs table); row mu_dm (CI run,
        extracted).
    * - S2
      - The in-band negative drain conductance is linear in gate-to-drain capacitance; 6 to 8 fF more than the
@@ -223,8 +226,9 @@ Runs named below:
        beside or over a gate strap; the extracted coupling printed.
      - sp and kt at every corner with the allowance; the extracted coupling, printed by ``make coupling``
        (rebanto.extracted, tests/test_extracted.py).
-     - 9.48 fF extracted from each output gate to its drain (allowance 10 fF) (``make coupling``, in CI); mu_dm
-       1.3569 and K_T 1.3675 at ff_cold (CI run, extracted).
+     - make coupling (in CI) prints cgd_p_ff and cgd_n_ff, the drawn gate-to-drain coupling of each output device:
+       9.48 fF a side against the 10 fF allowance in an earlier CI run (design notes 20); rows mu_dm and kt
+       (datasheet, CI run, extracted).
    * - S3
      - The bulks of XMs and XMs2 are on x, XMref's on vdd_d, XMref2's on sh and the mirror's on vdd; one shared
        well shorts them, removes the common-gate loop and fails LVS.
@@ -232,8 +236,8 @@ Runs named below:
      - A well per bulk net: each PMOS of the bias block drawn in an n-well of its own, tied to its bulk net;
        twin devices (XMs and XMs2, XMref and XMref2) side by side in one row.
      - LVS of the drawn core; loop and iq on the extracted core.
-     - LVS match of the drawn core, each PMOS in an n-well of its own on its bulk net (core run); bias_loop_pm
-       71.4 deg at ff_cold, iq_tracking 4.29 % (CI run, extracted).
+     - LVS of the drawn core, each PMOS in an n-well of its own on its bulk net (core run; datasheet, runs table);
+       rows bias_loop_pm and iq_tracking (datasheet, CI run, extracted).
    * - S4
      - The 0.15 nH shared ground return alone once took mu_cm from 1.02 to about 0.5 (design notes, item 4); a
        200 um x 10 um vss ring side is about 0.16 nH, and Magic extracts no inductance.
@@ -241,8 +245,8 @@ Runs named below:
      - The output sources on their own short, wide straps to the vss pins; the drawn path's estimated inductance
        added to the fixture's ground return, with Mu still met.
      - sp (mu_cm) at every corner with the added return inductance.
-     - 0.05 nH in the fixture's ground return (drawn straps about 55 um x 3.4 um a side, about 0.04 nH); mu_cm
-       1.3571 at ff_cold (CI run, extracted).
+     - The return inductance stands in the fixture (benches/fixture.sp), which names its parts; row mu_cm
+       (datasheet, CI run, extracted). D4 carries each half's own strap estimate.
    * - S5
      - Seven of nine core MIM capacitors exceed the generator's 30 um side, which it draws silently at 30 um
        (1.82 pF for an 8 pF Cout); each 30 um unit adds about 18 fF of bottom plate, so five units of Cout add
@@ -251,6 +255,143 @@ Runs named below:
      - Arrays of units written as the same repeated instances in the schematic; the per-unit parasitics in the
        wire-load estimate and in the choke and tank retune.
      - sp at every corner with the arrays; LVS of the drawn core.
-     - LVS match with every MIM as 30 um units (core run); dp 23.3 fF and drp 149.6 fF to substrate extracted a
-       side; after the retune (tank 7.5 nH, chokes 14 nH, design notes 20) flatness at most 0.44 dB (CI run,
-       extracted).
+     - LVS match with every MIM as 30 um units (core run); the extracted node capacitances stand in the wire-load
+       comment of cells/rebanto_output.spice (design notes 20); row flatness (datasheet, CI run, extracted).
+   * - D1
+     - At 3 dBm output the output stage draws about 2.1 times its idle current; read from the drawn core, each
+       side's feed current reached its metal 3 riser through a via2 box of 2 cuts (about 4.2 mA a cut against the
+       kit's 0.48 mA average at Tj 90 C, technology LEF), the 0.6 um riser carried about 14 mA/um against 6.8, and
+       the 1.8 um metal 2 vdd and vdd_d buses about 9.3 mA/um against 2.8 near their single pins. No run checked
+       current density.
+     - High: electromigration of the drawn supply paths in service, which no simulation shows.
+     - The layout script writes the table of DC path segments (net, layer, width or cut count, share of the half's
+       current); the comp post step, from its own simulated supply current at 3 dBm output, prints em_ratio, the
+       largest segment current over its limit; an own row holds em_ratio <= 1 at every corner (comp.em_ratio).
+       Each half has its own vdd, vdd_d and vss pins.
+     - comp at every corner (row em_ratio); the tests of the segment table and of em_ratio.
+     - The row's figure is in the datasheet (table of rows, em_ratio, with its worst corner).
+   * - D2
+     - Extraction is capacitance only, so no simulation saw the drawn metal's resistance: about 13 ohm of bus and
+       riser beside the 23.5 ohm feed and about 2.2 ohm in each half's source path. A scratch schematic run at tt
+       with 1.6 ohm a side in the sources, 5.2 ohm in vdd and 8 ohm in vdd_d moved gain from 16.01 to 14.62 dB and
+       compression at 3 dBm from 0.53 to 1.09 dB; at ss_hot, where the compression row is judged, it gave 1.74 dB.
+     - High: the compression row would fail at ss_hot unseen.
+     - The layout script prints each path's drawn resistance (sheet resistance times squares, plus cuts); the top
+       level carries it as series resistors named Rw at the core's supply and ground pins, in both configurations
+       (extracted core and schematic), left out of the LVS netlist as the Cw loads are. What stays inside the core
+       is added in one scratch run, which must cost less than 0.05 dB of gain and of compression.
+     - Every row of both configurations with the Rw resistors (CI run); the scratch run of what stays inside the
+       core.
+     - The rows' figures are in the datasheet (table of rows: gain, compression, supply_power). The scratch run of
+       what stays inside the core: not recorded yet.
+   * - D3
+     - ind_q10 stays inductive to 20 GHz, where Mu and K_T have their least values at every corner, while a real
+       inductor carries winding capacitance (the kit's largest spiral, 2 x 4.96 nH, about 205 fF across its
+       windings, self-resonant near 3.5 GHz differentially); the datasheet stated no requirement for the parts.
+     - High: stability shown against inductors that no part or drawn spiral matches.
+     - ind_q10 has a third form with a winding capacitance set by each inductor's least self-resonance; sp and kt
+       keep the worst of the three forms; the datasheet's application table (Off-core inductors) gives each
+       inductor's value, tolerance, least Q and least self-resonance; a crossing holds the rows at the tolerance
+       limits.
+     - sp and kt at every corner with three forms (CI run); the crossing at the tolerance limits (make crossings).
+     - The rows' figures are in the datasheet (table of rows: mu_dm, mu_cm, kt; Off-core inductors); the crossing
+       in doc/crossings.md.
+   * - D4
+     - The drawn halves return through their own straps (about 0.085 nH and 2.2 ohm a side) to one vss pin, while
+       the fixture's shared 0.15 + 0.05 nH return reaches the common mode only and cannot degenerate the
+       differential mode; a package return of 0.3 to 1 nH was never run.
+     - Medium: the stability and gain rows have not seen the differential degeneration or a package's return.
+     - The fixture returns each half's sources through its own pin and strap estimate (inductance and resistance),
+       then the shared return; a crossing runs 0.5 nH of shared return at ff_cold.
+     - sp at every corner (CI run); the crossing with 0.5 nH of shared return at ff_cold (make crossings).
+     - The rows' figures are in the datasheet (table of rows: mu_dm, mu_cm, gain); the crossing in
+       doc/crossings.md.
+   * - D5
+     - The crossing record named a commit with uncommitted changes and called every row met on the schematic,
+       while the README said that the crossings ran on the extracted core.
+     - Medium: the crossing record could be neither reproduced nor read for its source.
+     - The crossing table names the commit it ran on and each run's netlist source (extracted core or schematic);
+       the crossings are rerun on a clean commit after D1 to D4.
+     - make crossings and the tests of its table generator.
+     - doc/crossings.md (generated; it names its commit and each run's source).
+   * - M1
+     - The model reads IM3 about 10 dB low, so the oip3 row is met on a wrong figure: with two tones of -20 dBm at
+       10 MHz spacing on the extracted core, the transistors give OIP3 12.14 (tt), 10.85 (ss_hot), 12.08 (ss_cold)
+       and 12.44 dBm (ff_cold) against the model's 17.15, 14.16, 18.04 and 16.27 dBm (make oip3-transistors at tt,
+       scratch two-tone runs at the other corners). Long drive steps at tt show a slow gain term (time constant
+       about 20 ns) that the sweep's 5 ns steps do not reach.
+     - High: transmitter simulations see too little IM3, and the stretch row reads met on a figure the transistors
+       miss.
+     - Not built yet: a model with a fast gain and a slow gain factor of the filtered input power, fitted from
+       long drive steps; an own row oip3_agreement (the model's two-tone OIP3 within 1 dB of the transistors' at
+       every corner); make oip3-transistors at every corner.
+     - None yet; make oip3-transistors compares the two at tt.
+     - doc/oip3.md (generated; tt, extracted core and model).
+   * - M2
+     - The model's parameters exist only under build/; the datasheet printed f0 in GHz, and +f0=2.4571 passes the
+       model's range check and gives -190 dB; the plusargs q, f0 and tau are global, so one simulation holds one
+       corner and their names clash with other models.
+     - High: a unit slip gives a silent zero output in a transmitter simulation.
+     - Not built yet: module parameters with their units in their names, committed per-corner parameter files
+       written by the model bench and compared in CI, prefixed plusargs that only override, physical range checks.
+     - None yet.
+     - None yet.
+   * - M3
+     - Under Verilator the passband model simulates 0.9 to 1.9 us a wall second, about 17 minutes per millisecond
+       of transmission; it has no enable or reset and is live from t = 0, while the driver takes some hundreds of
+       ns to bias (datasheet, Power-up).
+     - Medium: too slow for transmitter simulations, and no start state.
+     - Not built yet: a complex-envelope variant of the same law with enable and reset; warm-up and valid range
+       stated.
+     - None yet.
+     - None yet.
+   * - M4
+     - At tt the fitted quintic is 0.089 dB low at -25 dBm and 0.094 dB high at -14.5 dBm, and a1 reads 0.124 dB
+       low (0.22 dB at ff_cold); model_agreement passes because this cancels the offset between the inductor
+       forms. A known cubic fitted below its compression and held past its fitted drive gives a 1 dB compression
+       amplitude of 0.78 V instead of 1.08 V.
+     - Medium: the model's small-signal terms and its law past the fitted range are misplaced.
+     - Not built yet: a tabulated law with a stated range and a warning past it, like compared with like, and the
+       form offset printed.
+     - None yet.
+     - None yet.
+   * - E1
+     - Figures were repeated across the documents, and the copies disagreed: the power-up time as 280 ns against
+       about 430 ns; the design notes gave the tran deck's step as 4 ps where it steps at 10 ps; the review
+       table's figures, its power margin among them, came from older runs; rebanto_input still held 16 res_high_po
+       strips at l = 0.5 um, which Magic's P+poly.1a rejects; comments cited planning documents that the
+       repository does not hold; make layout failed when PDK_ROOT was unset.
+     - Medium: a reader cannot tell which figure holds; the strips would fail DRC once the input stage is drawn.
+     - One home for each figure: the datasheet's tables are generated from the sign-off run folders by make
+       datasheet (rebanto.datasheet), rounded for readers, and name their run, with each run's verdict and the
+       files changed since; the power-up time is the tran bench's t_powerup_ns, shown from the run (the generator
+       fails when it is missing and signoff/pending does not list it); the README is a front page whose headline
+       rows come from the same generator and runs; this table and the design notes point to the datasheet's rows
+       and tables, and to each deck's own tran line for its step, instead of copying them; the documents cite no
+       planning document; the input stage's strips are 0.51 um long (design notes 17). Not changed yet: make
+       layout without PDK_ROOT, and the citations of a planning document in the Makefile, layout/core.py and the
+       crossing table's generator.
+     - tests/test_datasheet.py (rounding: a known value for each unit, the side of a limit, garbled values and
+       units refused; each generated table: a known answer, a missing or garbled run refused, a figure missing and
+       not pending refused); make datasheet after the CI run; reading.
+     - Datasheet, runs table (each run's verdict and what changed since).
+   * - E2
+     - A user lacks the views that RF IP ships: no Touchstone file although the sp bench makes all four ports; no
+       S22 or reverse isolation; no harmonic levels although the tran post fits them; no absolute maximum ratings
+       and no iref compliance.
+     - Medium: a user cannot simulate or protect the driver from the datasheet alone.
+     - Not built yet: Touchstone files of the four single-ended ports at each corner generated from the sp runs,
+       S22 and reverse isolation printed, the fitted harmonics printed, absolute maximum ratings and iref
+       compliance in the datasheet. The inductor requirements are D3's application table.
+     - None yet.
+     - None yet.
+   * - E3
+     - The transient figures depend on the time step and on short settling: the two-tone gain at -14 dBm per tone
+       read 15.17, 15.39 and 15.55 dB at 10, 2.5 and 1.25 ps; comp holds each drive step 12 ns with 5 ns of
+       settling, before the bias memory (about 20 ns) settles.
+     - Medium: compression and the model's law may move with the step.
+     - The convergence record, doc/convergence.md: comp and tran once at half and a quarter of their largest step
+       and with each drive step held three times the bias memory, separating the step's error from the
+       tolerances'; the CI step is chosen where the compression row moves by less than 0.05 dB.
+     - The recorded convergence run (doc/convergence.md).
+     - doc/convergence.md; the chosen step stands in each deck's tran line.
