@@ -1,15 +1,15 @@
 # Design notes
 
-One entry per design failure met while building the driver: what was seen (figure, run), the cause, the fix, and
-the run that shows the fix. Runs named "scratch" were ngspice decks outside the repository, on the schematic at
-the typical corner (tt, 1.8 V, 27 C) with the bias block replaced by fixed voltages; they are not reproducible
-from the repository and are named only so that the history reads straight. Every later figure comes from
-`signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff run`.
+One entry per design failure we met while building the driver: what we saw (figure, run), its cause, our fix,
+and the run that shows the fix. The runs we call "scratch" were ngspice decks outside the repository, on the
+schematic at the typical corner (tt, 1.8 V, 27 C) with the bias block replaced by fixed voltages; they are not
+reproducible from the repository, and we name them only so that the history reads straight. Every later figure
+comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff run`.
 
 ## 1. Interstage tank tuned to 3 GHz
 - Seen: first sp run (scratch), GT peaked at 13.1 dB near 3.0 GHz and read 7.7 dB at 2.45 GHz.
 - Cause: 7 nH was sized for 0.6 pF; the node holds about 0.4 pF before the gate RC was added.
-- Fix: the tank inductor was retuned with each change of the node (10.5, 11, 11.5 nH, then 8.6 nH once the
+- Fix: we retuned the tank inductor with each change of the node (10.5, 11, 11.5 nH, then 8.6 nH once the
   0.2 pF gate RC was added). Shown by: sp at tt, flat_db.
 
 ## 2. Input-stage tail sources in triode
@@ -17,8 +17,8 @@ from the repository and are named only so that the history reads straight. Every
   planned 3 mA.
 - Cause: the bias diode (2 um / 0.5 um at 100 uA) ran at about 0.35 V overdrive; the tails copy that and need
   more Vds than the 0.25 V left under the pair's sources.
-- Fix: an 8 um / 0.5 um diode (overdrive near 0.12 V), tails 20 times that, and vb_in raised for 0.3 V of tail
-  headroom.
+- Fix: we made the diode 8 um / 0.5 um (overdrive near 0.12 V) and the tails 20 times that, and raised vb_in
+  for 0.3 V of tail headroom.
 
 ## 3. Differential Mu below 1 in the band
 - Seen: scratch sp, mu_dm 0.65 to 0.79 between 2.4 and 2.9 GHz, |Sdd22| above 1.
@@ -27,7 +27,7 @@ from the repository and are named only so that the history reads straight. Every
   w Cgd gm2 / 2G, about 9 mS here) against the drain's own 4 mS. K_T at the device ports says the same:
   2 G_gate G_drain must exceed w Cgd gm2 (about 48 uS^2).
 - Fix: a sweep of the gate and drain resistances (scratch, 12 points) showed that the drain end costs least
-  gain: Rch across each choke went from 554 to 100 ohm (10 mS, against the 20 mS load) and the gate RC was made
+  gain: we took Rch across each choke from 554 to 100 ohm (10 mS, against the 20 mS load) and made the gate RC
   a light load in the band (item 5). Shown by: sp at tt, mu_dm.
 
 ## 4. Common-mode Mu below 1 near 2.6 GHz
@@ -35,7 +35,7 @@ from the repository and are named only so that the history reads straight. Every
 - Cause: the 0.15 nH shared ground return: with it removed (scratch, diagnosis only) mu_cm rose to 1.02. The
   output pair's common-mode current through it degenerates the sources inductively, which with Cgs gives the
   drains a negative common-mode conductance.
-- Fix: the two tank inductors return together through 34 ohm (three strips) to the tank's filtered supply.
+- Fix: we return the two tank inductors together through 34 ohm (three strips) to the tank's filtered supply.
   Differential currents cancel there, so only the common mode sees the resistance, which loads the common-mode
   gate. Shown by: sp at tt, mu_cm (1.36, now limited near 20 GHz).
 
@@ -43,7 +43,7 @@ from the repository and are named only so that the history reads straight. Every
 - Seen: scratch kt, K_T 0.34 at 11 GHz (series form), 0.54 (shunt form), while Mu stayed above 1.
 - Cause: above 5 GHz the gate node's own conductance fell to about 1.5 mS (1.47 kohm through 2 pF) while
   |Y12 Y21| = w Cgd gm2 keeps rising with frequency.
-- Fix: the gate RC became a high-pass shunt loss, 100 ohm with 0.2 pF: it barely loads the tank at 2.45 GHz and
+- Fix: we made the gate RC a high-pass shunt loss, 100 ohm with 0.2 pF: it barely loads the tank at 2.45 GHz and
   holds about 5 mS above 10 GHz. Shown by: kt at tt (kt_min).
 
 ## 6. Compression above 1 dB at tt with the series-loss chokes
@@ -51,26 +51,26 @@ from the repository and are named only so that the history reads straight. Every
 - Cause: the series-loss form of ind_q10 puts w0 L / 10 (31 ohm for the 20 nH choke) in the choke's DC path,
   which a real choke does not have; with the 35 ohm feed the drains lost 0.5 V of headroom as the class-AB
   current rose.
-- Fix: the large-signal benches (comp, iq, tran) use the shunt-loss form, whose DC resistance is that of a real
-  choke; sp and kt run both forms. Compression is still about 1.1 to 1.3 dB (open: see the pending list).
+- Fix: the large-signal benches (comp, iq, tran) now use the shunt-loss form, whose DC resistance is that of a
+  real choke; sp and kt run both forms. Compression is still about 1.1 to 1.3 dB (open: see the pending list).
 
 ## 7. Schedule vectors written with garbage rows
 - Seen: the first comp run wrote comp_sched.txt with as many rows as the transient, padded with unset memory.
 - Cause: ngspice's wrdata writes a vector made in the transient plot against that plot's time scale.
-- Fix: every deck writes its schedule after `setplot new`; the reader refuses a padded file
+- Fix: every deck now writes its schedule after `setplot new`, and the reader refuses a padded file
   (tests/cases/wrdata_sched_padded.txt).
 
 ## 8. The K_T post refused ngspice's own 100-points-a-decade sweep
 - Seen: kt at tt through signoff: "a step of 0.01 decade, coarser than 100 points a decade".
 - Cause: the sweep's frequencies, as printed, step by 10^0.01 to within 7e-6; the check allowed 1e-6.
-- Fix: the density check allows 1e-4 (a sweep one point a decade coarser differs by 2.3e-4).
+- Fix: we let the density check allow 1e-4 (a sweep one point a decade coarser differs by 2.3e-4).
 
 ## 9. Bias block with a dead state at zero output current
 - Seen: scratch operating point of the first replica loop on the real top level: Iq 52 uA per side, stable
   (reported from the bias block's scratch runs; not reproducible from the repository).
 - Cause: vdd_d sits 0.35 V under vdd only once the outputs draw current; at zero Iq it equals vdd, so the PMOS
   feed of the replica, whose drain is held at vdd_d, has no headroom and the loop has a second solution.
-- Fix: a second common-gate device (XMs2) referred to vdd - 0.17 V holds the replica's drain at
+- Fix: we added a second common-gate device (XMs2), referred to vdd - 0.17 V, which holds the replica's drain at
   min(vdd_d, vdd - 0.17 V); at idle it is off by 0.13 V or more. Shown by: tran at every corner (function met
   after a ramp from zero) and the loop bench.
 
@@ -79,29 +79,29 @@ from the repository and are named only so that the history reads straight. Every
   had been sized 20 times an 8 um diode: in a scratch run the tails took 3.3 to 6 mA each, in triode, and the
   supply drew 18 mA at tt.
 - Cause: the tails and the diode were resized in two places at once.
-- Fix: the diode is 4 of the tail's 2 um fingers (8 um / 0.5 um), the PMOS reference leg 2 of them; vb_in's
-  replica finger was scaled to the pair's 83 uA per finger. Shown by: iq at tt (Iq 7.85 mA, idle 21.9 mW).
+- Fix: we made the diode 4 of the tail's 2 um fingers (8 um / 0.5 um) and the PMOS reference leg 2 of them, and
+  scaled vb_in's replica finger to the pair's 83 uA per finger. Shown by: iq at tt (Iq 7.85 mA, idle 21.9 mW).
 
 ## 11. Differential Mu below 1 at ff_cold
 - Seen: first whole sign-off run, mu_dm 0.9558 at 2.40 GHz at ff_cold (1.39 at tt); ten mismatch samples at
   tt were above 1.
 - Cause: at ff_cold the output device's gm is highest and the resistors are 14 % high, so the product of the
   gate and drain conductances falls short of w Cgd gm2 just below the tank's resonance (design notes 3).
-- Fix: Rch from 102 to 84 ohm (l 0.5 to 0.2 um). Shown by: signoff run, mu_dm 1.0517 at ff_cold; cost 0.5 dB
-  of gain at ss_hot (10.22 dB there). Margin is thin on both sides; extraction will move both.
+- Fix: we took Rch from 102 to 84 ohm (l 0.5 to 0.2 um). Shown by: signoff run, mu_dm 1.0517 at ff_cold; cost
+  0.5 dB of gain at ss_hot (10.22 dB there). Margin is thin on both sides; extraction will move both.
 
 ## 12. Compression under mismatch above 1 dB at ss_hot
 - Seen: sign-off run after item 11: compression_mismatch 1.023 dB (ss_hot, one of ten samples), nominal 0.925.
 - Cause: at 1.62 V the 35 ohm drain feed took 0.45 V at 3 dBm, leaving the drains near 0.85 V at the bottom of
   the swing while the gates swing 0.3 V (the output stage's gain is near 0 dB at ss_hot).
-- Fix: the feed went to 23.5 ohm (six strips), which keeps ff_cold's drain peak at 1.834 V, under 1.98 V.
+- Fix: we took the feed to 23.5 ohm (six strips), which keeps ff_cold's drain peak at 1.834 V, under 1.98 V.
   Shown by: signoff run, compression 0.768 dB at ss_hot, 0.920 dB worst of ten mismatch samples.
 
 ## 13. Gain at ss_hot 0.22 dB above its row
 - Seen: signoff run after item 12, gain 10.22 dB at ss_hot (budget: 11.5 dB extracted).
 - Cause: the output stage's gain falls to about 0 dB at ss_hot (its gm at a constant 4 mA drops with
   temperature and Vt), and item 11 took another 0.5 dB for stability at ff_cold.
-- Fix: stage 1 carries the margin. Its degeneration went from 102 to 45 ohm between the sources; stage-1 gain
+- Fix: we let stage 1 carry the margin, its degeneration from 102 to 45 ohm between the sources; stage-1 gain
   barely moves Mu or K_T (S12 is near 1e-4), which the output stage sets. Shown by: signoff sim, gain 11.85 dB at
   ss_hot and mu_dm at ff_cold unchanged (1.06); ff_cold gain rose to 20.1 dB.
 
@@ -123,9 +123,9 @@ from the repository and are named only so that the history reads straight. Every
   back 0.9 dB and no compression; a wider input pair at the same 2 mA gave back 1.6 dB at ss_hot.
 - Cause: the stability margin at ff_cold is set by the output stage's gate and drain conductances against
   w Cgd gm2; stage-1 gain does not enter it, so the gain the loss costs can come back from stage 1.
-- Fix: Rg two strips (50 ohm), Rch 73 ohm (two 146 ohm strips a side), XRtk 3.95 kohm across the tank, input
-  pair 40 fingers at 50 uA (was 24 at 83 uA), degeneration 25 ohm between the sources (four strips), tank 8.2 nH
-  and chokes 18 nH retuned for the added bottom plates. Shown by: `signoff run signoff/rebanto.toml` on the
+- Fix: we set Rg to two strips (50 ohm), Rch 73 ohm (two 146 ohm strips a side), XRtk 3.95 kohm across the
+  tank, input pair 40 fingers at 50 uA (was 24 at 83 uA), degeneration 25 ohm between the sources (four
+  strips), and retuned the tank to 8.2 nH and the chokes to 18 nH for the added bottom plates. Shown by: `signoff run signoff/rebanto.toml` on the
   schematic: mu_dm 1.3079 and K_T 1.3736 at ff_cold, gain 12.11 dB at ss_hot, compression 0.81 dB at ss_hot (0.94
   dB worst of ten mismatch samples), supply power 38.2 mW at tt.
 
@@ -136,8 +136,8 @@ from the repository and are named only so that the history reads straight. Every
   against 1.06 dB).
 - Cause: the bench stepped the drive in 2 dB steps from -14 dBm; supply power is read at the first step at or
   above 3 dBm output (up to 2 dB past it), and gain is interpolated linearly between steps on a curve that bends.
-- Fix: 1 dB steps from -20 to -2 dBm available (twenty steps with the -25 dBm reference), so 3 dBm output is
-  bracketed within 1 dB at every corner; the supply power is still read at the step above. Shown by:
+- Fix: we step the drive by 1 dB from -20 to -2 dBm available (twenty steps with the -25 dBm reference), so
+  3 dBm output is bracketed within 1 dB at every corner; the supply power is still read at the step above. Shown by:
   `signoff sim signoff/rebanto.toml comp` at the four corners: pdc_mw 36.4 mW at tt (read at 3.06 dBm), compression
   0.71 dB at ss_hot (0.81 dB with the 2 dB steps).
 
@@ -145,8 +145,8 @@ from the repository and are named only so that the history reads straight. Every
 - Seen: first signoff run --only drc on the drawn gate network: Magic's P+poly.1a ("xhrpoly resistor width
   < 0.35um") on every 5.73 um strip of l = 0.5; the kit's generator cell alone, checked in Magic, gives the same.
 - Cause: at exactly 0.5 um the generated strip holds a 0.01 um sliver that Magic reads as resistor body.
-- Fix: l = 0.51 for the strips the schematic had at 0.5 (Rg, Rs, Rlf), in cells/ and in the layout's size
-  table; DRC clean at 0.51 in both decks. Shown by: signoff run signoff/rebanto_core.toml, drc and lvs pass;
+- Fix: we drew the strips that the schematic had at 0.5 (Rg, Rs, Rlf) at l = 0.51, in cells/ and in the layout's
+  size table; DRC clean at 0.51 in both decks. Shown by: signoff run signoff/rebanto_core.toml, drc and lvs pass;
   sp at ff_cold on the schematic still gives mu_dm 1.31.
 - Later: the input stage, which is not drawn, still held 16 strips at l = 0.5 (termination, degeneration, tank
   supply and its common-mode return), and its comments still gave the centre tap as 10 pF where its five 30 um
@@ -161,13 +161,13 @@ from the repository and are named only so that the history reads straight. Every
   (-18.74, 62) reaches the rest of its net only through the well or substrate".
 - Cause: the source straps (m3) ran down onto the vss ring (m1 + m2) with no via2 between them, so the sources
   met the ring only through the guard rings' taps and the substrate.
-- Fix: a via2 array where each strap lands on the ring. The slip is kept as the planted layout fault
+- Fix: we put a via2 array where each strap lands on the ring, and kept the slip as the planted layout fault
   (tests/faults/vss_strap_via.patch), which LVS catches.
 
 ## 19. Bias line crossing shorted x to vg (drawn core)
 - Seen: LVS, port vg held the replica's drain.
 - Cause: the p half's Rb-to-vg drop (m2) crossed the x line, also m2.
-- Fix: the drop runs on m1 across the x line and lands on the vg line through via1.
+- Fix: we run the drop on m1 across the x line and land it on the vg line through via1.
 
 ## 20. The extracted core lost gain and flatness at ss_hot
 - Seen: the first `signoff sim signoff/rebanto.toml sp kt` with the core's layout key (extracted, C only), tank
@@ -176,19 +176,19 @@ from the repository and are named only so that the history reads straight. Every
 - Cause: the drawn gate straps and spine hold 51.6 fF to substrate a side (8 fF estimated) and the drain bars
   and spine 78 fF (10 fF estimated); both resonances moved down. The gate-to-drain coupling came out at 9.5 fF a
   side, inside the 10 fF allowance, so stability did not move.
-- Fix: the off-core tank retuned from 8.2 to 7.5 nH and the chokes from 18 to 14 nH (scratch sweep of 7.2 to
-  7.8 nH and 12 to 16 nH on the extracted core, sp and kt at ss_hot, ss_cold and ff_cold); the core's wire-load
-  estimates in cells/rebanto_output.spice set to the extracted figures, so that the schematic configuration sees
-  what the drawn core adds. Shown by: `signoff run signoff/rebanto.toml` (extracted core): gain 11.60 dB at
-  ss_hot, flatness at most 0.44 dB, mu_dm 1.3569 and K_T 1.3675 at ff_cold.
+- Fix: we retuned the off-core tank from 8.2 to 7.5 nH and the chokes from 18 to 14 nH (scratch sweep of 7.2 to
+  7.8 nH and 12 to 16 nH on the extracted core, sp and kt at ss_hot, ss_cold and ff_cold), and set the core's
+  wire-load estimates in cells/rebanto_output.spice to the extracted figures, so that the schematic
+  configuration sees what the drawn core adds. Shown by: `signoff run signoff/rebanto.toml` (extracted core):
+  gain 11.60 dB at ss_hot, flatness at most 0.44 dB, mu_dm 1.3569 and K_T 1.3675 at ff_cold.
 
 ## 21. A scratch run of the model's AC deck read 0.26 dB above the gain row
 - Seen: the model bench's AC deck, run by hand at ss_hot on the corner's header and extracted cells: 11.855 dB
   (series-loss inductors) where `signoff sim signoff/rebanto.toml sp --corner ss_hot` prints 11.597 dB.
 - Cause: signoff runs ngspice with its own start-up file (SPICE_USERINIT_DIR: `ngbehavior=hsa`, which sets
   the kit's `scale`); ngspice started by hand read no start-up file and sized the devices differently.
-- Fix: the model bench is a signoff command bench and runs its decks only there, with signoff's environment; it
-  refuses to run without SIGNOFF_DIR. Shown by: the same deck under signoff, 11.597 dB at ss_hot.
+- Fix: we made the model bench a signoff command bench that runs its decks only there, with signoff's
+  environment; it refuses to run without SIGNOFF_DIR. Shown by: the same deck under signoff, 11.597 dB at ss_hot.
 
 ## 22. The fitted law at ff_cold has no extremum
 - Seen: `signoff run --release signoff/rebanto.toml`, model bench at ff_cold: a1 4.74, a3 -15.4, a5 +48.0;
@@ -197,7 +197,7 @@ from the repository and are named only so that the history reads straight. Every
   model expand.
 - Cause: over the fitted range the driver's compression steepens and then eases; an odd quintic follows it
   there (fit error 0.14 dB) but has no reason to stay bounded past it.
-- Fix: the model holds its law past umax, the largest drive fitted, as well as past the first extremum; the
+- Fix: the model now holds its law past umax, the largest drive fitted, as well as past the first extremum; the
   bench passes umax. Shown by: tests/test_model.py (held at umax below and above the extremum); the rows at
   2.45 GHz (small-signal gain, two tones of -20 dBm each) lie inside the fitted range and did not move.
 
@@ -210,13 +210,14 @@ from the repository and are named only so that the history reads straight. Every
   the two-tone IM3 is about 7 dB higher, and the two-tone figures take about 100 ns to settle after the tones
   start (a window from 20 ns reads OIP3 0.29 dB high; the two-tone deck's settling study): the class-AB average current and the bias nodes follow the 10 MHz
   envelope, which mixes with the tones. AM-PM is small (0.3 degrees at -20 dBm, 2 degrees at -10 dBm, tt sweep).
-- Fix: none yet. The datasheet states the model's OIP3 as optimistic and gives the transistors' figure. A model
+- Fix: none yet. The datasheet states the model's OIP3 as optimistic and points to the transistors' figure. A model
   with envelope memory (a bias state driven by the envelope through a fitted time constant) and a two-tone
   transistor run per corner to fit it would close it; the two-tone transistor run takes about 9 minutes a corner.
 
 ## Open, not yet a failure of a row
-- Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
-  corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
+- Start-up is slow: from the supply ramp, Iq reached 1 % of its final value after about 430 ns at every
+  corner in the bias block's scratch runs, before the drawable schematic (the tran bench's own timing of the
+  power-up is in the datasheet, Power-up), because the input stage's bias nodes (about
   4.6 pF on vb_in through 5.1 kohm) are charged by a 62.5 uA branch. The tran bench's windows (450 to 550 ns)
   pass; a faster start needs more bias current or less decoupling.
 - The gain spread over the corners is about 8 dB (11.6 dB at ss_hot to 19.6 dB at ff_cold, extracted); the
@@ -230,6 +231,7 @@ from the repository and are named only so that the history reads straight. Every
   about 3 mA peak a row at 3 dBm) is not checked by any run.
 - The transient figures move with ngspice's largest time step: in the two-tone deck (tt, extracted core) the gain
   at -14 dBm per tone reads 15.165, 15.388 and 15.546 dB at 10, 2.5 and 1.25 ps, and OIP3 at -20 dBm per tone
-  11.995, 12.140 and 12.162 dBm. The comp, tran and model sweep decks run at 4 ps; how far their compression and
+  11.995, 12.140 and 12.162 dBm. The comp, tran and model sweep decks run at the largest step their own tran line
+  sets, all coarser than 1.25 ps; how far their compression and
   the model's law move at 1.25 ps is not measured. The small-signal agreement (model_agreement, 0.04 dB at tt)
   says the low-drive steps are close.
