@@ -1,10 +1,12 @@
 iq: output-stage quiescent current from -40 to 85 C, typical corner, untrimmed replica bias
-* The driver idles between its 100 ohm differential source and load (no tone). At each temperature a transient
-* from the operating point settles for 300 ns and the idle currents are averaged over the next 100 ns (an
-* idle current from a transient, not from .op). Iq is the DC current of both drain chokes. The post step
-* (python3 -m rebanto.post iq) prints iq_dev_pct, iq_ma, the ratio Iq / (N I_rep) at each temperature with
-* N I_rep = 2 x 32 x 125 uA, and pdc_idle_mw. Large-signal benches use the shunt-loss inductor form, whose DC
-* resistance is that of a real choke (the series form puts w0 L / 10, 31 ohm, in the choke's DC path).
+* Fixture: benches/fixture.sp (supply line, ground return, 100 uA into iref); the driver idles between a 100 ohm
+* differential source and load, as 50 ohm halves to ground, with no tone; shunt-loss inductor form (lform 1),
+* whose DC resistance is that of a real choke.
+* At each of five temperatures from -40 to 85 C a transient from the operating point settles for 300 ns and the
+* idle currents are averaged over the next 100 ns (an idle current from a transient, not from .op). Iq is the DC
+* current of both drain chokes. The deck writes iq.txt: temperature, Iq, N I_rep (2 x 32 x 125 uA) and the idle
+* supply power with the reference; its post step (python3 -m rebanto.post iq) prints iq_dev_pct, iq_ma, the
+* ratio Iq / (N I_rep) at each temperature and pdc_idle_mw.
 .include ../cells/rebanto.spice
 .include fixture.sp
 Vsup vsup 0 {vdd}

@@ -1,16 +1,17 @@
 loop: loop gain of the replica bias loop (vgo -> vg), Tian's method
-* The driver idles between its 100 ohm differential source and load. The loop is broken between the bias
-* driver's output vgo and the bias net vg, which rebanto_nodes brings out as two pins (one net in rebanto):
-* a series voltage probe Vi (vgo to vg) and a shunt current probe Ii (into vg), each driven alone in one AC run.
+* Fixture: benches/fixture.sp (supply line, ground return, 100 uA into iref); the driver idles between a 100 ohm
+* differential source and load, as 50 ohm halves to ground. rebanto_nodes brings out the bias driver's output vgo
+* and the bias net vg as two pins (one net in rebanto); the deck breaks the loop between them with a series
+* voltage probe Vi (vgo to vg) and a shunt current probe Ii (into vg), each driven alone in one AC run from
+* 1 kHz to 10 GHz, in both inductor forms (0 series loss, 1 shunt loss, R7).
 * Vi's + side is vg, the loop's input side, and Ii drives into vg; from the probe voltage v(vg) and the current
 * i(Vi) (+ to - through Vi) of the two runs, with
 *   D = 2 (i1 v2 - v1 i2) + v1 + i2,  T = -1 / (1 - 1/D)
 * (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability", IEEE Circuits and
 * Devices Magazine, 2001: the loop-based two-port algorithm), T is the loop gain, real and positive at low
 * frequency for negative feedback; the phase margin is 180 degrees plus its phase at the first unity crossing.
-* Both inductor forms run (0 series loss, 1 shunt loss, R7); every figure is the worse of the two.
-* Printed: t0_db (loop gain at 1 kHz), ugf_mhz (first unity crossing), pm_deg, and gm_db only where the phase
-* crosses -180 degrees above the unity crossing and below 10 GHz. No unity crossing fails the run.
+* Printed, each the worse of the two forms: t0_db (loop gain at 1 kHz), ugf_mhz (first unity crossing), pm_deg,
+* and gm_db where the phase crosses -180 degrees above the unity crossing and below 10 GHz.
 .include ../cells/rebanto.spice
 .include fixture.sp
 Vsup vsup 0 {vdd}
