@@ -42,11 +42,11 @@ transistors' two-tone run, the layout plot, the drawn coupling) are listed at th
 
 ## Tools
 
-The project needs these on PATH: ngspice 45; Magic (the kit's device generators draw the layout's devices);
-Verilator 5 (the model); Python 3 with pip; a Python with the klayout module (`$PYTHON_EXE`, default python3);
-make; the SKY130 kit (sky130A) under `$PDK_ROOT`; and `signoff`, the sign-off command, which judges every row at
-every corner. Its last line decides: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is on the pending list (`signoff/pending`); `SIGNOFF FAIL` fails CI.
+Required tools, on PATH: ngspice 45; Magic (the kit's device generators draw the layout's devices); Verilator 5
+(the model); Python 3 with pip; a Python with the klayout module (`$PYTHON_EXE`, default python3); make; and
+`signoff`, the sign-off command, which judges every row at every corner. Its last line decides: only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`); `SIGNOFF FAIL` fails CI. The SKY130 kit (sky130A) is read from `$PDK_ROOT`.
 
 ## Repository
 
