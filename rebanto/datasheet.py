@@ -18,7 +18,8 @@ Figures are rounded for readers by their unit (ROUNDING): dB and dBm to 0.01, a 
 ratios) to three decimals, mW to 0.1, mA and V to 0.01, % to 0.1, ns to 0.1, deg to 0.1, um^2 to 1, ohm to
 0.1, GHz to 0.01, MHz to 0.1. A value that rounding
 would carry onto the other side of its row's limit keeps the digits that show which side it is on (Mu 0.99995
-is printed 0.99995, not 1.000). A unit with no stated rounding, or a value that is not a finite number, fails.
+is printed 0.99995, not 1.000); a whole count held to zero (failures, violations) is printed as a whole number. A
+unit with no stated rounding, or a value that is not a finite number, fails.
 
 Other marked blocks, each written only where its markers stand, from the same run folders:
 - runs (datasheet): each configuration's verdict from its report.json, and whether the files it read have changed;
@@ -175,6 +176,8 @@ def reading(value, unit, row=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasurementError(f"{value!r} is not a finite number (unit {unit!r})")
     decimals = ROUNDING[unit]
+    if unit == "" and row is not None and 0 in (row.get("min"), row.get("max")) and float(value).is_integer():
+        return f"{int(value)}"                          # a count held to zero: failures, violations
     if row is not None and ("min" in row or "max" in row):
         inside = margin(row, value) >= 0
         while decimals < 9 and (margin(row, round(value, decimals)) >= 0) != inside:

@@ -236,6 +236,8 @@ def test_reading_known_values(value, unit, text):
     (1.0004, {"max": 1}, "1.0004"),               # a max row missed by less than the rounding
     (0.9996, {"max": 1}, "1.000"),
     (1.3569, {"min": 1}, "1.357"),
+    (0.0, {"max": 0}, "0"), (3.0, {"max": 0}, "3"),   # counts held to zero
+    (0.5, {"max": 0}, "0.500"), (2.0, {"min": 1}, "2.000"),
 ])
 def test_reading_keeps_the_side_of_the_limit(value, row, text):
     assert datasheet.reading(value, "", row) == text

@@ -25,7 +25,8 @@ printed to five significant digits before the rounding above, and the other gene
 
 Rounding, for readers: dB and dBm to 0.01; Mu, K_T and other ratios to three decimals; mW to 0.1; mA and V to
 0.01; % to 0.1; ns to 0.1; deg to 0.1; ohm to 0.1; GHz to 0.01; MHz to 0.1; um^2 to 1. A value that rounding would
-carry across its row's limit keeps the digits that show its side (Mu 0.99995 is printed 0.99995, not 1.000).
+carry across its row's limit keeps the digits that show its side (Mu 0.99995 is printed 0.99995, not 1.000);
+a count held to zero (failures, violations) is printed whole.
 Corners: tt (1.8 V, 27 C, typical), ss_hot (ss, 1.62 V, 85 C, low R, high C), ss_cold (ss, 1.62 V, -40 C, low R,
 high C), ff_cold (ff, 1.98 V, -40 C, high R, low C); mismatch rows run ten fixed seeds.
 
