@@ -267,7 +267,6 @@ Runs named below:
      - The layout script writes the table of DC path segments (net, layer, width or cut count, share of the half's
        current); the comp post step, from its own simulated supply current at 3 dBm output, prints em_ratio, the
        largest segment current over its limit; an own row holds em_ratio <= 1 at every corner (comp.em_ratio).
-       Each half has its own vdd, vdd_d and vss pins.
      - comp at every corner (row em_ratio); the tests of the segment table and of em_ratio.
      - The row's figure is in the datasheet (table of rows, em_ratio, with its worst corner).
    * - D2
