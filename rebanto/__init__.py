@@ -8,6 +8,7 @@ Modules:
     sparams     mixed-mode S-parameters, transducer gain, flatness, return loss (scikit-rf)
     stability   Edwards-Sinsky Mu and the circuit stability factor K_T
     tone        harmonic fits over whole cycles, compression steps, the R3 and V1 checks of the function bench
+    em          the drawn core's DC path table: current against the kit's limits (em_ratio), resistance
     post        one function per bench and the command-line entry point
     plots       PNG plots for the documentation (make plots, make datasheet)
     datasheet   the generated blocks of doc/datasheet.md and README.md from the sign-off runs (make datasheet)

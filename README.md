@@ -51,7 +51,8 @@ Required tools, on PATH: ngspice 45; Magic (the kit's device generators draw the
 ## Repository
 
     cells/     one block a file (hand-written SPICE): rebanto_input, rebanto_output, rebanto_stab, rebanto_bias,
-               rebanto_core, ind_q10 (the off-core inductor's forms), rebanto (top level: wiring and inductors)
+               rebanto_core, rebanto_wires (the drawn DC paths that extraction leaves out, at the core's pins),
+               ind_q10 (the off-core inductor's forms), rebanto (top level: wiring and inductors)
     benches/   plain ngspice decks (sp, kt, comp, iq, tran, loop) and their shared fixture; model/ (the model
                bench's decks), crossings/ and oip3/ (runs outside CI)
     model/     the behavioural model and its harness, for Verilator

@@ -52,13 +52,14 @@ high C), ff_cold (ff, 1.98 V, -40 C, high R, low C); mismatch rows run ten fixed
 |---|---|---|---|
 | inp, inn | in | RF input, 100 ohm differential (2 x 50 ohm to an AC-grounded centre tap); DC-blocked inside | -25 to -2 dBm available in the benches |
 | outp, outn | out | RF output into 100 ohm differential, AC-coupled (Cout) | up to P1dB (Large signal) |
-| vdd | supply | 1.62 to 1.98 V; benches feed it through 1 nH (Q 10) | |
-| vss | ground | in the benches returned through the fixture's ground-return inductance (benches/fixture.sp) | |
+| vdd | supply | 1.62 to 1.98 V, a pin on each half's top edge (one net); benches feed it through 1 nH (Q 10) | |
+| vss | ground | substrate, guard rings, bias and decoupling: the core's ring; in the benches returned through the fixture's shared ground-return inductance (benches/fixture.sp) | |
+| vss_p, vss_n | ground | each half's output sources, on their own strap to their own pin at the bottom edge; tie each to ground as short as the strap (its drawn resistance and inductance: cells/rebanto_wires.spice) | |
 | iref | in | reference current 100 uA into the pin (from a mirror output, 1 Mohm, 1 pF in the benches) | untrimmed |
 | dp, dn | inductor | interstage tank nodes: a tank inductor each to vdd_t (Off-core inductors) | |
 | vdd_t | inductor | tank return (inside: 20 ohm + 9.1 pF filter from vdd, 34 ohm to the inductors) | |
-| drp, drn | inductor | output drains: a choke each to vdd_d (Off-core inductors) | |
-| vdd_d | inductor | choke supply (inside: 23.5 ohm feed from vdd with its RC) | |
+| drp, drn | inductor | output drains: a choke each to its half's vdd_d pin (Off-core inductors) | |
+| vdd_d | inductor | choke supply, a pin on each half's top edge beside drp/drn (one net; inside: 23.5 ohm feed from vdd with its RC) | |
 | lfp, lfn | inductor | low-frequency output loss returns: an inductor each to vss (Off-core inductors) | |
 
 ## Operating conditions
