@@ -214,6 +214,51 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   with envelope memory (a bias state driven by the envelope through a fitted time constant) and a two-tone
   transistor run per corner to fit it would close it; the two-tone transistor run takes about 9 minutes a corner.
 
+## 24. The drawn supply paths carried several times the kit's current limit, and no run saw their resistance
+- Seen: read from the drawn core at 3 dBm output (8.4 mA a side at tt), each side's feed current reached its
+  metal 3 riser through a via2 box of 2 cuts (4.2 mA a cut against 0.48 mA), the 0.6 um riser carried 14 mA/um
+  (limit 6.8) and the 1.8 um metal 2 vdd and vdd_d buses 9.3 mA/um near their single pins (limit 2.8); each
+  output row's sources left on two 0.44 um metal 2 bars. A scratch schematic run with the metal's resistance (1.6
+  ohm a side in the sources, 5.2 ohm in vdd, 8 ohm in vdd_d) took compression at ss_hot from 0.77 to 1.74 dB.
+- Cause: we drew the DC paths as signal wires, with one vdd and one vdd_d pin for both halves at the far ends of
+  long buses and the feed Rd in the middle of the core; capacitance-only extraction drops every wire's resistance,
+  so no run saw it.
+- Fix: we redrew the paths from their current (layout/core.py). Each half has its own vdd, vdd_d and vss pin; the
+  feed Rd sits in the top band between its vdd tab and the vdd_d tab, beside the drp tab where the choke lands;
+  each output row's source bars rise through 2 + 2 cut stacks to a metal 4 and 5 plate over the rows, which runs
+  on a metal 3, 4 and 5 strap to the half's own vss pin; the drain spine is doubled on metal 4. The script writes
+  the table of DC path segments (build/layout/dc_paths.txt), the comp post step prints em_ratio from it (own row
+  em_ratio <= 1), and the drawn resistance of each path (sources 0.305 ohm a half, drain 0.635, vdd_d 0.217, vdd
+  0.076) is carried by cells/rebanto_wires.spice at the core's pins in both configurations; make layout stops
+  when the two differ by more than 5 %. Shown by: `signoff sim signoff/rebanto.toml comp --corner ss_hot
+  --samples 0` (extracted core): em_ratio 0.598, the worst segment a row's metal 3 drain bar.
+
+## 25. The drawn source path cost 1 dB of gain and took compression to 0.96 dB at ss_hot
+- Seen: the first runs with each half's sources on their own strap (metal 3 and 4, 0.554 ohm and 0.044 nH a
+  half), extracted core: gain 14.89 dB at tt (15.90 before), compression at 3 dBm 0.96 dB at ss_hot with 0.998 dB
+  at the worst of ten mismatch seeds (limit 1 dB), the interstage alone 0.60 dB; K_T at ff_cold rose from 1.37
+  to 2.18. Scratch schematic runs at tt: 16.00 dB with neither the strap's resistance nor its inductance, 15.54
+  with the resistance alone, 15.46 with the inductance alone.
+- Cause: each half's sources now return through their own strap, which degenerates the differential mode (the
+  shared ground return reached the common mode only); the output stage lost gain, and stage 1, driven harder for
+  the same 3 dBm, compressed more.
+- Fix: we put metal 5 on the source plate and strap and two cuts in each via2 and via3 of the source stacks (0.554
+  to 0.305 ohm a half), and raised the choke damping Rch from 73 to 112 ohm a side, since the degeneration now
+  holds K_T at ff_cold far above the margin that Rch was sized for. Scratch runs of Rch (schematic, comp at ss_hot,
+  mu_dm and K_T at ff_cold): 90 ohm gave 0.94 dB, mu_dm 1.428, K_T 2.11; 112 ohm 0.88 dB, mu_dm 1.330, K_T 2.04.
+  Shown by (extracted core, `signoff sim signoff/rebanto.toml sp kt comp --samples 0`): gain 15.66 dB at tt and
+  11.54 dB at ss_hot, compression 0.80 dB at ss_hot, mu_dm 1.342 and K_T 2.20 at ff_cold; the planted slip of
+  Rch (ten times too long) still takes mu_dm to 0.76 at ff_cold (schematic).
+
+## 26. What stays inside the core: the drain metal in the RF path
+- Seen: rebanto_wires carries each DC path at the core's pins, so the drain path's resistance sits in the choke's
+  branch, while its part from the fingers to Cout (the row bars and the spine, 0.445 ohm a half) also carries the
+  RF current to the load.
+- Fix: none needed. One scratch schematic run moved those 0.445 ohm between the fingers and Cout (the rest of
+  the drain path, 0.19 ohm, left at the pin): gain 15.845 to 15.831 dB at tt and 11.865 to 11.849 dB at ss_hot,
+  compression at 3 dBm at ss_hot 0.818 to 0.825 dB (sp and comp, `signoff sim signoff/rebanto_schematic.toml`,
+  --samples 0): under 0.05 dB each.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reached 1 % of its final value after about 430 ns at every
   corner in the bias block's scratch runs, before the drawable schematic (the tran bench's own timing of the
@@ -227,8 +272,7 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
 - Supply power is read at the drive step at or above 3 dBm output (38.0 mW at tt, extracted, read at about
   3.1 dBm); the 32 mW design target is not met.
 - The drawn core is 229 um x 185 um (42,365 um^2), above the 200 um x 200 um (40,000 um^2) budget; no figure
-  binds it. Current density in the drawn straps (drain bars 0.6 um of metal 2 with 0.7 um of metal 3 a row,
-  about 3 mA peak a row at 3 dBm) is not checked by any run.
+  binds it.
 - The transient figures move with ngspice's largest time step: in the two-tone deck (tt, extracted core) the gain
   at -14 dBm per tone reads 15.165, 15.388 and 15.546 dB at 10, 2.5 and 1.25 ps, and OIP3 at -20 dBm per tone
   11.995, 12.140 and 12.162 dBm. The comp, tran and model sweep decks run at the largest step their own tran line
