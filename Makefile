@@ -68,7 +68,7 @@ datasheet:
 	  "signoff run $(CONFIG) (make signoff runs all three configurations)"; exit 1; }; done
 	@mkdir -p doc/plots
 	$(PYTHON) -m rebanto.plots gt_mu doc/plots/gt_mu.png \
-	  "GT and Mu (worse inductor form), sp bench at tt, ss_hot, ff_cold; extracted core, schematic input stage $(RUN_NOTE)" \
+	  "GT and Mu (worst inductor form), sp bench at tt, ss_hot, ff_cold; extracted core, schematic input stage $(RUN_NOTE)" \
 	  $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ff_cold
 	$(PYTHON) -m rebanto.plots pout_gain doc/plots/pout_gain.png \
 	  "Pout and GT against Pav, comp bench at ss_hot and tt; extracted core, schematic input stage $(RUN_NOTE)" \

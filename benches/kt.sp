@@ -2,7 +2,7 @@ kt: circuit stability factor K_T at the output devices' own ports, and at the in
 * A 1 A AC current is injected at one port of a device (to vss), then at the other, with every source, load,
 * supply line and the other half in place; the post step (python3 -m rebanto.post kt) forms the 2x2 Z, inverts
 * it to Y and computes K_T (Power amplifier design fundamentals, lecture 3, section 3.2), counting any
-* frequency with Re Y11 <= 0 or Re Y22 <= 0 as failing (R2). Both inductor forms (R7).
+* frequency with Re Y11 <= 0 or Re Y22 <= 0 as failing (R2). All three inductor forms (R7, D3).
 * Ports (a, b): outp (gp, drp), outn (gn, drn), in1 (g1p, c1p), cas (c1p, dp).
 .include ../cells/rebanto.spice
 .include fixture.sp
@@ -23,13 +23,13 @@ Ic1 vss c1p dc 0 ac 0
 Idp vss dp dc 0 ac 0
 .control
 set num_threads=1
-set forms = ( series shunt )
+set forms = ( series shunt winding )
 set devs = ( outp outn in1 cas )
 set pa = ( gp gn g1p c1p )
 set pb = ( drp drn c1p dp )
 set ia = ( igp ign ig1 ic1 )
 set ib = ( idrp idrn ic1 idp )
-foreach f 0 1
+foreach f 0 1 2
   alterparam lform=$f
   reset
   let fi = $f + 1

@@ -8,7 +8,8 @@ loop: loop gain of the replica bias loop (vgo -> vg), Tian's method
 * (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability", IEEE Circuits and
 * Devices Magazine, 2001: the loop-based two-port algorithm), T is the loop gain, real and positive at low
 * frequency for negative feedback; the phase margin is 180 degrees plus its phase at the first unity crossing.
-* Both inductor forms run (0 series loss, 1 shunt loss, R7); every figure is the worse of the two.
+* All three inductor forms run (0 series loss, 1 shunt loss, R7; 2 series loss with winding capacitance, D3);
+* every figure is the worst of the three.
 * Printed: t0_db (loop gain at 1 kHz), ugf_mhz (first unity crossing), pm_deg, and gm_db only where the phase
 * crosses -180 degrees above the unity crossing and below 10 GHz. No unity crossing fails the run.
 .include ../cells/rebanto.spice
@@ -25,12 +26,12 @@ Ii 0 vg dc 0 ac 0
 .save v(vg) i(Vi)
 .control
 set num_threads=1
-let pm_all = vector(2)
-let ugf_all = vector(2)
-let t0_all = vector(2)
-let gm_all = vector(2)
+let pm_all = vector(3)
+let ugf_all = vector(3)
+let t0_all = vector(3)
+let gm_all = vector(3)
 let form = 0
-foreach lf 0 1
+foreach lf 0 1 2
   alterparam lform=$lf
   reset
   ac dec 50 1k 10g

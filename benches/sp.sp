@@ -1,4 +1,4 @@
-sp: four-port S-parameters of the whole driver, 10 MHz to 20 GHz and 2.30 to 2.60 GHz, both inductor forms
+sp: four-port S-parameters of the whole driver, 10 MHz to 20 GHz and 2.30 to 2.60 GHz, all three inductor forms
 * Ports 1..4 = inp, inn, outp, outn; each ngspice RF port carries its own 50 ohm, so no further source or load
 * resistor is added. Mixed-mode conversion (100 ohm differential, 25 ohm common mode) and every figure are
 * computed by the post step (python3 -m rebanto.post sp) from the files written here.
@@ -26,5 +26,12 @@ sp dec 100 10meg 20g
 wrdata sp_shunt_log.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp lin 61 2.3g 2.6g
 wrdata sp_shunt_lin.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+* series-loss inductors with their winding capacitance (D3)
+alterparam lform=2
+reset
+sp dec 100 10meg 20g
+wrdata sp_winding_log.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+sp lin 61 2.3g 2.6g
+wrdata sp_winding_lin.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

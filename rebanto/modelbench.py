@@ -2,10 +2,10 @@
 
 At one corner (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, the corner's models and the cells, the
 core extracted from its layout) it
-  1. runs the transistors: the AC transducer gain of the whole driver over 2.30 to 2.60 GHz in both inductor forms
-     (benches/model/ac.sp) and a transient power sweep at 2.45 GHz (benches/model/sweep.sp);
+  1. runs the transistors: the AC transducer gain of the whole driver over 2.30 to 2.60 GHz in all three inductor
+     forms (benches/model/ac.sp) and a transient power sweep at 2.45 GHz (benches/model/sweep.sp);
   2. fits the model's parameters (rebanto.fit): the odd law from the sweep's fundamentals, the band-pass and the
-     delay from the AC gain and phase of the worse form, the one whose gain the gain row reports;
+     delay from the AC gain and phase of the worst form, the one whose gain the gain row reports;
   3. builds the model (model/rebanto_model.sv) under Verilator in the run folder and runs it: a small tone at
      2.45 GHz for its gain, the sweep's drive levels, the band, and a two-tone run for OIP3;
   4. prints, one a line, gain_err_db (the model's gain at 2.45 GHz against the transistors' AC transducer gain: a
@@ -124,7 +124,7 @@ def main():
 
     # 1. the transistors
     ac_deck = write_deck(os.path.join(DECKS, "ac.sp"), header, netlist, os.path.join(run_dir, "model_ac.sp"))
-    run_ngspice(ac_deck, run_dir, ["ac_series.txt", "ac_shunt.txt"])
+    run_ngspice(ac_deck, run_dir, [f"ac_{form}.txt" for form in FORMS])
     sw_deck = write_deck(os.path.join(DECKS, "sweep.sp"), header, netlist, os.path.join(run_dir, "model_sweep.sp"))
     run_ngspice(sw_deck, run_dir, ["sweep.txt", "sweep_sched.txt"])
     ac = ac_figures(run_dir)
@@ -157,7 +157,7 @@ def main():
             g = model.gain_db(exe, params, F0, p, work)
             fh.write(f"{p:.6f} {float(tone.dbm(tone.output_power_w(a_o))):.6f} {p + g:.6f}\n")
     with open(os.path.join(run_dir, "model_band.txt"), "w") as fh:
-        # transistors: AC, the worse inductor form at 2.45 GHz; model: Verilator, one tone of SMALL_PAV_DBM
+        # transistors: AC, the worst inductor form at 2.45 GHz; model: Verilator, one tone of SMALL_PAV_DBM
         fh.write("# f_hz gt_transistors_db gt_model_db\n")
         for f in BAND_PLOT_HZ:
             gt_t = sparams.value_at(f_ac, gt_ac, f, f"ac_{worse}.txt")
@@ -169,8 +169,7 @@ def main():
         ("gain_err_db", abs(gt_model - gt_ref)),
         ("oip3_dbm", two.oip3_dbm),
         ("gt_ac_db", gt_ref),
-        ("gt_ac_series_db", gt_form["series"]),
-        ("gt_ac_shunt_db", gt_form["shunt"]),
+    ] + [(f"gt_ac_{form}_db", gt_form[form]) for form in FORMS] + [
         ("gt_tran_db", 20.0 * np.log10(2.0 * law.a1)),
         ("gt_model_db", gt_model),
         ("iip3_dbm", two.iip3_dbm),

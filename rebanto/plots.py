@@ -1,6 +1,6 @@
 """Plots for the documentation, one function a plot, each drawn from run folders of signoff (BENCH/CORNER).
 
-    python3 -m rebanto.plots RUN_DIR OUT.png [TITLE]                 GT(f) and Mu of one sp run, both inductor forms
+    python3 -m rebanto.plots RUN_DIR OUT.png [TITLE]                 GT(f) and Mu of one sp run, all three inductor forms
     python3 -m rebanto.plots PLOT OUT.png CAPTION RUN_DIR [...]      PLOT in gt_mu, pout_gain, iq_temp,
                                                                       model_vs_transistors
 
@@ -66,7 +66,7 @@ def _need_runs(run_dirs, what):
 def plot_sp(run_dir, out_png, title=None):
     """Write a PNG of transducer gain (linear sweep) and Mu DM/CM (log sweep) against frequency; returns out_png."""
     fig, (ax_gain, ax_mu) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI)
-    for form, style in zip(FORMS, ("-", "--")):
+    for form, style in zip(FORMS, ("-", "--", ":")):
         f_log, sdd_log, scc_log, f_lin, sdd_lin, _ = load_sp(run_dir, form)
         ax_gain.plot(f_lin / 1e9, sparams.transducer_gain_db(sdd_lin[:, 1, 0]), style, label=f"{form} L")
         ax_mu.semilogx(f_log / 1e9, stability.mu(sdd_log), style, color="C0", label=f"DM, {form} L")
@@ -86,7 +86,7 @@ def plot_sp(run_dir, out_png, title=None):
 # ---------------------------------------------------------------------------------------------------------------
 
 def worse_forms(run_dir):
-    """The curves of the worse inductor form of one sp run, as the rows pick it (post.bench_sp):
+    """The curves of the worst inductor form of one sp run, as the rows pick it (post.bench_sp):
     (form, f_lin, GT dB) of the form with the lower GT at 2.45 GHz, and for each mode "dm", "cm" (form, f_log, Mu)
     of the form with the lower least Mu over 10 MHz to 20 GHz (on a tie the first form)."""
     curves = {}
@@ -106,7 +106,7 @@ def worse_forms(run_dir):
 
 def plot_gt_mu(run_dirs, out_png, caption):
     """GT against frequency (2.30-2.60 GHz) and Mu DM (solid) and CM (dashed) against frequency (10 MHz-20 GHz),
-    one colour a corner, the worse inductor form of each (named in the legend)."""
+    one colour a corner, the worst inductor form of each (named in the legend)."""
     _need_runs(run_dirs, "gt_mu")
     fig, (ax_gain, ax_mu) = _figure()
     for k, run_dir in enumerate(run_dirs):

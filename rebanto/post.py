@@ -19,7 +19,7 @@ from . import MeasurementError  # noqa: E402
 from . import sparams, stability, tone, twotone  # noqa: E402
 from .io import read_schedule, read_wrdata  # noqa: E402
 
-FORMS = ("series", "shunt")              # the two forms of the Q-10 inductor model (R7)
+FORMS = ("series", "shunt", "winding")   # the three forms of the Q-10 inductor model (R7; winding capacitance, D3)
 F0 = 2.45e9                               # Hz, centre of the band
 BAND = (2.40e9, 2.50e9)                   # Hz, flatness and return-loss band
 BAND_WIDE = (2.30e9, 2.60e9)              # Hz, stretch 1 dB band
@@ -101,7 +101,7 @@ def sp_form_figures(run_dir, form):
 
 
 def _worse(per_form, key, lower_is_worse=True):
-    """(value, form) of the worse of the two forms; on a tie the first form."""
+    """(value, form) of the worst of the forms; on a tie the first form in FORMS."""
     pick = min if lower_is_worse else max
     form = pick(FORMS, key=lambda fm: per_form[fm][key])
     return per_form[form][key], form

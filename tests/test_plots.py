@@ -1,6 +1,7 @@
 """The documentation plots: each is written at its size from run folders, picks what the rows pick, and refuses a
 missing or garbled file."""
 
+import itertools
 import pathlib
 import shutil
 import struct
@@ -11,7 +12,7 @@ import pytest
 import test_comp
 import test_iq
 from conftest import CASES
-from test_post_sp import FORM_A, FORM_B, write_run
+from test_post_sp import FORM_A, FORM_B, FORM_C, FORM_NAMES, write_run
 from rebanto import MeasurementError, plots
 from rebanto.plots import plot_sp
 
@@ -39,24 +40,25 @@ def test_plot_sp_writes_a_png(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-@pytest.mark.parametrize("forms, gt_form, dm_form, cm_form", [
-    ((FORM_A, FORM_B), "shunt", "series", "shunt"),
-    ((FORM_B, FORM_A), "series", "shunt", "series"),
-], ids=["A_series", "B_series"])
-def test_worse_form_as_the_rows_pick_it(tmp_path, forms, gt_form, dm_form, cm_form):
-    # A: 14 dB, least Mu DM 0.99995, CM 1.05; B: 13 dB, DM 1.01, CM 0.97 -> GT from B, DM from A, CM from B
+@pytest.mark.parametrize("forms", list(itertools.permutations((FORM_A, FORM_B, FORM_C))),
+                         ids=lambda forms: "".join("ABC"[(FORM_A, FORM_B, FORM_C).index(f)] for f in forms))
+def test_worst_form_as_the_rows_pick_it(tmp_path, forms):
+    # A: 14 dB, least Mu DM 0.99995, CM 1.05; B: 13 dB, DM 1.01, CM 0.97; C: 12.5 dB, DM 1.005, CM 0.98
+    # -> GT from C, DM from A, CM from B, whatever the order
     picked = plots.worse_forms(write_run(tmp_path, forms))
-    assert (picked["gt"][0], picked["dm"][0], picked["cm"][0]) == (gt_form, dm_form, cm_form)
+    name = {id(form): fn for form, fn in zip(forms, FORM_NAMES)}
+    assert (picked["gt"][0], picked["dm"][0], picked["cm"][0]) == (name[id(FORM_C)], name[id(FORM_A)],
+                                                                   name[id(FORM_B)])
     f, gt = picked["gt"][1:]
-    assert np.interp(2.45e9, f, gt) == pytest.approx(13.0, abs=1e-6)
+    assert np.interp(2.45e9, f, gt) == pytest.approx(12.5, abs=1e-6)
     assert np.min(picked["dm"][2]) == pytest.approx(0.99995, abs=1e-8)
     assert np.min(picked["cm"][2]) == pytest.approx(0.97, abs=1e-8)
 
 
 def test_gt_mu_png_size(tmp_path):
     dirs = corner_dirs(tmp_path, "tt", "ss_hot")
-    write_run(dirs[0], (FORM_A, FORM_B))
-    write_run(dirs[1], (FORM_B, FORM_A))
+    write_run(dirs[0], (FORM_A, FORM_B, FORM_C))
+    write_run(dirs[1], (FORM_C, FORM_B, FORM_A))
     out = plots.plot_gt_mu(dirs, tmp_path / "gt_mu.png", "caption: test run")
     assert png_size(out) == (800, 320)
 

@@ -4,6 +4,8 @@ Y11 = g11(f) + j w 100 fF, Y22 = 10 mS + j w 200 fF, Y12 = -j 1 mS, Y21 = 50 mS:
 K_T = 2 g11 10 mS / 5e-5 = 400 g11 exactly. g11 is 5 mS (K_T = 2) except at chosen sweep points.
 """
 
+import itertools
+
 import numpy as np
 import pytest
 
@@ -11,6 +13,7 @@ from conftest import log_sweep, write_wrdata
 
 F = log_sweep()
 W = 2 * np.pi * F
+FORMS = ("series", "shunt", "winding")
 
 
 def injection_file(path, kt_dips=(), g11_points=(), g22_points=()):
@@ -35,29 +38,36 @@ def injection_file(path, kt_dips=(), g11_points=(), g22_points=()):
 
 def write_run(run_dir, dips=None):
     dips = dips or {}
-    for form in ("series", "shunt"):
+    for form in FORMS:
         for dev in ("outp", "outn", "in1", "cas"):
             injection_file(run_dir / f"kt_{form}_{dev}.txt", **dips.get((form, dev), {}))
     return run_dir
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_least_kt_over_devices_and_forms(tmp_path, post_runner, swap):
-    a, b = (("series", "outp"), ("shunt", "outn")) if not swap else (("shunt", "outn"), ("series", "outp"))
-    dips = {a: dict(kt_dips=[(120, 1.2)]), b: dict(kt_dips=[(250, 1.1)]),
-            ("series", "in1"): dict(kt_dips=[(40, 1.5)]), ("shunt", "cas"): dict(kt_dips=[(300, 1.4)])}
+@pytest.mark.parametrize("order", list(itertools.permutations(FORMS)), ids="-".join)
+def test_least_kt_over_devices_and_forms(tmp_path, post_runner, order):
+    # x, y, z take the three forms in every order: x outp 1.2 and in1 1.5, y outn 1.1 and cas 1.4,
+    # z outp 1.15 and in1 1.45; the least is y's outn, the least at outp z's, at in1 z's
+    x, y, z = order
+    dips = {(x, "outp"): dict(kt_dips=[(120, 1.2)]), (y, "outn"): dict(kt_dips=[(250, 1.1)]),
+            (z, "outp"): dict(kt_dips=[(200, 1.15)]),
+            (x, "in1"): dict(kt_dips=[(40, 1.5)]), (y, "cas"): dict(kt_dips=[(300, 1.4)]),
+            (z, "in1"): dict(kt_dips=[(60, 1.45)])}
     code, fig, _, err = post_runner("kt", write_run(tmp_path, dips))
     assert code == 0, err
     assert fig["kt_min"] == pytest.approx(1.1, rel=1e-6)
     assert fig["f_kt_min_ghz"] == pytest.approx(F[250] / 1e9)
-    kt_outp, kt_outn = (1.2, 1.1) if not swap else (1.1, 1.2)
-    assert fig["kt_p"] == pytest.approx(kt_outp, rel=1e-6)
-    assert fig["kt_n"] == pytest.approx(kt_outn, rel=1e-6)
+    assert fig["kt_p"] == pytest.approx(1.15, rel=1e-6)
+    assert fig["f_kt_p_ghz"] == pytest.approx(F[200] / 1e9)
+    assert fig["kt_n"] == pytest.approx(1.1, rel=1e-6)
     assert fig["n_pos_fail"] == 0
     assert fig["kt_in_min"] == pytest.approx(1.4, rel=1e-6)
     assert fig["f_kt_in_min_ghz"] == pytest.approx(F[300] / 1e9)
-    assert fig["kt_in1"] == pytest.approx(1.5, rel=1e-6)
+    assert fig["kt_in1"] == pytest.approx(1.45, rel=1e-6)
     assert fig["kt_cas"] == pytest.approx(1.4, rel=1e-6)
+    assert fig[f"kt_min_{x}"] == pytest.approx(1.2, rel=1e-6)
+    assert fig[f"kt_min_{y}"] == pytest.approx(1.1, rel=1e-6)
+    assert fig[f"kt_min_{z}"] == pytest.approx(1.15, rel=1e-6)
 
 
 def test_negative_conductances_fail_although_the_formula_reads_high(tmp_path, post_runner):
@@ -87,6 +97,13 @@ def test_missing_device_file_fails(tmp_path, post_runner):
     (tmp_path / "kt_shunt_cas.txt").unlink()
     code, _, out, err = post_runner("kt", tmp_path)
     assert code == 1 and out == "" and "kt_shunt_cas.txt: missing file" in err
+
+
+def test_missing_third_form_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    (tmp_path / "kt_winding_outn.txt").unlink()
+    code, _, out, err = post_runner("kt", tmp_path)
+    assert code == 1 and out == "" and "kt_winding_outn.txt: missing file" in err
 
 
 def test_garbled_file_fails(tmp_path, post_runner):

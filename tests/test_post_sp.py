@@ -1,10 +1,11 @@
 """The sp post step on synthetic sweeps of a driver whose mixed-mode S-parameters are set by hand.
 
-Each inductor form is a network without mode conversion: Sdd21 a single-tuned response of peak gain g0_db and
+Each of the three inductor forms is a network without mode conversion: Sdd21 a single-tuned response of peak gain g0_db and
 loaded Q q at 2.45 GHz; Sdd11 real and rising linearly through the band (slope per 50 MHz); Sdd12 = Scc12 = 0, so
 Mu = 1 / |S22| exactly and each Mu dip is set by |S22| at one sweep point; Scc11 sets Re Zin_cm at one point.
 """
 
+import itertools
 import re
 
 import numpy as np
@@ -20,6 +21,10 @@ FORM_A = dict(g0_db=14.0, q=3.0, rho_slope=0.10, mu_dm=[(70, 0.99995), (270, 1.2
               scc11=(100, -0.2))
 FORM_B = dict(g0_db=13.0, q=2.0, rho_slope=0.12, mu_dm=[(80, 1.01), (260, 1.15)], mu_cm=[(160, 0.97), (285, 1.35)],
               scc11=(120, -0.1))
+# C holds the least gain, RF Mu of both modes and common-mode input resistance; A and B the rest
+FORM_C = dict(g0_db=12.5, q=2.5, rho_slope=0.11, mu_dm=[(75, 1.005), (265, 1.12)], mu_cm=[(155, 0.98), (288, 1.25)],
+              scc11=(110, -0.3))
+FORM_NAMES = ("series", "shunt", "winding")
 
 
 def s22_with_dips(f, dips, base=0.3):
@@ -48,8 +53,8 @@ def driver(f, form, dips_on_grid):
     return mixed_to_se(sdd, scc)
 
 
-def write_run(run_dir, forms=(FORM_A, FORM_B), f_log=F_LOG, f_lin=F_LIN):
-    for name, form in zip(("series", "shunt"), forms):
+def write_run(run_dir, forms=(FORM_A, FORM_B, FORM_C), f_log=F_LOG, f_lin=F_LIN):
+    for name, form in zip(FORM_NAMES, forms):
         write_sp_file(run_dir / f"sp_{name}_log.txt", f_log, driver(f_log, form, True))
         write_sp_file(run_dir / f"sp_{name}_lin.txt", f_lin, driver(f_lin, form, False))
     return run_dir
@@ -60,32 +65,33 @@ def flatness(q, f_lo, f_hi):
     return max(10 * np.log10(1 + (q * (f / F0 - F0 / f)) ** 2) for f in (f_lo, f_hi))
 
 
-@pytest.mark.parametrize("forms", [(FORM_A, FORM_B), (FORM_B, FORM_A)], ids=["A_series", "B_series"])
-def test_sp_figures_worse_of_both_forms(tmp_path, post_runner, forms):
+@pytest.mark.parametrize("forms", list(itertools.permutations((FORM_A, FORM_B, FORM_C))),
+                         ids=lambda forms: "".join("ABC"[(FORM_A, FORM_B, FORM_C).index(f)] for f in forms))
+def test_sp_figures_worst_of_three_forms(tmp_path, post_runner, forms):
     code, fig, out, err = post_runner("sp", write_run(tmp_path, forms))
     assert code == 0, err
-    # A: 14 dB, Q 3; B: 13 dB, Q 2 -> gain from B, flatness from A
-    assert fig["gt_db"] == pytest.approx(13.0, abs=1e-6)
+    # A: 14 dB, Q 3; B: 13 dB, Q 2; C: 12.5 dB, Q 2.5 -> gain from C, flatness from A
+    assert fig["gt_db"] == pytest.approx(12.5, abs=1e-6)
     assert fig["flat_db"] == pytest.approx(flatness(3.0, 2.40e9, 2.50e9), abs=1e-6)
     assert fig["flat_db"] == pytest.approx(0.06598, abs=1e-5)            # at 2.40 GHz, by hand
     assert fig["flat_wide_db"] == pytest.approx(flatness(3.0, 2.30e9, 2.60e9), abs=1e-6)
     assert fig["flat_wide_db"] == pytest.approx(0.5838, abs=1e-4)        # at 2.30 GHz, by hand
-    # return loss at 2.50 GHz: A |Sdd11| = 0.3 (10.458 dB), B 0.32 (9.897 dB)
+    # return loss at 2.50 GHz: A |Sdd11| = 0.3 (10.458 dB), B 0.32 (9.897 dB), C 0.31
     assert fig["rl_in_db"] == pytest.approx(-20 * np.log10(0.32), abs=1e-6)
-    assert fig["mu_dm"] == pytest.approx(0.99995, abs=1e-8)
+    assert fig["mu_dm"] == pytest.approx(0.99995, abs=1e-8)             # A
     assert fig["f_mu_dm_ghz"] == pytest.approx(F_LOG[70] / 1e9)
-    assert fig["mu_dm_rf"] == pytest.approx(1.15, abs=1e-8)
-    assert fig["f_mu_dm_rf_ghz"] == pytest.approx(F_LOG[260] / 1e9)
-    assert fig["mu_cm"] == pytest.approx(0.97, abs=1e-8)
+    assert fig["mu_dm_rf"] == pytest.approx(1.12, abs=1e-8)             # C
+    assert fig["f_mu_dm_rf_ghz"] == pytest.approx(F_LOG[265] / 1e9)
+    assert fig["mu_cm"] == pytest.approx(0.97, abs=1e-8)                # B
     assert fig["f_mu_cm_ghz"] == pytest.approx(F_LOG[160] / 1e9)
-    assert fig["mu_cm_rf"] == pytest.approx(1.3, abs=1e-8)
-    assert fig["rezin_cm_min_ohm"] == pytest.approx(25 * 0.8 / 1.2, abs=1e-6)
-    assert fig["f_rezin_cm_min_ghz"] == pytest.approx(F_LOG[100] / 1e9)
-    first, second = ("series", "shunt") if forms[0] is FORM_A else ("shunt", "series")
-    assert fig[f"gt_db_{first}"] == pytest.approx(14.0, abs=1e-6)
-    assert fig[f"gt_db_{second}"] == pytest.approx(13.0, abs=1e-6)
-    assert fig[f"mu_dm_{first}"] == pytest.approx(0.99995, abs=1e-8)
-    assert fig[f"mu_dm_{second}"] == pytest.approx(1.01, abs=1e-8)
+    assert fig["mu_cm_rf"] == pytest.approx(1.25, abs=1e-8)             # C
+    assert fig["f_mu_cm_rf_ghz"] == pytest.approx(F_LOG[288] / 1e9)
+    assert fig["rezin_cm_min_ohm"] == pytest.approx(25 * 0.7 / 1.3, abs=1e-6)   # C
+    assert fig["f_rezin_cm_min_ghz"] == pytest.approx(F_LOG[110] / 1e9)
+    name = {id(form): fn for form, fn in zip(forms, FORM_NAMES)}
+    for form, gain, mu_dm in ((FORM_A, 14.0, 0.99995), (FORM_B, 13.0, 1.01), (FORM_C, 12.5, 1.005)):
+        assert fig[f"gt_db_{name[id(form)]}"] == pytest.approx(gain, abs=1e-6)
+        assert fig[f"mu_dm_{name[id(form)]}"] == pytest.approx(mu_dm, abs=1e-8)
     assert all(re.fullmatch(r"[A-Za-z0-9_]+ = \S+", line) for line in out.splitlines())
 
 
@@ -103,6 +109,14 @@ def test_missing_file_fails(tmp_path, post_runner):
     code, fig, out, err = post_runner("sp", tmp_path)
     assert code == 1 and out == ""
     assert "error: sp_shunt_lin.txt: missing file" in err
+
+
+def test_missing_third_form_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    (tmp_path / "sp_winding_log.txt").unlink()
+    code, fig, out, err = post_runner("sp", tmp_path)
+    assert code == 1 and out == ""
+    assert "error: sp_winding_log.txt: missing file" in err
 
 
 def test_lin_sweep_without_2p45_ghz_fails(tmp_path, post_runner):

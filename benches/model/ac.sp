@@ -1,4 +1,4 @@
-model_ac: AC transducer gain of the whole driver about 2.45 GHz, both inductor forms, for the model bench
+model_ac: AC transducer gain of the whole driver about 2.45 GHz, all three inductor forms, for the model bench
 * Run by the model bench (python3 -m rebanto.modelbench), which writes the corner's header and netlist includes
 * above this text. Ports 1..4 = inp, inn, outp, outn, each an ngspice RF port with its own 50 ohm, as in the sp
 * bench: the 100 ohm differential source and load. 2.30 to 2.60 GHz in 5 MHz steps: the gain at 2.45 GHz, the
@@ -21,5 +21,9 @@ alterparam lform=1
 reset
 sp lin 61 2.3g 2.6g
 wrdata ac_shunt.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+alterparam lform=2
+reset
+sp lin 61 2.3g 2.6g
+wrdata ac_winding.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end
