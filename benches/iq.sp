@@ -17,7 +17,7 @@ Xdut inp inn outp outn vdd vss iref gp gn drp drn vg vg g1p c1p dp rebanto_nodes
 .save l.xdut.xlcp.l1#branch l.xdut.xlcn.l1#branch i(Vsup) v(vsup)
 .control
 set num_threads=1
-alterparam lform=1
+alterparam lform=2
 reset
 * results in a plot of their own: temperature (C), Iq (A), N I_rep (A), idle supply power with the reference (W)
 setplot new

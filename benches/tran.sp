@@ -29,7 +29,7 @@ Xdut inp inn outp outn vdd vss iref rebanto
 .save v(ep) v(en) v(kp) v(outp) v(outn)
 .control
 set num_threads=1
-alterparam lform=1
+alterparam lform=2
 alterparam iref_t0=0
 alterparam tramp=100n
 reset

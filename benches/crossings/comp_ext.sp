@@ -45,7 +45,7 @@ Xdut inp inn outp outn vdd vss iref gp gn drp drn vg vg g1p c1p dp rebanto_nodes
 .save v(ep) v(en) v(outp) v(outn) v(dp) v(xdut.dn) v(vsup) i(Vsup) v(drp) v(drn) v(gp) v(gn) v(vss)
 .control
 set num_threads=1
-alterparam lform=1
+alterparam lform=2
 reset
 tran 2p 269.388n 0 4p
 let vs = v(ep) - v(en)

@@ -36,7 +36,7 @@ Xdut inp inn outp outn vdd vss iref rebanto
 .save v(ep) v(en) v(outp) v(outn)
 .control
 set num_threads=1
-alterparam lform=1
+alterparam lform=2
 reset
 tran 2p 195.92n 0 4p
 let vs = v(ep) - v(en)

@@ -207,6 +207,50 @@ from the repository and are named only so that the history reads straight. Every
   with envelope memory (a bias state driven by the envelope through a fitted time constant) and a two-tone
   transistor run per corner to fit it would close it; the two-tone transistor run takes about 9 minutes a corner.
 
+## 24. The inductors' winding capacitance detuned the interstage tank (D3)
+- Seen: sp with the third inductor form as first written (series loss with winding capacitance; least
+  self-resonance 4.5 GHz for the 7.5 nH tank, 3 GHz for the 14 nH chokes, 1.5 GHz for the 68 nH returns),
+  `signoff sim signoff/rebanto_schematic.toml sp --corner tt --samples 0`: gain 11.54 dB against 16.01 dB in the
+  other forms, flatness 0.82 dB. One inductor's capacitance at a time, tt: the tank's alone took 4.1 dB, the
+  chokes' 0.4 dB, the returns' 0.3 dB. With the tank at 6 GHz, ss_hot read 9.49 dB.
+- Cause: the winding capacitance (167 fF at 4.5 GHz, 94 fF at 6 GHz) adds to the ~0.56 pF at dp/gp and moves
+  the tank down by 12 or 8 %, while the forms without it stay centred at 7.5 nH. The chokes' and returns' nodes
+  have a Q below 1, so their parts move the gain little.
+- Fix: the tank's least self-resonance is 6 GHz, which 0402 wire-wound parts of 6.8 to 7.5 nH reach (the 4.8 GHz
+  of another 0402 series spreads the forms too far for the gain row at ss_hot; the datasheet's application table
+  states 6 GHz); the tank retuned from 7.5 to 7.0 nH, between a part with no winding capacitance and one at
+  6 GHz. Scratch sweep, schematic configuration, sp at the four locked corners and comp at ss_hot: 6.8 nH gave
+  gain 10.82 dB (ss_hot), flatness 0.85 dB (ff_cold), compression 0.98 dB (ss_hot, shunt form); 7.3 nH 10.22 dB
+  and 0.78 dB; 7.0 nH 10.62 dB, 0.80 dB and 0.91 dB. Shown by: `signoff sim signoff/rebanto_schematic.toml sp kt
+  loop --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold (schematic; extracted not run), worst of the
+  three forms: gain 10.62 dB (ss_hot, form 2; was 11.89), flatness 0.80 dB (ff_cold, series form; was 0.53),
+  return loss 20.72 dB (ss_cold), mu_dm 1.2802 (ss_hot, form 2, 20 GHz; was 1.3568), mu_cm 1.3570 (ff_cold),
+  K_T 1.366 (ff_cold, series form, 20 GHz), bias-loop phase margin 67.3 deg (ff_cold). Every row is met; the
+  gain margin at ss_hot fell from 1.9 to 0.6 dB and flatness rose by 0.27 dB.
+
+## 25. The large-signal benches' inductor form, from comp in each form
+- Seen: a scratch configuration outside signoff/ that includes signoff/rebanto_schematic.toml and runs copies
+  of benches/comp.sp with `alterparam lform=0`, `1`, `2` (`signoff sim CONFIG compN --corner C --samples 0`,
+  schematic, tank 7.0 nH):
+
+  | form | comp_db ss_hot | comp_db tt | pdc_mw tt | gain_ss_db ss_hot | vds_max_v ff_cold | vgd_max_v ff_cold |
+  |---|---|---|---|---|---|---|
+  | 0 series loss | 1.243 | 0.924 | 35.96 | 11.36 | - | - |
+  | 1 shunt loss | 0.906 | 0.666 | 37.46 | 11.53 | 1.8467 | 1.2449 |
+  | 2 shunt loss, winding capacitance | 0.824 | 0.432 | 37.67 | 10.59 | 1.8483 | 1.2431 |
+
+  The tran bench in form 2 at ss_hot (same configuration): gain_db 10.50 dB, ring-down met. The first form 2
+  (series loss with winding capacitance, tank 6.8 nH) compressed 1.16 dB at ss_hot.
+- Cause: the series-loss forms put w0 L / 10 in the chokes' DC path (note 6), which no real part has; form 2
+  was moved onto the shunt-loss form's resistors for that reason. Between the two forms with a real part's DC
+  resistance, form 1 compresses 0.08 dB more at ss_hot, and form 2 has the least gain (function and gain rows,
+  0.95 dB below form 1 at ss_hot), the higher supply power at tt and the higher drain peak.
+- Choice: the large-signal benches (comp, tran, the model's sweep, iq, the comp crossing) run form 2: it is the
+  worst in the function row, supply power and the drain peak, both forms meet the compression row, and the model
+  bench then compares its law with the AC gain of the same form at the corners where form 2 holds the least gain
+  (with form 1 the law would stand about 0.95 dB above the form-2 AC gain at ss_hot against the 0.5 dB of
+  model_agreement). Form 1's compression at ss_hot (0.906 dB) stays recorded here.
+
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
   corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
