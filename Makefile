@@ -82,14 +82,18 @@ datasheet:
 	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
-# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp
-# crossing at ff_cold. Each run's output, exit code and run folder are kept in build/crossings; a failed run does not
-# stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
+# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, the comp
+# crossing at ff_cold, and sp, kt and comp with the inductors at their tolerance limits. Each run's output, exit
+# code and run folder are kept in build/crossings; a failed run does not stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
 # the target fails if any run failed.
 CROSS_CONFIG := benches/crossings/crossings.toml
 CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
+# every off-core inductor at its tolerance limit, both signs (D3): sp and kt at ss_hot and ff_cold, comp at ss_hot
+# (the compression row's corner) and at ff_cold (the device peaks)
+CROSS_IND_CORNERS := ss_hot_lhi ss_hot_llo ff_cold_lhi ff_cold_llo
+CROSS_IND_RUNS := $(foreach c,$(CROSS_IND_CORNERS),sp@$(c) kt@$(c) comp@$(c))
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c))) iq@tt_1v62 iq@tt_1v98 \
-  comp_ext@ff_cold
+  comp_ext@ff_cold $(CROSS_IND_RUNS)
 crossings: setup
 	@rm -rf build/crossings && mkdir -p build/crossings doc
 	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \

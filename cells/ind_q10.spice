@@ -6,6 +6,9 @@
 * only, so the loss conductance at 2.45 GHz is form 1's, and so is the DC resistance, that of a real part (the
 * large-signal benches may run it). srf = 0 (the default) gives form 2 no winding capacitance (the fixture's
 * supply line and ground return). Benches run all three forms and keep the worst.
+* ltol_t, ltol_c, ltol_lf: the relative error of the driver's tank, choke and return parts (cells/rebanto.spice),
+* zero here; only the crossing corners at the parts' tolerance limits set them (a corner's parameters follow).
+.param ltol_t=0 ltol_c=0 ltol_lf=0
 .subckt ind_q10 a b l=1n form=0 srf=0
 .param xl0 = {2*3.141592653589793*2.45e9*l}
 * winding capacitance, form 2 with srf > 0 only; 1e-21 F (none) otherwise

@@ -16,20 +16,20 @@ Xcore dp dn gp gn drp drn outp outn lfp lfn iref vgo vg vb_tail vb_casc vb_in vd
 * compression at ss_hot below 1 dB (design notes 24). srf 6 GHz: 6.8 to 7.5 nH 0402 wire-wound chip parts reach
 * 6.0 GHz at least (Delta Electronics, Wire-wound chip inductor 0402HM series, Range of Application); the 4.8 GHz
 * of the Coilcraft 0402CS series does not serve
-Xltp dp vdd_t ind_q10 l=7.0n form={lform} srf=6g
-Xltn dn vdd_t ind_q10 l=7.0n form={lform} srf=6g
+Xltp dp vdd_t ind_q10 l={7.0n*(1+ltol_t)} form={lform} srf=6g
+Xltn dn vdd_t ind_q10 l={7.0n*(1+ltol_t)} form={lform} srf=6g
 * drain chokes: 14 nH resonates the ~0.33 pF drain capacitance (device, Cout's bottom plates, the drawn
 * wiring) near the band; the node's Q is below 1 (50 ohm load, Rch), so 12 to 16 nH moves the gain by about
 * 0.1 dB (design notes 20). srf 3.2 GHz: 13 and 15 nH 0402 parts reach 3.45 and 3.28 GHz at least (Coilcraft,
 * 0402CS Series (1005) chip inductors, SRF min column); the kit's own spiral ratio (205 fF across 9.92 nH) would
 * put a 14 nH spiral at 2.5 GHz, in the band
-Xlcp drp vdd_d ind_q10 l=14n form={lform} srf=3.2g
-Xlcn drn vdd_d ind_q10 l=14n form={lform} srf=3.2g
+Xlcp drp vdd_d ind_q10 l={14n*(1+ltol_c)} form={lform} srf=3.2g
+Xlcn drn vdd_d ind_q10 l={14n*(1+ltol_c)} form={lform} srf=3.2g
 * low-frequency output loss returns (R4): 68 nH is 1 kohm at 2.45 GHz, 4 ohm at 10 MHz. srf 1.6 GHz: 56 and
 * 72 nH 0402 parts reach 1.9 and 1.65 GHz at least (Delta Electronics, Wire-wound chip inductor 0402HR series,
 * Range of Application); above it the part is about 145 fF, still near 800 ohm at 2.45 GHz beside Rlf's 200 ohm
-Xllp lfp vss ind_q10 l=68n form={lform} srf=1.6g
-Xlln lfn vss ind_q10 l=68n form={lform} srf=1.6g
+Xllp lfp vss ind_q10 l={68n*(1+ltol_lf)} form={lform} srf=1.6g
+Xlln lfn vss ind_q10 l={68n*(1+ltol_lf)} form={lform} srf=1.6g
 .ends rebanto_nodes
 .subckt rebanto inp inn outp outn vdd vss iref
 Xn inp inn outp outn vdd vss iref gp gn drp drn vg vg g1p c1p dp rebanto_nodes

@@ -226,7 +226,10 @@ from the repository and are named only so that the history reads straight. Every
   three forms: gain 10.62 dB (ss_hot, form 2; was 11.89), flatness 0.80 dB (ff_cold, series form; was 0.53),
   return loss 20.72 dB (ss_cold), mu_dm 1.2802 (ss_hot, form 2, 20 GHz; was 1.3568), mu_cm 1.3570 (ff_cold),
   K_T 1.366 (ff_cold, series form, 20 GHz), bias-loop phase margin 67.3 deg (ff_cold). Every row is met; the
-  gain margin at ss_hot fell from 1.9 to 0.6 dB and flatness rose by 0.27 dB.
+  gain margin at ss_hot fell from 1.9 to 0.6 dB and flatness rose by 0.27 dB. With every inductor at its
+  tolerance limit, both signs (tank +-2 %, chokes and returns +-5 %; the crossing corners ss_hot_lhi, ss_hot_llo,
+  ff_cold_lhi, ff_cold_llo run through a scratch configuration on the schematic): gain 10.45 dB (ss_hot, +),
+  flatness 0.85 dB (ff_cold, -), mu_dm 1.272, mu_cm 1.350, K_T 1.365, compression 0.84 dB at ss_hot (form 2).
 
 ## 25. The large-signal benches' inductor form, from comp in each form
 - Seen: a scratch configuration outside signoff/ that includes signoff/rebanto_schematic.toml and runs copies
