@@ -84,8 +84,10 @@ datasheet:
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
 # the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, the comp
 # crossing at ff_cold, and sp, kt and comp with the inductors at their tolerance limits. Each run's output, exit
-# code and run folder are kept in build/crossings; a failed run does not stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
-# the target fails if any run failed.
+# code and run folder are kept in build/crossings, with the commit and any uncommitted change recorded before the
+# runs (build/crossings/tree.txt); a failed run does not stop the others. doc/crossings.md is then generated from
+# them (python3 -m rebanto.crossings), failures included; the target fails if any run failed or if the tree had
+# uncommitted changes or moved during the runs (the table then says at its top that it is no reproducible record).
 CROSS_CONFIG := benches/crossings/crossings.toml
 CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
 # every off-core inductor at its tolerance limit, both signs (D3): sp and kt at ss_hot and ff_cold, comp at ss_hot
@@ -96,6 +98,7 @@ CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c)))
   comp_ext@ff_cold $(CROSS_IND_RUNS)
 crossings: setup
 	@rm -rf build/crossings && mkdir -p build/crossings doc
+	$(PYTHON) -m rebanto.crossings --tree build/crossings/tree.txt doc/crossings.md
 	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \
 	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0"; \
 	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
