@@ -1,7 +1,7 @@
 iq_core: quiescent current of the drawn core alone from -40 to 85 C, typical corner, untrimmed replica bias
 * rebanto_core (in sign-off its extracted netlist) with what the driver puts round it: the 14 nH drain chokes
 * (shunt-loss form) from drp/drn to vdd_d, the 68 nH low-frequency returns from lfp/lfn to vss, 50 ohm loads on
-* outp/outn, dp/dn returned through the 7.0 nH tank inductors to the supply (the input stage's filtered vdd_t,
+* outp/outn, dp/dn returned through the 6.8 nH tank inductors to the supply (the input stage's filtered vdd_t,
 * which carries no DC here), vgo joined to vg as in the system, and vb_tail, vb_casc, vb_in loaded by what the
 * input stage hangs on them (its bias MIMs and gates, as capacitors). The fixture gives the 1 nH supply line,
 * the ground return and the 100 uA reference through 1 Mohm || 1 pF. As in the iq bench: at each temperature a
@@ -16,8 +16,8 @@ Xlcp drp vdd_d ind_q10 l=14n form={lform} srf=3.2g
 Xlcn drn vdd_d ind_q10 l=14n form={lform} srf=3.2g
 Xllp lfp vss ind_q10 l=68n form={lform} srf=1.6g
 Xlln lfn vss ind_q10 l=68n form={lform} srf=1.6g
-Xltp dp vdd ind_q10 l=7.0n form={lform} srf=6g
-Xltn dn vdd ind_q10 l=7.0n form={lform} srf=6g
+Xltp dp vdd ind_q10 l=6.8n form={lform} srf=6g
+Xltn dn vdd ind_q10 l=6.8n form={lform} srf=6g
 Rlp outp 0 50
 Rln outn 0 50
 * the input stage's loads on the bias lines: vb_tail 0.5 pF MIM + two 80-finger tail gates, vb_casc 1.82 pF MIM

@@ -9,15 +9,15 @@
 .subckt rebanto_nodes inp inn outp outn vdd vss iref gp gn drp drn vgo vg g1p c1p dp
 Xin inp inn dp dn vdd vdd_t vss vb_tail vb_casc vb_in g1p c1p rebanto_input
 Xcore dp dn gp gn drp drn outp outn lfp lfn iref vgo vg vb_tail vb_casc vb_in vdd vdd_d vss rebanto_core
-* interstage tank: 7.0 nH (0402 parts: +-2 %) with the ~0.56 pF at dp/gp (output gate with Miller, gate RC,
+* interstage tank: 6.8 nH (0402 parts: +-2 %) with the ~0.56 pF at dp/gp (output gate with Miller, gate RC,
 * cascode drain, Cc's bottom plate and the drawn core's wiring, extracted). 7.5 nH centred it at 2.45 GHz with no
-* winding capacitance (retuned from 8.2 nH after extraction, design notes 20); 7.0 nH sets the band between a
-* part with none (forms 0, 1) and one at its least self-resonance, 6 GHz (form 2: 100 fF across it), and keeps
-* compression at ss_hot below 1 dB (design notes 24). srf 6 GHz: 6.8 to 7.5 nH 0402 wire-wound chip parts reach
-* 6.0 GHz at least (Delta Electronics, Wire-wound chip inductor 0402HM series, Range of Application); the 4.8 GHz
-* of the Coilcraft 0402CS series does not serve
-Xltp dp vdd_t ind_q10 l={7.0n*(1+ltol_t)} form={lform} srf=6g
-Xltn dn vdd_t ind_q10 l={7.0n*(1+ltol_t)} form={lform} srf=6g
+* winding capacitance (retuned from 8.2 nH after extraction, design notes 20); 6.8 nH sets the band between a
+* part with none (forms 0, 1) and one at its least self-resonance, 6 GHz (form 2: 103 fF across it), on the
+* extracted core (design notes 24). srf 6 GHz: 6.8 and 7.5 nH 0402 wire-wound chip parts reach 6.0 GHz at least
+* (Delta Electronics, Wire-wound chip inductor 0402HM series, Range of Application); the 4.8 GHz of the Coilcraft
+* 0402CS series does not serve
+Xltp dp vdd_t ind_q10 l={6.8n*(1+ltol_t)} form={lform} srf=6g
+Xltn dn vdd_t ind_q10 l={6.8n*(1+ltol_t)} form={lform} srf=6g
 * drain chokes: 14 nH resonates the ~0.33 pF drain capacitance (device, Cout's bottom plates, the drawn
 * wiring) near the band; the node's Q is below 1 (50 ohm load, Rch), so 12 to 16 nH moves the gain by about
 * 0.1 dB (design notes 20). srf 3.2 GHz: 13 and 15 nH 0402 parts reach 3.45 and 3.28 GHz at least (Coilcraft,

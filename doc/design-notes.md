@@ -218,41 +218,47 @@ from the repository and are named only so that the history reads straight. Every
   have a Q below 1, so their parts move the gain little.
 - Fix: the tank's least self-resonance is 6 GHz, which 0402 wire-wound parts of 6.8 to 7.5 nH reach (the 4.8 GHz
   of another 0402 series spreads the forms too far for the gain row at ss_hot; the datasheet's application table
-  states 6 GHz); the tank retuned from 7.5 to 7.0 nH, between a part with no winding capacitance and one at
-  6 GHz. Scratch sweep, schematic configuration, sp at the four locked corners and comp at ss_hot: 6.8 nH gave
-  gain 10.82 dB (ss_hot), flatness 0.85 dB (ff_cold), compression 0.98 dB (ss_hot, shunt form); 7.3 nH 10.22 dB
-  and 0.78 dB; 7.0 nH 10.62 dB, 0.80 dB and 0.91 dB. Shown by: `signoff sim signoff/rebanto_schematic.toml sp kt
-  loop --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold (schematic; extracted not run), worst of the
-  three forms: gain 10.62 dB (ss_hot, form 2; was 11.89), flatness 0.80 dB (ff_cold, series form; was 0.53),
-  return loss 20.72 dB (ss_cold), mu_dm 1.2802 (ss_hot, form 2, 20 GHz; was 1.3568), mu_cm 1.3570 (ff_cold),
-  K_T 1.366 (ff_cold, series form, 20 GHz), bias-loop phase margin 67.3 deg (ff_cold). Every row is met; the
-  gain margin at ss_hot fell from 1.9 to 0.6 dB and flatness rose by 0.27 dB. With every inductor at its
-  tolerance limit, both signs (tank +-2 %, chokes and returns +-5 %; the crossing corners ss_hot_lhi, ss_hot_llo,
-  ff_cold_lhi, ff_cold_llo run through a scratch configuration on the schematic): gain 10.45 dB (ss_hot, +),
-  flatness 0.85 dB (ff_cold, -), mu_dm 1.272, mu_cm 1.350, K_T 1.365, compression 0.84 dB at ss_hot (form 2).
+  states 6 GHz); the tank retuned from 7.5 to 6.8 nH, between a part with no winding capacitance and one at
+  6 GHz. Scratch sweeps of the tank, sp at the four locked corners (worst of the three forms) and comp at ss_hot:
+  on the schematic 6.8, 7.0 and 7.3 nH gave gain 10.82, 10.62 and 10.22 dB (ss_hot) and flatness 0.85, 0.80 and
+  0.78 dB (ff_cold); on the extracted core (`signoff sim signoff/rebanto.toml sp`), which holds the band rows,
+  7.0, 6.8 and 6.6 nH gave gain 10.15, 10.39 and 10.58 dB (ss_hot), flatness 0.76, 0.79 and 0.84 dB, and
+  compression at ss_hot 0.88 dB (6.8 nH) and 0.95 dB (6.6 nH) in the shunt-loss form. 6.8 nH is a stock value.
+  Shown by: `signoff sim signoff/rebanto.toml sp kt loop --corner C --samples 0` at tt, ss_hot, ss_cold and
+  ff_cold (extracted core), worst of the three forms: gain 10.40 dB (ss_hot, form 2; was 11.60), flatness 0.79 dB
+  (ff_cold, series form; was 0.44), return loss 20.72 dB (ss_cold), mu_dm 1.2516 (ss_hot, form 2, 20 GHz; was
+  1.3569), mu_cm 1.3571 (ff_cold), K_T 1.368 (ff_cold, series form, 20 GHz), bias-loop phase margin 71.4 deg
+  (ff_cold); the same on the schematic configuration: mu_dm 1.2801 (ss_hot), mu_cm 1.3570, K_T 1.366 (ff_cold).
+  Every row is met; the gain margin at ss_hot fell from 1.6 to 0.4 dB and flatness rose by 0.35 dB. With every
+  inductor at its tolerance limit, both signs (tank +-2 %, chokes and returns +-5 %; the crossing corners
+  ss_hot_lhi, ss_hot_llo, ff_cold_lhi and ff_cold_llo, single `signoff sim benches/crossings/crossings.toml`
+  runs, extracted core): gain 10.24 dB (ss_hot, +), flatness 0.83 dB (ff_cold, -), mu_dm 1.245, mu_cm 1.351,
+  K_T 1.367; comp at these corners was run on the schematic only (0.84 dB at ss_hot, +).
 
 ## 25. The large-signal benches' inductor form, from comp in each form
-- Seen: a scratch configuration outside signoff/ that includes signoff/rebanto_schematic.toml and runs copies
-  of benches/comp.sp with `alterparam lform=0`, `1`, `2` (`signoff sim CONFIG compN --corner C --samples 0`,
-  schematic, tank 7.0 nH):
+- Seen: a scratch configuration outside signoff/ that includes signoff/rebanto.toml (extracted core) and runs
+  copies of benches/comp.sp with `alterparam lform=0`, `1`, `2` (`signoff sim CONFIG compN --corner C
+  --samples 0`, tank 6.8 nH):
 
-  | form | comp_db ss_hot | comp_db tt | pdc_mw tt | gain_ss_db ss_hot | vds_max_v ff_cold | vgd_max_v ff_cold |
+  | form | comp_db ss_hot | comp_db tt | pdc_mw tt | gain_ss_db ss_hot | vds_max_v tt | vgd_max_v tt |
   |---|---|---|---|---|---|---|
-  | 0 series loss | 1.243 | 0.924 | 35.96 | 11.36 | - | - |
-  | 1 shunt loss | 0.906 | 0.666 | 37.46 | 11.53 | 1.8467 | 1.2449 |
-  | 2 shunt loss, winding capacitance | 0.824 | 0.432 | 37.67 | 10.59 | 1.8483 | 1.2431 |
+  | 0 series loss | 1.261 | 0.919 | 37.87 | 11.01 | 1.596 | 0.992 |
+  | 1 shunt loss | 0.879 | 0.577 | 37.14 | 11.19 | 1.685 | 1.126 |
+  | 2 shunt loss, winding capacitance | 0.803 | 0.350 | 37.64 | 10.37 | 1.686 | 1.126 |
 
-  The tran bench in form 2 at ss_hot (same configuration): gain_db 10.50 dB, ring-down met. The first form 2
-  (series loss with winding capacitance, tank 6.8 nH) compressed 1.16 dB at ss_hot.
+  The tran bench in form 2 at ss_hot (`signoff sim signoff/rebanto.toml tran`): gain_db 10.29 dB, ring-down
+  met. On the schematic with a 7.0 nH tank the order was the same (0.906 and 0.824 dB at ss_hot in forms 1 and
+  2); the first form 2 (series loss with winding capacitance) compressed 1.16 dB at ss_hot there.
 - Cause: the series-loss forms put w0 L / 10 in the chokes' DC path (note 6), which no real part has; form 2
   was moved onto the shunt-loss form's resistors for that reason. Between the two forms with a real part's DC
   resistance, form 1 compresses 0.08 dB more at ss_hot, and form 2 has the least gain (function and gain rows,
-  0.95 dB below form 1 at ss_hot), the higher supply power at tt and the higher drain peak.
+  0.8 dB below form 1 at ss_hot), the higher supply power at tt and the higher drain peak.
 - Choice: the large-signal benches (comp, tran, the model's sweep, iq, the comp crossing) run form 2: it is the
-  worst in the function row, supply power and the drain peak, both forms meet the compression row, and the model
-  bench then compares its law with the AC gain of the same form at the corners where form 2 holds the least gain
-  (with form 1 the law would stand about 0.95 dB above the form-2 AC gain at ss_hot against the 0.5 dB of
-  model_agreement). Form 1's compression at ss_hot (0.906 dB) stays recorded here.
+  worst in the function row (10.29 dB at ss_hot), supply power and the drain peak, both forms meet the
+  compression row, and the model bench then compares its law with the AC gain of the same form at the corners
+  where form 2 holds the least gain (with form 1 the law would stand about 0.8 dB above the form-2 AC gain at
+  ss_hot, against the 0.5 dB of model_agreement). Shown by: `signoff sim signoff/rebanto.toml model` at ss_hot
+  and ff_cold: gain_err_db 0.031 and 0.031 dB. Form 1's compression at ss_hot (0.879 dB) stays recorded here.
 
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
