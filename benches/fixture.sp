@@ -2,7 +2,8 @@
 * Each bench adds its own supply source Vsup (node vsup), its RF source and load, and the driver.
 * 1 nH (Q 10) from the bench supply to vdd; vss returned to the bench ground through 0.15 nH (Q 10), shared by
 * both stages (R7); iref: 100 uA into the driver from a mirror output modelled as 1 Mohm || 1 pF.
-* lform picks the inductor form of every ind_q10 (0 series loss, 1 shunt loss).
+* lform picks the inductor form of every ind_q10 (0 series loss, 1 shunt loss, 2 shunt loss with the winding
+* capacitance of a part's least self-resonance; the parts below state none, so they take none).
 .param lform=0
 * iref_t0, tramp: the reference's value at t = 0 and its ramp time in a transient (the tran bench ramps it
 * with the supply; elsewhere it is 100 uA throughout)
