@@ -233,26 +233,27 @@ from the repository and are named only so that the history reads straight. Every
   inductor at its tolerance limit, both signs (tank +-2 %, chokes and returns +-5 %; the crossing corners
   ss_hot_lhi, ss_hot_llo, ff_cold_lhi and ff_cold_llo, single `signoff sim benches/crossings/crossings.toml`
   runs, extracted core): gain 10.24 dB (ss_hot, +), flatness 0.83 dB (ff_cold, -), mu_dm 1.245, mu_cm 1.351,
-  K_T 1.367; comp at these corners was run on the schematic only (0.84 dB at ss_hot, +).
+  K_T 1.367; comp (form 2) 0.82 dB at ss_hot_lhi and 0.79 dB at ss_hot_llo.
 
 ## 25. The large-signal benches' inductor form, from comp in each form
 - Seen: a scratch configuration outside signoff/ that includes signoff/rebanto.toml (extracted core) and runs
   copies of benches/comp.sp with `alterparam lform=0`, `1`, `2` (`signoff sim CONFIG compN --corner C
   --samples 0`, tank 6.8 nH):
 
-  | form | comp_db ss_hot | comp_db tt | pdc_mw tt | gain_ss_db ss_hot | vds_max_v tt | vgd_max_v tt |
+  | form | comp_db ss_hot | comp_db tt | pdc_mw tt | gain_ss_db ss_hot | vds_max_v ff_cold | vgd_max_v ff_cold |
   |---|---|---|---|---|---|---|
-  | 0 series loss | 1.261 | 0.919 | 37.87 | 11.01 | 1.596 | 0.992 |
-  | 1 shunt loss | 0.879 | 0.577 | 37.14 | 11.19 | 1.685 | 1.126 |
-  | 2 shunt loss, winding capacitance | 0.803 | 0.350 | 37.64 | 10.37 | 1.686 | 1.126 |
+  | 0 series loss | 1.261 | 0.919 | 37.87 | 11.01 | 1.751 | 1.115 |
+  | 1 shunt loss | 0.879 | 0.577 | 37.14 | 11.19 | 1.845 | 1.244 |
+  | 2 shunt loss, winding capacitance | 0.803 | 0.350 | 37.64 | 10.37 | 1.847 | 1.242 |
 
   The tran bench in form 2 at ss_hot (`signoff sim signoff/rebanto.toml tran`): gain_db 10.29 dB, ring-down
   met. On the schematic with a 7.0 nH tank the order was the same (0.906 and 0.824 dB at ss_hot in forms 1 and
   2); the first form 2 (series loss with winding capacitance) compressed 1.16 dB at ss_hot there.
 - Cause: the series-loss forms put w0 L / 10 in the chokes' DC path (note 6), which no real part has; form 2
   was moved onto the shunt-loss form's resistors for that reason. Between the two forms with a real part's DC
-  resistance, form 1 compresses 0.08 dB more at ss_hot, and form 2 has the least gain (function and gain rows,
-  0.8 dB below form 1 at ss_hot), the higher supply power at tt and the higher drain peak.
+  resistance, form 1 compresses 0.08 dB more at ss_hot and has the higher gate-drain peak (by 0.001 V), and
+  form 2 has the least gain (function and gain rows, 0.8 dB below form 1 at ss_hot), the higher supply power at
+  tt and the higher drain peak (by 0.001 V).
 - Choice: the large-signal benches (comp, tran, the model's sweep, iq, the comp crossing) run form 2: it is the
   worst in the function row (10.29 dB at ss_hot), supply power and the drain peak, both forms meet the
   compression row, and the model bench then compares its law with the AC gain of the same form at the corners
