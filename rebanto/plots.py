@@ -1,6 +1,6 @@
 """Plots for the documentation, one function a plot, each drawn from run folders of signoff (BENCH/CORNER).
 
-    python3 -m rebanto.plots RUN_DIR OUT.png [TITLE]                 GT(f) and Mu of one sp run, all three inductor forms
+    python3 -m rebanto.plots RUN_DIR OUT.png [TITLE]                 GT(f) and Mu of one sp run, all inductor forms
     python3 -m rebanto.plots PLOT OUT.png CAPTION RUN_DIR [...]      PLOT in gt_mu, pout_gain, iq_temp,
                                                                       model_vs_transistors
 

@@ -1,8 +1,9 @@
 """The sp post step on synthetic sweeps of a driver whose mixed-mode S-parameters are set by hand.
 
-Each of the three inductor forms is a network without mode conversion: Sdd21 a single-tuned response of peak gain g0_db and
-loaded Q q at 2.45 GHz; Sdd11 real and rising linearly through the band (slope per 50 MHz); Sdd12 = Scc12 = 0, so
-Mu = 1 / |S22| exactly and each Mu dip is set by |S22| at one sweep point; Scc11 sets Re Zin_cm at one point.
+Each of the three inductor forms is a network without mode conversion: Sdd21 a single-tuned response of peak gain
+g0_db and loaded Q q at 2.45 GHz; Sdd11 real and rising linearly through the band (slope per 50 MHz);
+Sdd12 = Scc12 = 0, so Mu = 1 / |S22| exactly and each Mu dip is set by |S22| at one sweep point; Scc11 sets
+Re Zin_cm at one point.
 """
 
 import itertools
