@@ -68,7 +68,7 @@ datasheet:
 	  "signoff run $(CONFIG) (make signoff runs all three configurations)"; exit 1; }; done
 	@mkdir -p doc/plots
 	$(PYTHON) -m rebanto.plots gt_mu doc/plots/gt_mu.png \
-	  "GT and Mu (worse inductor form), sp bench at tt, ss_hot, ff_cold; extracted core, schematic input stage $(RUN_NOTE)" \
+	  "GT and Mu (worst inductor form), sp bench at tt, ss_hot, ff_cold; extracted core, schematic input stage $(RUN_NOTE)" \
 	  $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ff_cold
 	$(PYTHON) -m rebanto.plots pout_gain doc/plots/pout_gain.png \
 	  "Pout and GT against Pav, comp bench at ss_hot and tt; extracted core, schematic input stage $(RUN_NOTE)" \
@@ -82,16 +82,23 @@ datasheet:
 	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
-# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, and the comp
-# crossing at ff_cold. Each run's output, exit code and run folder are kept in build/crossings; a failed run does not
-# stop the others. doc/crossings.md is then generated from them (python3 -m rebanto.crossings), failures included;
-# the target fails if any run failed.
+# the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, the comp
+# crossing at ff_cold, and sp, kt and comp with the inductors at their tolerance limits. Each run's output, exit
+# code and run folder are kept in build/crossings, with the commit and any uncommitted change recorded before the
+# runs (build/crossings/tree.txt); a failed run does not stop the others. doc/crossings.md is then generated from
+# them (python3 -m rebanto.crossings), failures included; the target fails if any run failed or if the tree had
+# uncommitted changes or moved during the runs (the table then says at its top that it is no reproducible record).
 CROSS_CONFIG := benches/crossings/crossings.toml
 CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
+# every off-core inductor at its tolerance limit, both signs (D3): sp and kt at ss_hot and ff_cold, comp at ss_hot
+# (the compression row's corner) and at ff_cold (the device peaks)
+CROSS_IND_CORNERS := ss_hot_lhi ss_hot_llo ff_cold_lhi ff_cold_llo
+CROSS_IND_RUNS := $(foreach c,$(CROSS_IND_CORNERS),sp@$(c) kt@$(c) comp@$(c))
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c))) iq@tt_1v62 iq@tt_1v98 \
-  comp_ext@ff_cold
+  comp_ext@ff_cold $(CROSS_IND_RUNS)
 crossings: setup
 	@rm -rf build/crossings && mkdir -p build/crossings doc
+	$(PYTHON) -m rebanto.crossings --tree build/crossings/tree.txt doc/crossings.md
 	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \
 	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0"; \
 	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \

@@ -3,7 +3,8 @@
 * 1 nH (Q 10) from the bench supply to vdd; vss returned to the bench ground through lret, 0.15 nH (Q 10), shared
 * by both stages and both halves (R7; each half's sources reach vss through their own drawn strap first, in
 * rebanto_wires); iref: 100 uA into the driver from a mirror output modelled as 1 Mohm || 1 pF.
-* lform picks the inductor form of every ind_q10 (0 series loss, 1 shunt loss).
+* lform picks the inductor form of every ind_q10 (0 series loss, 1 shunt loss, 2 shunt loss with the winding
+* capacitance of a part's least self-resonance; the parts below state none, so they take none).
 .param lform=0 lret=0.15n
 * iref_t0, tramp: the reference's value at t = 0 and its ramp time in a transient (the tran bench ramps it
 * with the supply; elsewhere it is 100 uA throughout)

@@ -12,7 +12,7 @@ XCgp gxp vss_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF
 XCgn gxn vss_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF
 * CHOKE DAMPING: Rch across each choke is the drain's own conductance, above the Cgd feedback from the
 * inductive gate tank just below resonance (K_T needs 2 G_gate G_drain above w Cgd gm2), and damps the choke's
-* resonance with Cout; 112 ohm a side, as two strips (design notes 24: the drawn source path's degeneration
+* resonance with Cout; 112 ohm a side, as two strips (design notes 25: the drawn source path's degeneration
 * lets it rise from 73 ohm)
 XRchp1 drp vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=2.0       $ 224 ohm
 XRchp2 drp vdd_d vss sky130_fd_pr__res_high_po w=5.73 l=2.0       $ 224 ohm
