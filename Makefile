@@ -85,7 +85,8 @@ datasheet:
 # the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, the comp
 # crossing at ff_cold, and sp, kt and comp with the inductors at their tolerance limits. Each run's output, exit
 # code and run folder are kept in build/crossings, with the commit and any uncommitted change recorded before the
-# runs (build/crossings/tree.txt); a failed run does not stop the others. doc/crossings.md is then generated from
+# runs (build/crossings/tree.txt); the runs go side by side, CROSS_JOBS at once, each in its own folder; a failed
+# run does not stop the others. doc/crossings.md is then generated from
 # them (python3 -m rebanto.crossings), failures included; the target fails if any run failed or if the tree had
 # uncommitted changes or moved during the runs (the table then says at its top that it is no reproducible record).
 CROSS_CONFIG := benches/crossings/crossings.toml
@@ -95,16 +96,16 @@ CROSS_CORNERS := ss_cold_hrlc ff_hot_1v62 ff_cold_lrhc ss_hot_hrlc sf fs
 CROSS_IND_CORNERS := ss_hot_lhi ss_hot_llo ff_cold_lhi ff_cold_llo
 CROSS_IND_RUNS := $(foreach c,$(CROSS_IND_CORNERS),sp@$(c) kt@$(c) comp@$(c))
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,sp kt loop iq,$(b)@$(c))) iq@tt_1v62 iq@tt_1v98 \
-  comp_ext@ff_cold $(CROSS_IND_RUNS)
-crossings: setup
-	@rm -rf build/crossings && mkdir -p build/crossings doc
+  comp_ext@ff_cold $(CROSS_IND_RUNS) sp@ff_cold_ret0p5 kt@ff_cold_ret0p5 tran@ff_cold_ret0p5
+CROSS_JOBS ?= 8
+crossings: setup layout lvs-netlist
+	@rm -rf build/crossings build/signoff/crossings.* && mkdir -p build/crossings doc
 	$(PYTHON) -m rebanto.crossings --tree build/crossings/tree.txt doc/crossings.md
-	@for r in $(CROSS_RUNS); do b=$${r%@*}; c=$${r#*@}; \
-	  echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0"; \
-	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
-	  echo $$? > build/crossings/$$b.$$c.rc; head -n 1 build/crossings/$$b.$$c.log; \
-	  if [ -d build/signoff/crossings.sim.$$b/spec ]; then cp -r build/signoff/crossings.sim.$$b/spec build/crossings/$$b.$$c; fi; \
-	done
+	@printf '%s\n' $(CROSS_RUNS) | xargs -P $(CROSS_JOBS) -I{} sh -c 'r={}; b=$${r%@*}; c=$${r#*@}; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 --out build/signoff/crossings.$$b.$$c \
+	    > build/crossings/$$b.$$c.log 2>&1; \
+	  echo $$? > build/crossings/$$b.$$c.rc; echo "$$r: $$(head -n 1 build/crossings/$$b.$$c.log)"; \
+	  if [ -d build/signoff/crossings.$$b.$$c/spec ]; then cp -r build/signoff/crossings.$$b.$$c/spec build/crossings/$$b.$$c; fi'
 	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)
 
 # Two-tone OIP3 (outside CI): the whole driver with the extracted core under two equal tones at tt

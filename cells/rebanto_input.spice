@@ -40,9 +40,10 @@ XCvbt vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16            $ 0.5 pF
 XM3 dp vb_casc c1p vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ 24 fingers: little drain C on the tank
 XM4 dn vb_casc c1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 XCvbc vb_casc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30            $ 1.82 pF: cascode gates at AC ground
-* TANK LOSS (V2): across dp-dn it loads the differential mode alone, about 1.9 kohm a side; its conductance at
+* TANK LOSS (V2): across dp-dn it loads the differential mode alone, about 2.9 kohm a side; its conductance at
 * the output gate shrinks the in-band negative drain conductance w Cgd gm2 / 2 G_gate that sets mu_dm at ff_cold
-XRtk dp dn vss sky130_fd_pr__res_high_po w=0.35 l=3.0             $ 3.87 kohm: mu_dm at ff_cold for 3 dB of stage-1 gain
+* (raised from 3.87 kohm once the drawn sources' degeneration held the drain, design notes 29)
+XRtk dp dn vss sky130_fd_pr__res_high_po w=0.35 l=4.5             $ 5.8 kohm: mu_dm at ff_cold against stage-1 gain
 * TANK SUPPLY (R6): its own node vtf, five strips (20.1 ohm) from vdd and five MIM units (9.1 pF), so output
 * common-mode current on vdd closes no loop through the tank. The tank inductors return together to vdd_t,
 * three strips (33.6 ohm) above vtf: differential current cancels there, so only the common mode is damped
