@@ -990,7 +990,7 @@ def picture(gds, png):
     it = view.begin_layers()
     while not it.at_end():
         lp = it.current()
-        if (lp.source_layer, lp.source_datatype) not in [LY[k] for k in ("li", "m1", "m2", "m3", "m4")] + \
+        if (lp.source_layer, lp.source_datatype) not in [LY[k] for k in ("li", "m1", "m2", "m3", "m4", "m5")] + \
                 [(65, 20), (65, 44), (66, 20), (64, 20), (89, 44)] + list(LABEL.values()):
             lp.visible = False
             view.set_layer_properties(it, lp)
