@@ -264,25 +264,32 @@ Runs named below:
        the 1.8 um metal 2 vdd and vdd_d buses about 9.3 mA/um against 2.8 near their single pins. No run checked
        current density.
      - High: electromigration of the drawn supply paths in service, which no simulation shows.
-     - The layout script writes the table of DC path segments (net, layer, width or cut count, share of the half's
-       current); the comp post step, from its own simulated supply current at 3 dBm output, prints em_ratio, the
-       largest segment current over its limit; an own row holds em_ratio <= 1 at every corner (comp.em_ratio).
-     - comp at every corner (row em_ratio); the tests of the segment table and of em_ratio.
-     - The row's figure is in the datasheet (table of rows, em_ratio, with its worst corner).
+     - Redrawn from the current (layout/core.py): a vdd, vdd_d and vss pin per half; the drain feed beside its
+       own pins in the top band; each row's sources through 2 + 2 cut stacks to a metal 4 and 5 plate and a metal
+       3, 4 and 5 strap to the half's pin; the drain spine doubled on metal 4. The layout script writes the table
+       of DC path segments (build/layout/dc_paths.txt: layer, width or cut count, share of the half's current);
+       the comp post step prints em_ratio, the largest segment current over the kit's limit at its own supply
+       current at 3 dBm output (each half taken as half of it); an own row holds em_ratio <= 1 at every corner.
+     - comp at every corner (row em_ratio, comp.em_ratio; the worst segment is a row's metal 3 drain bar); the
+       tests of rebanto.em (tests/test_em.py: a known segment, a factor of 2 in width or cut count, unequal
+       segments in both orders, a missing or garbled table).
+     - The row's figure is in the datasheet (table of rows, em_ratio, with its worst corner). Design notes 24.
    * - D2
      - Extraction is capacitance only, so no simulation saw the drawn metal's resistance: about 13 ohm of bus and
        riser beside the 23.5 ohm feed and about 2.2 ohm in each half's source path. A scratch schematic run at tt
        with 1.6 ohm a side in the sources, 5.2 ohm in vdd and 8 ohm in vdd_d moved gain from 16.01 to 14.62 dB and
        compression at 3 dBm from 0.53 to 1.09 dB; at ss_hot, where the compression row is judged, it gave 1.74 dB.
      - High: the compression row would fail at ss_hot unseen.
-     - The layout script prints each path's drawn resistance (sheet resistance times squares, plus cuts); the top
-       level carries it as series resistors named Rw at the core's supply and ground pins, in both configurations
-       (extracted core and schematic), left out of the LVS netlist as the Cw loads are. What stays inside the core
-       is added in one scratch run, which must cost less than 0.05 dB of gain and of compression.
-     - Every row of both configurations with the Rw resistors (CI run); the scratch run of what stays inside the
-       core.
-     - The rows' figures are in the datasheet (table of rows: gain, compression, supply_power). The scratch run of
-       what stays inside the core: not recorded yet.
+     - The layout script prints each path's drawn resistance (sheet and cut resistance, typical); the top level
+       carries it as series resistors named Rw (and each source strap's estimated inductance, Lw) at the core's
+       pins in cells/rebanto_wires.spice, so both the extracted and the schematic configurations see it; make
+       layout stops when the two differ by more than 5 %. The first run with the drawn source straps lost 1 dB of
+       gain and took compression to 0.96 dB at ss_hot (design notes 25); metal 5 on the strap and the choke
+       damping raised to 112 ohm mended it. What stays inside the core (the drain metal between the fingers and
+       Cout, 0.445 ohm a half) was added in one scratch run: gain -0.014 dB at tt, -0.016 dB at ss_hot,
+       compression +0.007 dB at ss_hot (design notes 26).
+     - Every row of both configurations with rebanto_wires (CI run); the scratch run of design notes 26.
+     - The rows' figures are in the datasheet (table of rows: gain, compression, supply_power).
    * - D3
      - ind_q10 stays inductive to 20 GHz, where Mu and K_T have their least values at every corner, while a real
        inductor carries winding capacitance (the kit's largest spiral, 2 x 4.96 nH, about 205 fF across its
@@ -300,10 +307,13 @@ Runs named below:
        the fixture's shared 0.15 + 0.05 nH return reaches the common mode only and cannot degenerate the
        differential mode; a package return of 0.3 to 1 nH was never run.
      - Medium: the stability and gain rows have not seen the differential degeneration or a package's return.
-     - The fixture returns each half's sources through its own pin and strap estimate (inductance and resistance),
-       then the shared return; a crossing runs 0.5 nH of shared return at ff_cold.
-     - sp at every corner (CI run); the crossing with 0.5 nH of shared return at ff_cold (make crossings).
-     - The rows' figures are in the datasheet (table of rows: mu_dm, mu_cm, gain); the crossing in
+     - Each half's sources leave on their own strap to their own pin (vss_p, vss_n); rebanto_wires returns each
+       through its own strap estimate (0.305 ohm and 0.044 nH, from the drawn size), then the fixture's shared
+       return (lret, 0.15 nH). The estimates stand at the core's pins in the top level, beside the other drawn
+       paths, so that every bench and both configurations see them; a crossing runs 0.5 nH of shared return at
+       ff_cold (corner ff_cold_ret0p5: sp, kt, tran).
+     - sp, kt and tran at every corner (CI run); the crossing at ff_cold_ret0p5 (make crossings).
+     - The rows' figures are in the datasheet (table of rows: mu_dm, mu_cm, kt, gain); the crossing in
        doc/crossings.md.
    * - D5
      - The crossing record named a commit with uncommitted changes and called every row met on the schematic,

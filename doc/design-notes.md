@@ -254,8 +254,8 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
 - Seen: rebanto_wires carries each DC path at the core's pins, so the drain path's resistance sits in the choke's
   branch, while its part from the fingers to Cout (the row bars and the spine, 0.445 ohm a half) also carries the
   RF current to the load.
-- Fix: none needed. One scratch schematic run moved those 0.445 ohm between the fingers and Cout (the rest of
-  the drain path, 0.19 ohm, left at the pin): gain 15.845 to 15.831 dB at tt and 11.865 to 11.849 dB at ss_hot,
+- Fix: none needed. One scratch schematic run (on the tree before the inductors' third form, tank 7.5 nH) moved
+  those 0.445 ohm between the fingers and Cout (the rest of the drain path, 0.19 ohm, left at the pin): gain 15.845 to 15.831 dB at tt and 11.865 to 11.849 dB at ss_hot,
   compression at 3 dBm at ss_hot 0.818 to 0.825 dB (sp and comp, `signoff sim signoff/rebanto_schematic.toml`,
   --samples 0): under 0.05 dB each.
 ## 27. The inductors' winding capacitance detuned the interstage tank (D3)
@@ -311,6 +311,20 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   where form 2 holds the least gain (with form 1 the law would stand about 0.8 dB above the form-2 AC gain at
   ss_hot, against the 0.5 dB of model_agreement). Shown by: `signoff sim signoff/rebanto.toml model` at ss_hot
   and ff_cold: gain_err_db 0.031 and 0.031 dB. Form 1's compression at ss_hot (0.879 dB) stays recorded here.
+
+## 29. The drawn source path and the inductors' winding capacitance together left 0.35 dB of gain at ss_hot
+- Seen: with both the redrawn core (design notes 24, 25) and the third inductor form at the 6.8 nH tank (design
+  notes 27), `signoff sim signoff/rebanto.toml sp kt --samples 0` (extracted core): gain 10.35 dB at ss_hot
+  (limit 10), flatness 0.66 dB, mu_dm 1.229 (ss_hot, 20 GHz), K_T 2.22 (ff_cold). Each change had been tuned
+  alone against the other's old state.
+- Cause: the differential degeneration of the drawn source straps and the winding capacitance's detuning of the
+  tank (the band now set between the forms) each cost about 1 dB at ss_hot.
+- Fix: we raised the tank's loss resistor XRtk from 3.87 to 5.8 kohm, which the drawn sources' degeneration
+  allows (K_T at ff_cold stands above 2). Scratch schematic runs: 5.8 kohm gave 11.28 dB at ss_hot, mu_dm 1.239
+  in band at ff_cold, compression 0.77 dB at ss_hot; 7.7 kohm gave 11.60 dB, mu_dm 1.201 and flatness 0.83 dB at
+  ff_cold, so we kept the smaller step. Shown by (extracted core, `signoff sim signoff/rebanto.toml sp kt comp
+  tran --samples 0`): gain 10.85 dB at ss_hot and 14.93 dB at tt, flatness at most 0.75 dB, mu_dm 1.229, K_T
+  2.19, compression 0.79 dB and tran 10.73 dB at ss_hot.
 
 ## Open, not yet a failure of a row
 - Start-up is slow: from the supply ramp, Iq reached 1 % of its final value after about 430 ns at every
