@@ -273,7 +273,7 @@ Y_BUS = {"vdd_d": (101.6, 103.4), "vdd": (103.9, 105.7), "sx": (106.2, 107.2)}  
 U_DRAIN = (C2 + 0.5, C2 + 3.5)        # drain spine (m3), inner side of the rows
 GSP = (C2 + 29.1, C2 + 30.1)          # gate spine (m1), outer side of the rows
 U_ROW = C2 + 5.0                      # rows' inner edge
-U_VSS = (C2 + PX + 1.0, C2 + PX + 4.4)   # source strap (m2 + m3) in the gap, down to the half's vss pin
+U_VSS = (C2 + PX + 1.0, C2 + PX + 4.4)   # source strap (m2, m3) in the gap, down to the half's vss pin
 U_VSS4 = (C2 + PX - 0.4, C2 + PX + 4.75)  # its m4, 0.4 um clear of Cc's top plate and the bias tracks' ends
 U_DRAIN4 = 1.0                        # the drain spine's m4 reaches from here to the spine's outer edge
 D3_HALF = 0.2                         # half width of each row's m3 drain bar, 0.3 um clear of the source pads
@@ -384,8 +384,8 @@ def draw_half(lay, names, s):
             h.B(f"g_jumper{r}{key}", "m2", uo - 0.32, y0, gsp[1], y1)
             h.V(f"g_spine_v1_{r}{key}", "m1", "m2", gsp[0], y0, gsp[1], y1)
             top_g = max(top_g, y1)
-        # drain bar doubled on m3 (narrow enough for the source pads beside it), via2 along the row and over
-        # the spine
+        # drain bar doubled on m3 (narrow enough for the source pads beside it), via2 along the row; both bars
+        # reach the spine
         d = w["D"][0]
         yd = d.center().y
         ext = [abs(v) for st in map(m.T, m.strips) for v in (st.left, st.right)]
@@ -397,8 +397,8 @@ def draw_half(lay, names, s):
         lay.metal(f"drain_rows_{k}", "d_bar", "m2", 0.6, row_len, g2 / (g2 + g3) / OUT_ROWS)
         lay.metal(f"drain_rows_{k}", "d_bar", "m3", 2 * D3_HALF, row_len, g3 / (g2 + g3) / OUT_ROWS)
         lay.cut(f"drain_rows_{k}", "d_bar_v2", "v2", n_row, g2 / (g2 + g3) / OUT_ROWS)   # m2's share up to m3
-        # sources: via2 + via3 stacks along both source bars up to the source plate (m4) over the rows; the
-        # stacks sit between the source strips' via1 pads
+        # sources: via2 + via3 stacks along both source bars up to the source plate (m4, m5) over the rows;
+        # the stacks sit between the source strips' via1 pads
         xs = [m.T(st).center().x for i, st in enumerate(m.strips) if i % 2 == 0]
         for sb in w["S"]:
             yc = sb.center().y
@@ -414,7 +414,7 @@ def draw_half(lay, names, s):
                 lay.cut(role, "strip_mcon", "mcon", m.mcons(m.strips[i]), 2 / (OUT_ROWS * OUT_NF))
                 lay.cut(role, "strip_v1", "v1", 2 if i % 2 == 0 else 1, 2 / (OUT_ROWS * OUT_NF))
     h.B("g_spine", "m1", gsp[0], Y_MIM[0] + 22.0, gsp[1], top_g)
-    # source stacks, then the source plate (m4) over the rows and the gap to the strap
+    # source stacks, then the source plate (m4 and m5) over the rows and the gap to the strap
     n_st = len(src_stacks)
     lay.cut(f"source_rows_{k}", "stack_v2", "v2", src_stacks[0][0], 1 / n_st)
     lay.cut(f"source_rows_{k}", "stack_v3", "v3", src_stacks[0][1], 1 / n_st)
@@ -423,13 +423,13 @@ def draw_half(lay, names, s):
     for layer in ("m4", "m5"):
         lay.metal(f"source_{k}", "src_plate", layer, y_rows[1] - y_rows[0], U_VSS[0] - sum(strips_x) / 2,
                   (1 / em.SHEET_OHM[layer]) / (1 / em.SHEET_OHM["m4"] + 1 / em.SHEET_OHM["m5"]))
-    # source strap to the vss pin of this half at the bottom edge: m3 and m4 side by side all the way, m2 beside
-    # the rows, via3 along it; it lands on nothing else (the ring is vss, this is the half's own source net)
+    # source strap to the vss pin of this half at the bottom edge: m3, m4 and m5 all the way, m2 beside the rows,
+    # via3 along it; it lands on nothing else (the ring is vss, this is the half's own source net)
     h.B("vss_strap_m3", "m3", U_VSS[0], 0.0, U_VSS[1], y_rows[1] - 0.8)
     h.V("vss_strap_m4", "m4", "m5", U_VSS4[0], 0.0, U_VSS4[1], y_rows[0] + 0.1)         # m4 and m5, via4 between
     h.B("vss_strap_m2", "m2", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], y_rows[1] - 0.8)
     h.V("vss_strap_v2", "m2", "m3", U_VSS[0], Y_X[1] + 0.4, U_VSS[1], y_rows[1] - 0.8)
-    n3 = lay.cuts("v3", h.box_u(U_VSS[0], 0.5, U_VSS[1], y_rows[1] - 0.8))
+    lay.cuts("v3", h.box_u(U_VSS[0], 0.5, U_VSS[1], y_rows[1] - 0.8))
     strap_len = (y_rows[0] + y_rows[1]) / 2
     w3, w4 = U_VSS[1] - U_VSS[0], U_VSS4[1] - U_VSS4[0]
     g = {"m3": w3 / em.SHEET_OHM["m3"], "m4": w4 / em.SHEET_OHM["m4"], "m5": w4 / em.SHEET_OHM["m5"]}
