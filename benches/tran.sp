@@ -1,16 +1,14 @@
 tran: the whole driver powered up from zero, kicked off-balance, then amplifying a -20 dBm available 2.45 GHz tone
+* Fixture: the shared one (fixture.sp: 1 nH supply line, 0.15 nH and 0.05 nH ground return, 100 uA reference
+* current), a 100 ohm differential source and load as two 50 ohm halves to ground, and the shunt-loss inductor form,
+* as in the other large-signal benches.
 * The supply and the reference current ramp from zero in 100 ns (the start-up record: no block needs help to
-* start). From 250 to 350 ns no tone is applied. At 255 ns a 20 mV, 1 ns kick in series with the p side's EMF
-* reaches inp through its 50 ohm source resistor (V1: the driver is exactly symmetric, so nothing else starts a
-* differential mode); it excites both the differential and the common-mode output. The tone starts at 350 ns.
-* The post step (python3 -m rebanto.post tran) refuses a gain figure (R3, V1) when
-*   - the ring of either mode, rms about a straight line, falls less than 20 dB from the early window
-*     (256.5-261.5 ns) to the late window (266.5-271.5 ns) after the kick (printed: kick_decay_dm_db,
-*     kick_decay_cm_db);
-*   - either output is not quiet (-40 dBc of the tone) from 280 to 350 ns, after the ring-down;
-*   - the residual of the tone and its harmonics, fitted over whole cycles in the windows 450-500 and 500-550 ns,
-*     is above -40 dBc, or the fundamental moves more than 0.05 dB between them.
-* Shunt-loss inductor form, as in the other large-signal benches.
+* start). From 250 to 350 ns no tone is applied; at 255 ns a 20 mV, 1 ns kick in series with the p side's EMF
+* reaches inp through its 50 ohm source resistor (V1). The tone starts at 350 ns and runs to 550 ns.
+* The deck writes, for its post step (python3 -m rebanto.post tran): the source EMF and the output, differential;
+* the common-mode output; the kick's EMF; the output stage's current through its two drain chokes (their
+* inductors' own branch currents, so nothing is added to the driver); and the schedule of its windows, at the end
+* of the control block, which must match the sources above.
 .include ../cells/rebanto.spice
 .include fixture.sp
 .param f0=2.45g
@@ -26,7 +24,7 @@ Rsn en inn 50
 Rlp outp 0 50
 Rln outn 0 50
 Xdut inp inn outp outn vdd vss iref rebanto
-.save v(ep) v(en) v(kp) v(outp) v(outn)
+.save v(ep) v(en) v(kp) v(outp) v(outn) l.xdut.xn.xlcp.l1#branch l.xdut.xn.xlcn.l1#branch
 .control
 set num_threads=1
 alterparam lform=1
@@ -38,12 +36,15 @@ let vs = v(ep) - v(en)
 let vo = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 let vk = v(kp) - v(ep)
-wrdata tran.txt vs vo vc vk
+* the output stage's current: both drain chokes, from vdd_d into the drains
+let iout = -(l.xdut.xn.xlcp.l1#branch + l.xdut.xn.xlcn.l1#branch)
+wrdata tran.txt vs vo vc vk iout
 * schedule, in a plot of its own: f0, tone-off window start and end, window 1 start and end, window 2 start and
 * end (s); the kick's start, its whole length with edges (s) and its EMF (V), as in Vkick; the kick's early and
-* late windows, start and end (s); the quiet window's start (s; it ends with the tone-off window)
+* late windows, start and end (s); the quiet window's start (s; it ends with the tone-off window); the supply
+* ramp's start (s), from which the power-up time counts
 setplot new
-let sched = vector(15)
+let sched = vector(16)
 let sched[0] = 2.45e9
 let sched[1] = 250e-9
 let sched[2] = 350e-9
@@ -59,6 +60,7 @@ let sched[11] = 261.5e-9
 let sched[12] = 266.5e-9
 let sched[13] = 271.5e-9
 let sched[14] = 280e-9
+let sched[15] = 0
 wrdata tran_sched.txt sched
 .endc
 .end

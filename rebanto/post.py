@@ -36,10 +36,12 @@ COMP_NAMES = ["vs", "vo", "vi2", "idd", "vsup", "vdsp", "vdsn", "vgdp", "vgdn"]
 COMP_SCHEDULE = ["f0_hz", "t_step_s", "n_steps", "t_settle_s", "p_ref_w"]
 IQ_NAMES = ["temp_c", "iq_a", "iref_a", "pdc_w"]
 IQ_SPAN_C = (-40.0, 85.0)                 # the temperature range of the iq_tracking row
-TRAN_NAMES = ["vs", "vo", "vc", "vk"]     # source EMF and output, both differential; common-mode output; kick EMF
+# source EMF and output, both differential; common-mode output; kick EMF; the output stage's current (its two drain
+# chokes)
+TRAN_NAMES = ["vs", "vo", "vc", "vk", "iout"]
 TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
                  "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
-                 "t_quiet_start"]
+                 "t_quiet_start", "t_ramp"]
 TWOTONE_NAMES = ["vs", "vo"]             # source EMF and output, both differential
 TWOTONE_SCHEDULE = ["f1_hz", "f2_hz", "t_step_s", "n_steps", "t_settle_s"]
 COMP_POUT_DBM = 3.0                       # the compression row's output power
@@ -265,6 +267,11 @@ def bench_tran(run_dir):
     keys = ("residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
             "settle_ns")
     checks = [(key, fig[key]) for key in keys if key in fig]
+    try:
+        checks.append(("t_powerup_ns", 1e9 * tone.powerup_time(t, v["iout"], s["t_ramp"],
+                                                               (s["t_off_start"], s["t_off_end"]), kick)))
+    except tone.NotSettled as err:
+        failures.append(str(err))
     if failures:
         raise Refused("tran: gain figure refused (R3, V1): " + "; ".join(failures), checks)
     return [("gain_db", fig["gain_db"])] + checks

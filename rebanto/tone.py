@@ -448,3 +448,49 @@ def settle_time(t, vs, vo, f0, t_off, w1, w2, vs_amplitude, vo_final):
     outside = np.nonzero(~within)[0]
     first_settled = int(outside[-1]) + 1 if len(outside) else 0
     return (first_settled + 1) / f0
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Power-up time (tran bench)
+
+POWERUP_BAND = 0.01        # the output stage's current within 1 % of its final value
+POWERUP_FINAL_S = 5e-9     # its final value: the mean over the last 5 ns of the tone-off window
+
+
+class NotSettled(MeasurementError):
+    """The current measured fine, but did not settle where the power-up time must be read."""
+
+
+def powerup_time(t, i, t_ramp, t_off, kick):
+    """Power-up time, seconds from the start of the supply ramp t_ramp.
+
+    The final value is the mean of the current i over the last POWERUP_FINAL_S of the tone-off window t_off (its
+    end is where the tone starts). The power-up time is the first sample from which the current stays within
+    POWERUP_BAND of that final value up to the end of the tone-off window. The kick and its ring-down (from
+    kick.t_start to kick.quiet_start) are a test stimulus, not power-up, and are left out of the judgment. A current
+    that settles only inside the final-value window has no power-up time to read (NotSettled).
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    final_start = t_off[1] - POWERUP_FINAL_S
+    if not (t[0] <= t_ramp < t_off[0] and kick.quiet_start <= final_start):
+        raise MeasurementError(
+            f"tran: the supply ramp must start ({t_ramp:.6g} s) inside the record and before the tone-off window "
+            f"({t_off[0]:.6g} s), and the final-value window ({final_start:.6g} to {t_off[1]:.6g} s) after the "
+            f"kick's ring-down ({kick.quiet_start:.6g} s)")
+    final = window_mean(t, i, final_start, t_off[1], "tran power-up final window")
+    if not final > 0:
+        raise MeasurementError(f"tran: the output stage's final current is {final:.6g} A, no current to settle")
+    judged = (t >= t_ramp) & (t <= t_off[1]) & ~((t >= kick.t_start) & (t < kick.quiet_start))
+    outside = judged & (np.abs(i - final) > POWERUP_BAND * final)
+    if not outside.any():
+        raise MeasurementError("tran: the output stage's current is within 1 % of its final value from the start "
+                               "of the supply ramp: no power-up was recorded")
+    k_last = int(np.nonzero(outside)[0][-1])
+    later = np.nonzero(judged & (np.arange(len(t)) > k_last))[0]
+    t_settled = float(t[later[0]])
+    if t_settled > final_start:
+        raise NotSettled(
+            f"the output stage's current is not within {POWERUP_BAND:.0%} of its final value {final * 1e3:.4g} mA "
+            f"before {final_start * 1e9:.6g} ns (last outside at {t[k_last] * 1e9:.6g} ns)")
+    return t_settled - t_ramp

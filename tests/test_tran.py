@@ -7,7 +7,9 @@ otherwise; the ring-down is judged from the early window (23 to 26 ns) to the la
 window runs from 33 to 40 ns. The late window starts 6 ns after the early one, a whole number of cycles of both
 rings (18 and 9), so a ring of envelope time constant tau reads exactly -20 log10(e) 6 ns / tau. The tone starts at
 41 ns with a -20 dBm available EMF; vo = 0.3 V DC plus 14 dB of transducer gain times an envelope
-1 - exp(-(t - 41 ns) / 2 ns); vc = 0.9 V DC; windows 60 to 80 ns and 80 to 100 ns.
+1 - exp(-(t - 41 ns) / 2 ns); vc = 0.9 V DC; windows 60 to 80 ns and 80 to 100 ns. The supply ramp starts at 0; the
+output stage's current rises as 7.9 mA (1 - exp(-t / 1.5 ns)), within 1 % of its final value (the mean over 35 to
+40 ns) from 1.5 ns ln 100 = 6.908 ns.
 """
 
 import numpy as np
@@ -27,6 +29,9 @@ RINGS = {"dm": (10e-3, 3e9), "cm": (2e-3, 1.5e9)}    # amplitude (V) and frequen
 SCHEDULE = [F0, 20e-9, 40e-9, 60e-9, 80e-9, 80e-9, 100e-9,
             T_KICK, KICK_W, KICK_A, *EARLY, *LATE, T_QUIET]
 DB_E = 20 * np.log10(np.e)               # dB per neper
+I_FINAL, TAU_I = 7.9e-3, 1.5e-9         # the output stage's current: final value and power-up time constant
+T_POWERUP = TAU_I * np.log(100)          # 6.908 ns: within 1 % from here
+SCHEDULE = SCHEDULE + [0.0]              # the supply ramp's start
 
 
 def ring(t, mode, tau):
@@ -37,7 +42,8 @@ def ring(t, mode, tau):
     return np.where(x >= 0, amplitude * envelope * np.sin(2 * np.pi * f * x), 0.0)
 
 
-def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-9, extra_cm=None, kick_a=KICK_A):
+def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-9, extra_cm=None, kick_a=KICK_A,
+           extra_i=None, t_ramp=0.0):
     t = np.arange(int(round(100e-9 * F0 * 40)) + 1) / (F0 * 40)
     on = t >= t_on
     vs = np.where(on, A_S * np.sin(2 * np.pi * F0 * (t - t_on)), 0.0)
@@ -51,12 +57,15 @@ def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-
         vo = vo + extra(t)
     if extra_cm is not None:
         vc = vc + extra_cm(t)
-    return t, vs, vo, vc, vk
+    iout = np.where(t >= t_ramp, I_FINAL * (1 - np.exp(-(t - t_ramp) / TAU_I)), 0.0)
+    if extra_i is not None:
+        iout = iout + extra_i(t)
+    return t, vs, vo, vc, vk, iout
 
 
 def write_run(run_dir, schedule=SCHEDULE, **kwargs):
-    t, vs, vo, vc, vk = record(**kwargs)
-    write_wrdata(run_dir / "tran.txt", t, [vs, vo, vc, vk])
+    t, vs, vo, vc, vk, iout = record(**kwargs)
+    write_wrdata(run_dir / "tran.txt", t, [vs, vo, vc, vk, iout])
     write_schedule(run_dir / "tran_sched.txt", schedule)
     return run_dir
 
@@ -77,7 +86,7 @@ def test_clean_tone_passes_with_its_gain(tmp_path, post_runner):
     assert out.splitlines()[0].startswith("gain_db = ")
     assert [line.split(" = ")[0] for line in out.splitlines()] == [
         "gain_db", "residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
-        "settle_ns"]
+        "settle_ns", "t_powerup_ns"]
 
 
 def test_settling_time_scales_with_the_envelope(tmp_path, post_runner):
@@ -243,29 +252,29 @@ def test_no_ring_after_the_kick_fails(tmp_path, post_runner):
 
 
 def test_kick_windows_out_of_order_fail(tmp_path, post_runner):
-    schedule = SCHEDULE[:10] + [*LATE, *EARLY, T_QUIET]
+    schedule = SCHEDULE[:10] + [*LATE, *EARLY, T_QUIET, 0.0]
     code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=schedule))
     assert code == 1 and "the kick, its early and late windows" in err
 
 
 def test_unequal_kick_windows_fail(tmp_path, post_runner):
-    schedule = SCHEDULE[:12] + [29e-9, 33e-9, 33e-9]
+    schedule = SCHEDULE[:12] + [29e-9, 33e-9, 33e-9, 0.0]
     code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=schedule))
     assert code == 1 and "not as long as its early one" in err
 
 
 def test_old_schedule_without_the_kick_fails(tmp_path, post_runner):
     code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=SCHEDULE[:7]))
-    assert code == 1 and "7 rows, expected 15" in err
+    assert code == 1 and "7 rows, expected 16" in err
 
 
 def test_record_without_the_common_mode_column_fails(tmp_path, post_runner):
     write_run(tmp_path)
-    t, vs, vo, _, _ = record()
+    t, vs, vo, _, _, _ = record()
     write_wrdata(tmp_path / "tran.txt", t, [vs, vo])
     code, _, out, err = post_runner("tran", tmp_path)
     assert code == 1 and out == ""
-    assert "line 1 has 4 columns, expected 8" in err
+    assert "line 1 has 4 columns, expected 10" in err
 
 
 def replace_cell(path, line_index, column_index, text):
@@ -319,3 +328,78 @@ def test_coarse_sampling_is_refused():
     t = np.arange(0, 4 / F0, 1 / (10 * F0))     # 10 points a cycle: too coarse for the fifth harmonic
     with pytest.raises(MeasurementError, match="coarser than"):
         tone.fit_tone(t, np.cos(2 * np.pi * F0 * t), F0, 0.0, 3 / F0, "x")
+
+
+# ---- the power-up time: the output stage's current within 1 % of its final value, from the supply ramp's start
+
+SAMPLE = 1 / (F0 * 40)     # the record's time step
+
+
+def test_powerup_known_answer(tmp_path, post_runner):
+    # 1.5 ns ln 100 = 6.908 ns; a factor of 2 in the time constant or a 0.1 % band would read 3.5 or 10.4 ns
+    code, fig, _, err = post_runner("tran", write_run(tmp_path))
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=SAMPLE * 1e9)
+
+
+def test_powerup_counts_from_the_ramp_start(tmp_path, post_runner):
+    # the same current 2 ns later, with the ramp's start scheduled at 2 ns: the same 6.908 ns
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, schedule=SCHEDULE[:15] + [2e-9], t_ramp=2e-9))
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=SAMPLE * 1e9)
+
+
+def test_powerup_is_read_after_the_last_excursion(tmp_path, post_runner):
+    # within 1 % from 6.9 ns, then 3 % high from 12 to 17 ns: the current reaches its band early but stays in it
+    # only from 17 ns
+    bump = lambda t: np.where((t >= 12e-9) & (t < 17e-9), 0.03 * I_FINAL, 0.0)  # noqa: E731
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra_i=bump))
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(17.0, abs=SAMPLE * 1e9)
+
+
+def test_powerup_late_in_the_tone_off_window(tmp_path, post_runner):
+    # still 2 % low up to 34 ns, after the kick's ring-down and before the final-value window (35 to 40 ns)
+    late = lambda t: np.where(t < 34e-9, -0.02 * I_FINAL, 0.0)  # noqa: E731
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra_i=late))
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(34.0, abs=SAMPLE * 1e9)
+
+
+def test_current_settling_inside_its_final_window_is_refused(tmp_path, post_runner):
+    # 2 % low up to 37 ns: no power-up time can be read, and the gain figure is refused
+    late = lambda t: np.where(t < 37e-9, -0.02 * I_FINAL, 0.0)  # noqa: E731
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra_i=late))
+    assert code == 1
+    assert "gain_db" not in fig and "t_powerup_ns" not in fig
+    assert "not within 1% of its final value" in err
+
+
+def test_kick_excursion_is_no_part_of_powerup(tmp_path, post_runner):
+    # the kick (21 ns) pulls the current 5 % low until 25 ns: left out, the power-up time stays 6.908 ns
+    dip = lambda t: np.where((t >= 21.5e-9) & (t < 25e-9), -0.05 * I_FINAL, 0.0)  # noqa: E731
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra_i=dip))
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=SAMPLE * 1e9)
+
+
+def test_no_output_stage_current_fails(tmp_path, post_runner):
+    code, _, _, err = post_runner("tran", write_run(tmp_path, extra_i=lambda t: -I_FINAL * (1 - np.exp(-t / TAU_I))))
+    assert code == 1 and "no current to settle" in err
+
+
+def test_record_without_the_current_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    t, vs, vo, vc, vk, _ = record()
+    write_wrdata(tmp_path / "tran.txt", t, [vs, vo, vc, vk])
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 1 has 8 columns, expected 10" in err
+
+
+def test_garbled_current_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    replace_cell(tmp_path / "tran.txt", 500, 9, "7.9e-3x")
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 501, column 10 (iout)" in err and "not a number" in err
