@@ -6,6 +6,7 @@
 #   make lvs-netlist  the core's schematic without its estimated wire loads, for LVS and extraction
 #   make layout-png   doc/layout.png from the built layout ($(PYTHON) with matplotlib and klayout)
 #   make crossings   the crossing runs (outside CI), one signoff sim each, and their table doc/crossings.md
+#   make convergence the convergence record of comp and tran (outside CI) and its table doc/convergence.md
 #   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
 #                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
 #   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
@@ -17,7 +18,7 @@ SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots datasheet crossings layout lvs-netlist layout-png signoff-core coupling \
+.PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
   oip3-transistors
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -99,6 +100,26 @@ crossings: setup
 	  if [ -d build/signoff/crossings.sim.$$b/spec ]; then cp -r build/signoff/crossings.sim.$$b/spec build/crossings/$$b.$$c; fi; \
 	done
 	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)
+
+# Convergence record (outside CI; E3): comp and tran at their CI setting, at half and a quarter of their largest
+# step, with tighter tolerances (reltol, trtol) and with gear integration at the CI step, and comp with each drive
+# step held about 60 ns (three bias memories), at ss_hot (the compression row's corner) and tt. The variant decks are
+# made from the committed benches/comp.sp and benches/tran.sp into build/convergence (python3 -m rebanto.convergence
+# decks); each run is one `signoff sim` of benches/convergence/convergence.toml, at most four at once, the two
+# corners of a variant in turn (they share signoff's run folder); about 40 minutes on 8 cores with the extracted
+# core. Each run's output, exit code and small files are kept in build/convergence/runs, and doc/convergence.md is
+# written from them, failures included; the target fails if any run failed.
+CONV_CONFIG := benches/convergence/convergence.toml
+CONV_CORNERS := ss_hot tt
+CONV_VARIANTS := comp_hold comp_h4 tran_h4 comp_h2 tran_h2 comp_tol comp_gear tran_tol tran_gear comp_ci tran_ci
+CONV_JOBS := 4
+convergence: setup layout lvs-netlist
+	@rm -rf build/convergence && mkdir -p build/convergence/runs doc
+	$(PYTHON) -m rebanto.convergence decks build/convergence
+	$(PYTHON) -m rebanto.convergence run $(CONV_CONFIG) build/convergence/runs $(CONV_JOBS) "$(CONV_CORNERS)" \
+	  $(CONV_VARIANTS)
+	$(PYTHON) -m rebanto.convergence report build/convergence/runs doc/convergence.md \
+	  $(foreach v,$(CONV_VARIANTS),$(foreach c,$(CONV_CORNERS),$(v)@$(c)))
 
 # Two-tone OIP3 (outside CI): the whole driver with the extracted core under two equal tones at tt
 # (benches/oip3/oip3.toml, bench twotone, about nine minutes), then the model bench at tt, then doc/oip3.md from both

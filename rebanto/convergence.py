@@ -1,0 +1,423 @@
+"""The convergence record of the transient benches (outside CI; review finding E3), run by `make convergence`.
+
+    python3 -m rebanto.convergence decks OUT_DIR
+        writes the variant decks of comp and tran into OUT_DIR, made at run time from the committed decks
+        benches/comp.sp and benches/tran.sp (so no near-copy of a bench is committed)
+    python3 -m rebanto.convergence run CONFIG RUNS_DIR JOBS "CORNER CORNER" VARIANT ...
+        runs each variant at each corner with `signoff sim CONFIG VARIANT --corner CORNER --samples 0`, at most JOBS
+        at once, and keeps each run's output, exit code and small files in RUNS_DIR
+    python3 -m rebanto.convergence report RUNS_DIR OUT.md VARIANT@CORNER ...
+        writes OUT.md (doc/convergence.md) from those runs
+
+A variant changes one setting of the committed deck: its largest time step (halved, quartered), its tolerances
+(reltol and trtol tighter), its integration method (gear in place of ngspice's default trap), or, for comp, how
+long each drive step is held (three times the driver's bias memory of about 20 ns). Every variant deck also
+prints a wall-clock time stamp before and after its transient analysis (ngspice `shell date`, into its log), from
+which the table gives the seconds per simulated ns.
+
+The table gives each variant's figures at each corner and the shift of each figure against the CI setting (the
+committed deck, variant BENCH_ci) at the same corner. A run that failed is a row too, with its reason; the
+report exits 1 when a planned run failed or is missing, after writing the table.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from . import MeasurementError
+from .crossings import read_run
+
+GENERATOR = "python3 -m rebanto.convergence"
+BENCH_DECKS = {"comp": "benches/comp.sp", "tran": "benches/tran.sp"}
+# the figures of each bench in the table: name, decimals shown, and whether its shift is shown beside it
+TABLE_FIGURES = {
+    "comp": [("comp_db", 3, True), ("gain_ss_db", 3, True), ("p1db_dbm", 3, True), ("pdc_mw", 2, True),
+             ("comp1_db", 3, False), ("vds_max_v", 3, False)],
+    "tran": [("gain_db", 3, True), ("settle_ns", 2, True), ("t_powerup_ns", 1, True), ("residual_dbc", 1, False),
+             ("drift_db", 4, False), ("quiet_dbc", 1, False), ("kick_decay_dm_db", 1, False),
+             ("kick_decay_cm_db", 1, False)],
+}
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
+BIAS_MEMORY_S = 20e-9          # the driver's slow gain term (bias memory), about 20 ns
+HOLD_MEMORIES = 3              # a held step lasts this many bias memories
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str               # bench name in the convergence configuration, e.g. comp_h2
+    bench: str              # the committed bench it is made from (comp, tran), and its post step
+    about: str              # what differs from the committed deck
+    step_div: int = 1       # the largest time step divided by this
+    options: str = ""       # .options added to the deck
+    hold: bool = False      # comp: each drive step held HOLD_MEMORIES bias memories
+
+
+def _variants():
+    out = []
+    for bench in ("comp", "tran"):
+        out += [Variant(f"{bench}_ci", bench, "CI setting (the committed deck)"),
+                Variant(f"{bench}_h2", bench, "largest step halved", step_div=2),
+                Variant(f"{bench}_h4", bench, "largest step quartered", step_div=4),
+                Variant(f"{bench}_tol", bench, "CI step, reltol 1e-4 and trtol 1 (defaults 1e-3 and 7)",
+                        options="reltol=1e-4 trtol=1"),
+                Variant(f"{bench}_gear", bench, "CI step, integration method gear (default trap)",
+                        options="method=gear")]
+    out.append(Variant("comp_hold", "comp", "CI step, each drive step held about 60 ns (three bias memories)",
+                       hold=True))
+    return out
+
+
+VARIANTS = {v.name: v for v in _variants()}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# variant decks
+
+def spice_number(text):
+    """'4p' -> 4e-12, '244.90n' -> 2.449e-07, '1e-9' -> 1e-09; refuses anything else."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not m:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
+
+
+def spice_time(seconds):
+    """A time as the decks write it, in ps or ns: 2e-12 -> '2p', 2.449e-07 -> '244.9n'."""
+    if seconds < 1e-9:
+        return f"{seconds * 1e12:.6g}p"
+    return f"{seconds * 1e9:.6g}n"
+
+
+def _one(pattern, text, what, flags=re.M):
+    found = list(re.finditer(pattern, text, flags))
+    if len(found) != 1:
+        raise MeasurementError(f"{what}: expected one line matching {pattern!r}, found {len(found)}")
+    return found[0]
+
+
+TRAN_RE = r"^tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)([ \t]+uic)?[ \t]*$"
+
+
+def tran_line(text, what):
+    """(match, tstep, tstop, tstart, tmax) of the deck's one `tran` line, which must give its largest step."""
+    m = _one(TRAN_RE, text, what)
+    return (m,) + tuple(spice_number(m.group(k)) for k in (1, 2, 3, 4))
+
+
+def relocate_includes(text, src_dir, dst_dir):
+    """Every `.include PATH` rewritten so that it names the same file from dst_dir."""
+    def fix(m):
+        target = os.path.normpath(os.path.join(src_dir, m.group(2)))
+        return m.group(1) + os.path.relpath(target, dst_dir)
+    return re.sub(r"^(\.include[ \t]+)(\S+)", fix, text, flags=re.M | re.I)
+
+
+def set_max_step(text, divide, what):
+    """The tran line's largest step divided by `divide` (and its print step no larger than the new largest)."""
+    m, tstep, tstop, tstart, tmax = tran_line(text, what)
+    tmax_new = tmax / divide
+    line = f"tran {spice_time(min(tstep, tmax_new))} {m.group(2)} {m.group(3)} {spice_time(tmax_new)}" \
+        + (m.group(5) or "")
+    return text[:m.start()] + line + text[m.end():]
+
+
+def add_options(text, options, what):
+    """`.options OPTIONS` inserted before the deck's .control block."""
+    m = _one(r"^\.control[ \t]*$", text, what)
+    return text[:m.start()] + f".options {options}\n" + text[m.start():]
+
+
+def add_timer(text, what):
+    """Wall-clock time stamps (seconds since 1970, printed in the run's log) before and after the transient."""
+    m = tran_line(text, what)[0]
+    return text[:m.start()] + "shell date +%s.%N\n" + m.group(0) + "\nshell date +%s.%N" + text[m.end():]
+
+
+def _sched_value(text, index, what):
+    m = _one(rf"^let sched\[{index}\][ \t]*=[ \t]*(\S+)[ \t]*$", text, what)
+    return m, float(m.group(1))
+
+
+def comp_pwl(text, what):
+    """(match, [amplitude of each step]) of comp's stepped EMF: `pwl(time, t, a, t, a, ...)`, two points a step."""
+    m = _one(r"pwl\(time,(.*?)\)", text, what, flags=re.S)
+    body = re.sub(r"\n\+", " ", m.group(1))
+    tokens = [tok for tok in re.split(r"[\s,]+", body) if tok]
+    values = [spice_number(tok) for tok in tokens]
+    if len(values) % 4:
+        raise MeasurementError(f"{what}: the step EMF has {len(values)} numbers, not two points a step")
+    amplitudes = []
+    for k in range(0, len(values), 4):
+        t0, a0, t1, a1 = values[k:k + 4]
+        if a0 != a1 or t1 <= t0:
+            raise MeasurementError(f"{what}: PWL step {k // 4} is not a held level ({t0}, {a0}, {t1}, {a1})")
+        amplitudes.append(a0)
+    return m, amplitudes
+
+
+def hold_steps(text, what, hold_s=HOLD_MEMORIES * BIAS_MEMORY_S):
+    """comp with each drive step held a whole number of cycles, at least hold_s, and the same fit window at the
+    end of each step as the committed deck (its step minus its settling time)."""
+    m_pwl, amplitudes = comp_pwl(text, what)
+    m_f0, f0 = _sched_value(text, 0, what)
+    m_step, t_step = _sched_value(text, 1, what)
+    m_n, n_steps = _sched_value(text, 2, what)
+    m_settle, t_settle = _sched_value(text, 3, what)
+    if round(n_steps) != len(amplitudes):
+        raise MeasurementError(f"{what}: the schedule has {n_steps:g} steps, the EMF {len(amplitudes)}")
+    edge = spice_number(re.split(r"[\s,]+", re.sub(r"\n\+", " ", m_pwl.group(1)).strip())[4]) - t_step
+    cycles = int(math.ceil(hold_s * f0 - 1e-6))
+    t_hold = cycles / f0
+    t_settle_new = t_hold - (t_step - t_settle)
+    points = []
+    for k, a in enumerate(amplitudes):
+        start = k * t_hold + (edge if k else 0.0)
+        points.append(f"+ {start * 1e9:.4f}n, {a:.5f}, {(k + 1) * t_hold * 1e9:.4f}n, {a:.5f}")
+    pwl = "pwl(time,\n" + ",\n".join(points) + ")"
+    # replace from the end of the text backwards, so that earlier offsets stay valid
+    edits = sorted([(m_pwl.start(), m_pwl.end(), pwl),
+                    (m_step.start(1), m_step.end(1), f"{t_hold:.9g}"),
+                    (m_settle.start(1), m_settle.end(1), f"{t_settle_new:.9g}")], reverse=True)
+    for start, end, new in edits:
+        text = text[:start] + new + text[end:]
+    m, tstep, tstop, tstart, tmax = tran_line(text, what)
+    line = f"tran {m.group(1)} {spice_time(len(amplitudes) * t_hold)} {m.group(3)} {m.group(4)}" + (m.group(5) or "")
+    text = text[:m.start()] + line + text[m.end():]
+    note = (f"* convergence variant: each drive step held {cycles} cycles ({t_hold * 1e9:.4g} ns), fitted over "
+            f"its last {(t_step - t_settle) * 1e9:.4g} ns as the committed deck\n")
+    first_end = text.index("\n") + 1
+    return text[:first_end] + note + text[first_end:]
+
+
+def variant_deck(variant, source_text, src_dir, dst_dir):
+    """The text of one variant deck, made from the committed deck's text."""
+    what = f"{BENCH_DECKS[variant.bench]} ({variant.name})"
+    text = relocate_includes(source_text, src_dir, dst_dir)
+    if variant.step_div != 1:
+        text = set_max_step(text, variant.step_div, what)
+    if variant.options:
+        text = add_options(text, variant.options, what)
+    if variant.hold:
+        if variant.bench != "comp":
+            raise MeasurementError(f"{what}: only comp holds drive steps")
+        text = hold_steps(text, what)
+    text = add_timer(text, what)
+    first_end = text.index("\n") + 1
+    header = (f"* Generated by {GENERATOR} decks from {BENCH_DECKS[variant.bench]}: {variant.about}. "
+              f"Do not edit; rerun make convergence.\n")
+    return text[:first_end] + header + text[first_end:]
+
+
+def write_decks(out_dir, root="."):
+    os.makedirs(out_dir, exist_ok=True)
+    for variant in VARIANTS.values():
+        src = os.path.join(root, BENCH_DECKS[variant.bench])
+        with open(src) as handle:
+            text = handle.read()
+        deck = variant_deck(variant, text, os.path.dirname(src), out_dir)
+        with open(os.path.join(out_dir, variant.name + ".sp"), "w") as handle:
+            handle.write(deck)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# runs
+
+RUN_FILES = ("run.log", "post.log", "run.sp")
+
+
+def tree_state():
+    """The commit and the files of cells, benches, rebanto, signoff and the Makefile that differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "rebanto", "signoff",
+                                  "Makefile"], capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (git could not say)"
+    files = [line[3:] for line in changed if line.strip()]
+    return commit + (f", with these files changed or new: {', '.join(files)}" if files else "")
+
+
+def run_chain(config, runs_dir, name, corners, config_name):
+    """Each corner of one variant in turn (they share signoff's folder build/signoff/NAME.sim.VARIANT): its output
+    and exit code kept as RUNS_DIR/VARIANT.CORNER.log and .rc, and the small files of its run folder copied into
+    RUNS_DIR/VARIANT.CORNER/VARIANT/CORNER/."""
+    for corner in corners:
+        stem = os.path.join(runs_dir, f"{name}.{corner}")
+        command = ["signoff", "sim", config, name, "--corner", corner, "--samples", "0"]
+        print(" ".join(command), flush=True)
+        with open(stem + ".log", "w") as log:
+            rc = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+        with open(stem + ".rc", "w") as handle:
+            handle.write(f"{rc}\n")
+        folder = os.path.join("build", "signoff", f"{config_name}.sim.{name}", "spec", name, corner)
+        if os.path.isdir(folder):
+            keep = os.path.join(stem, name, corner)
+            os.makedirs(keep, exist_ok=True)
+            for file_name in RUN_FILES:
+                if os.path.isfile(os.path.join(folder, file_name)):
+                    shutil.copy(os.path.join(folder, file_name), keep)
+        print(f"{name} {corner}: exit code {rc}", flush=True)
+
+
+def run_all(config, runs_dir, names, corners, jobs):
+    """The variants' chains, at most `jobs` at once (one ngspice run each, one thread a run)."""
+    for name in names:
+        if name not in VARIANTS:
+            raise MeasurementError(f"unknown variant {name!r}; known: {', '.join(VARIANTS)}")
+    os.makedirs(runs_dir, exist_ok=True)
+    with open(os.path.join(runs_dir, "tree.txt"), "w") as handle:
+        handle.write(tree_state() + "\n")
+    config_name = os.path.splitext(os.path.basename(config))[0]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(run_chain, config, runs_dir, n, corners, config_name) for n in names]:
+            future.result()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# report
+
+STAMP_RE = re.compile(r"^\s*(\d{9,}\.\d+)\s*$")
+
+
+def seconds_per_ns(folder):
+    """Wall-clock seconds of the transient analysis per simulated ns, from the two time stamps that the variant
+    deck printed in run.log and the stop time of the tran line of the deck that ran (run.sp)."""
+    log, deck = os.path.join(folder, "run.log"), os.path.join(folder, "run.sp")
+    for path in (log, deck):
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: missing file")
+    with open(log, errors="replace") as handle:
+        stamps = [float(m.group(1)) for m in map(STAMP_RE.match, handle) if m]
+    if len(stamps) != 2:
+        raise MeasurementError(f"{log}: {len(stamps)} time stamps, expected two (before and after the transient)")
+    if stamps[1] <= stamps[0]:
+        raise MeasurementError(f"{log}: the time stamps {stamps} do not increase")
+    with open(deck, errors="replace") as handle:
+        _, _, tstop, tstart, _ = tran_line(handle.read(), deck)
+    return (stamps[1] - stamps[0]) / ((tstop - tstart) * 1e9)
+
+
+def read_variant_run(runs_dir, name, corner):
+    """read_run's record of one run, with its figures as floats (`values`) and its seconds per simulated ns."""
+    run = read_run(runs_dir, name, corner)
+    run["values"] = {}
+    for key, text in run["figures"]:
+        run["values"].setdefault(key, float(text))
+    run["s_per_ns"] = None
+    if run["rc"] is not None:
+        try:
+            run["s_per_ns"] = seconds_per_ns(os.path.join(runs_dir, f"{name}.{corner}", name, corner))
+        except MeasurementError as err:
+            if not run["problems"]:
+                run["problems"].append(f"no time: {err}")
+    return run
+
+
+def _cell(value, decimals):
+    return "-" if value is None else f"{value:.{decimals}f}"
+
+
+def _shift(value, ref, decimals):
+    if value is None or ref is None:
+        return "-"
+    return f"{value - ref:+.{decimals}f}"
+
+
+def render(runs, tree, corners):
+    """The Markdown text of the record; runs is {(variant, corner): run}."""
+    out = ["# Convergence of the transient benches", "",
+           f"Generated file: written by `make convergence` ({GENERATOR} report, from the runs it keeps in "
+           "build/convergence/runs). Do not edit it by hand; rerun the target. Outside CI (review finding E3).", "",
+           f"Tree: commit {tree}. Each run is `signoff sim benches/convergence/convergence.toml VARIANT --corner "
+           "CORNER --samples 0`, the drawn core extracted from its layout (C only) and the input stage from its "
+           "schematic, as in the sign-off run. The variant decks are made from the committed benches/comp.sp and "
+           f"benches/tran.sp by `{GENERATOR} decks`; each differs from its bench in one setting (below). The "
+           "shift of a figure is the variant's value minus the CI setting's (BENCH_ci) at the same corner. s/ns is "
+           "the wall-clock time of the transient analysis per simulated ns, with up to four runs at once on a "
+           "shared 8-core machine, one thread a run.", "",
+           "| variant | setting |", "|---|---|"]
+    for v in VARIANTS.values():
+        out.append(f"| {v.name} | {v.about} |")
+    out.append("")
+    failed = [r for r in runs.values() if r["problems"]]
+    for bench in ("comp", "tran"):
+        figures = TABLE_FIGURES[bench]
+        head = ["variant", "corner"]
+        for key, _, shifted in figures:
+            head += [key, "shift"] if shifted else [key]
+        head += ["s/ns", "result"]
+        out += [f"## {bench}", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+        for corner in corners:
+            ref = runs.get((f"{bench}_ci", corner))
+            for v in VARIANTS.values():
+                if v.bench != bench or (v.name, corner) not in runs:
+                    continue
+                r = runs[(v.name, corner)]
+                cells = [v.name, corner]
+                for key, decimals, shifted in figures:
+                    value = r["values"].get(key)
+                    base = ref["values"].get(key) if ref and not ref["problems"] else None
+                    cells.append(_cell(value, decimals))
+                    if shifted:
+                        cells.append("-" if v.name == f"{bench}_ci" else _shift(value, base, decimals))
+                cells.append(_cell(r["s_per_ns"], 2))
+                cells.append("; ".join(r["problems"]) if r["problems"] else "ran, exit code 0")
+                out.append("| " + " | ".join(cells) + " |")
+        out.append("")
+    out += [f"{len(runs) - len(failed)} of {len(runs)} runs gave their figures."
+            + (f" Failed or missing: {', '.join(r['bench'] + '@' + r['corner'] for r in failed)}." if failed else ""),
+            ""]
+    return "\n".join(out), failed
+
+
+def report(runs_dir, out_path, planned):
+    pairs = []
+    for item in planned:
+        name, _, corner = item.partition("@")
+        if name not in VARIANTS or not corner:
+            raise MeasurementError(f"{item!r} is not VARIANT@CORNER with a known variant ({', '.join(VARIANTS)})")
+        pairs.append((name, corner))
+    runs = {(n, c): read_variant_run(runs_dir, n, c) for n, c in pairs}
+    corners = list(dict.fromkeys(c for _, c in pairs))
+    tree_path = os.path.join(runs_dir, "tree.txt")
+    tree = open(tree_path).read().strip() if os.path.isfile(tree_path) else "unknown (no tree.txt beside the runs)"
+    text, failed = render(runs, tree, corners)
+    tmp = out_path + ".tmp"
+    with open(tmp, "w") as handle:
+        handle.write(text + "\n")
+    os.replace(tmp, out_path)
+    for r in failed:
+        print(f"error: convergence run {r['bench']}@{r['corner']}: {'; '.join(r['problems'])}", file=sys.stderr)
+    print(f"{out_path}: {len(runs) - len(failed)} of {len(runs)} runs gave their figures")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 2 and argv[0] == "decks":
+            write_decks(argv[1])
+            print(f"{argv[1]}: {len(VARIANTS)} variant decks ({', '.join(VARIANTS)})")
+            return 0
+        if len(argv) >= 6 and argv[0] == "run":
+            run_all(argv[1], argv[2], argv[5:], argv[4].replace(",", " ").split(), int(argv[3]))
+            return 0
+        if len(argv) >= 4 and argv[0] == "report":
+            return report(argv[1], argv[2], argv[3:])
+    except (MeasurementError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(f"usage: {GENERATOR} decks OUT_DIR | run CONFIG RUNS_DIR JOBS 'CORNER ...' VARIANT ... | "
+          "report RUNS_DIR OUT.md VARIANT@CORNER ...", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+"""The convergence record (rebanto.convergence): variant decks made from the committed benches, the time per
+simulated ns, and the table with each figure's shift against the CI setting."""
+
+import pathlib
+import re
+
+import pytest
+
+from rebanto import MeasurementError, convergence
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+COMP = (ROOT / "benches" / "comp.sp").read_text()
+TRAN = (ROOT / "benches" / "tran.sp").read_text()
+
+
+@pytest.mark.parametrize("text, value", [("4p", 4e-12), ("244.90n", 244.9e-9), ("1meg", 1e6), ("2.5e-12", 2.5e-12),
+                                         ("0", 0.0), ("10ps", 10e-12)])
+def test_spice_number(text, value):
+    assert convergence.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "p4", "4x4", "1.2.3n"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        convergence.spice_number(text)
+
+
+def tran_of(text):
+    _, tstep, tstop, tstart, tmax = convergence.tran_line(text, "deck")
+    return tstep, tstop, tstart, tmax
+
+
+def test_halved_and_quartered_steps_of_comp():
+    tstep, tstop, _, tmax = tran_of(COMP)
+    for divide in (2, 4):
+        deck = convergence.variant_deck(convergence.Variant("x", "comp", "x", step_div=divide), COMP, "benches",
+                                        "build/convergence")
+        new_step, new_stop, _, new_max = tran_of(deck)
+        assert new_max == pytest.approx(tmax / divide, rel=1e-9)
+        assert new_stop == pytest.approx(tstop, rel=1e-12)
+        assert new_step <= new_max * (1 + 1e-9) and new_step <= tstep * (1 + 1e-9)
+
+
+def test_tran_keeps_uic_and_its_stop():
+    deck = convergence.set_max_step(TRAN, 2, "tran")
+    m = re.search(convergence.TRAN_RE, deck, re.M)
+    assert m.group(5).strip() == "uic"
+    assert tran_of(deck)[3] == pytest.approx(tran_of(TRAN)[3] / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, count", [("* no analysis\n", 0), ("tran 1p 1n 0 1p\ntran 1p 2n 0 1p\n", 2)])
+def test_deck_without_one_tran_line_fails(text, count):
+    with pytest.raises(MeasurementError, match=f"found {count}"):
+        convergence.set_max_step(text, 2, "deck")
+
+
+def test_tran_line_without_a_largest_step_fails():
+    with pytest.raises(MeasurementError, match="found 0"):
+        convergence.set_max_step("tran 2p 550n\n", 2, "deck")
+
+
+def test_options_go_before_the_control_block():
+    deck = convergence.variant_deck(convergence.Variant("x", "tran", "x", options="method=gear"), TRAN, "benches",
+                                    "build/convergence")
+    lines = deck.splitlines()
+    assert lines.index(".options method=gear") == lines.index(".control") - 1
+
+
+def test_includes_name_the_same_files_from_the_new_folder():
+    deck = convergence.relocate_includes(COMP, "benches", "build/convergence")
+    targets = re.findall(r"^\.include\s+(\S+)", deck, re.M)
+    assert targets == ["../../cells/rebanto.spice", "../../benches/fixture.sp"]
+    for target in targets:
+        assert (ROOT / "build" / "convergence" / target).resolve() == (ROOT / target.replace("../", "", 2)).resolve()
+
+
+def test_timer_stamps_stand_around_the_transient():
+    deck = convergence.add_timer(COMP, "comp")
+    lines = deck.splitlines()
+    k = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[k - 1] == lines[k + 1] == "shell date +%s.%N"
+
+
+def sched(text, index):
+    return float(re.search(rf"^let sched\[{index}\]\s*=\s*(\S+)", text, re.M).group(1))
+
+
+def test_held_steps_of_comp():
+    _, amplitudes = convergence.comp_pwl(COMP, "comp")
+    t_step, t_settle = sched(COMP, 1), sched(COMP, 3)
+    deck = convergence.hold_steps(COMP, "comp")
+    _, held = convergence.comp_pwl(deck, "held")
+    assert held == amplitudes and len(held) == 20
+    # 60 ns at 2.45 GHz is 147 cycles; the fit window at each step's end as long as the committed one (7.2449 ns)
+    assert sched(deck, 1) == pytest.approx(147 / 2.45e9, rel=1e-9)
+    assert sched(deck, 1) - sched(deck, 3) == pytest.approx(t_step - t_settle, rel=1e-6)
+    assert sched(deck, 2) == 20
+    assert tran_of(deck)[1] == pytest.approx(20 * 147 / 2.45e9, rel=1e-6)
+    # the third step starts 5 ps after the second ends, at 2 x 60 ns
+    m = re.search(r"pwl\(time,(.*?)\)", deck, re.S)
+    points = [convergence.spice_number(x) for x in re.split(r"[\s,+]+", m.group(1)) if x]
+    assert points[8] == pytest.approx(2 * 147 / 2.45e9 + 5e-12, abs=1e-15)
+    assert tran_of(deck)[3] == tran_of(COMP)[3]
+
+
+def test_held_steps_refuse_a_schedule_that_disagrees_with_the_drive():
+    text = COMP.replace("let sched[2] = 20", "let sched[2] = 19")
+    with pytest.raises(MeasurementError, match="19 steps, the EMF 20"):
+        convergence.hold_steps(text, "comp")
+
+
+def test_every_variant_deck_is_made_from_the_committed_benches(tmp_path):
+    convergence.write_decks(str(tmp_path), root=str(ROOT))
+    for name, variant in convergence.VARIANTS.items():
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert text.splitlines()[1].startswith("* Generated by python3 -m rebanto.convergence decks from benches/")
+        assert "alterparam lform=" in text
+
+
+# ---- the time per simulated ns
+
+def write_folder(folder, stamps, tran="tran 2p 200n 0 4p"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"* run at tt\n.control\n{tran}\n.endc\n")
+    (folder / "run.log").write_text("Circuit: x\n" + "".join(f"{s}\n" for s in stamps) + "No. of Data Rows : 9\n")
+    return folder
+
+
+def test_seconds_per_ns_known_answer(tmp_path):
+    folder = write_folder(tmp_path, ["1798007966.250000000", "1798008066.250000000"])
+    assert convergence.seconds_per_ns(str(folder)) == pytest.approx(100 / 200, rel=1e-9)
+
+
+@pytest.mark.parametrize("stamps, words", [(["1798007966.25"], "1 time stamps"),
+                                           (["1798008066.25", "1798007966.25"], "do not increase")])
+def test_bad_time_stamps_fail(tmp_path, stamps, words):
+    with pytest.raises(MeasurementError, match=words):
+        convergence.seconds_per_ns(str(write_folder(tmp_path, stamps)))
+
+
+def test_missing_log_fails(tmp_path):
+    folder = write_folder(tmp_path, ["1798007966.25", "1798008066.25"])
+    (folder / "run.log").unlink()
+    with pytest.raises(MeasurementError, match="missing file"):
+        convergence.seconds_per_ns(str(folder))
+
+
+# ---- the table
+
+def write_run(runs, name, corner, figures, rc=0, seconds=100.0):
+    folder = write_folder(runs / f"{name}.{corner}" / name / corner, ["1798007966.0", f"{1798007966.0 + seconds}"])
+    (folder / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+    (runs / f"{name}.{corner}.log").write_text(f"{name} {corner}: ...\n" if rc == 0 else "error: it broke\n")
+    (runs / f"{name}.{corner}.rc").write_text(f"{rc}\n")
+
+
+def rows_of(text, bench):
+    section = text.split(f"## {bench}\n", 1)[1].split("\n## ", 1)[0]
+    return [line.split(" | ") for line in section.splitlines() if line.startswith("| ") and "---" not in line][1:]
+
+
+@pytest.mark.parametrize("ci, fine", [(0.700, 0.520), (0.520, 0.700)])
+def test_shift_is_the_variant_minus_the_ci_setting(tmp_path, ci, fine):
+    runs = tmp_path / "runs"
+    write_run(runs, "comp_ci", "ss_hot", {"comp_db": ci, "gain_ss_db": 11.8, "pdc_mw": 34.0}, seconds=100.0)
+    write_run(runs, "comp_h2", "ss_hot", {"comp_db": fine, "gain_ss_db": 11.9, "pdc_mw": 34.0}, seconds=300.0)
+    (runs / "tree.txt").write_text("0123456789ab\n")
+    out = tmp_path / "convergence.md"
+    assert convergence.report(str(runs), str(out), ["comp_ci@ss_hot", "comp_h2@ss_hot"]) == 0
+    text = out.read_text()
+    assert "Generated file" in text and "0123456789ab" in text
+    rows = {row[0].strip("| "): row for row in rows_of(text, "comp")}
+    assert rows["comp_h2"][2] == f"{fine:.3f}" and rows["comp_h2"][3] == f"{fine - ci:+.3f}"
+    assert rows["comp_h2"][5] == "+0.100"            # gain_ss_db 11.9 against 11.8
+    assert rows["comp_ci"][-2] == "0.50" and rows["comp_h2"][-2] == "1.50"    # s/ns: 100 s and 300 s over 200 ns
+
+
+def test_failed_and_missing_runs_are_rows_and_fail_the_report(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    write_run(runs, "comp_ci", "ss_hot", {"comp_db": 0.7})
+    write_run(runs, "comp_h4", "ss_hot", {}, rc=1)
+    out = tmp_path / "convergence.md"
+    code = convergence.report(str(runs), str(out), ["comp_ci@ss_hot", "comp_h4@ss_hot", "tran_ci@ss_hot"])
+    assert code == 1
+    text = out.read_text()
+    assert "exit code 1: error: it broke" in text
+    assert "| tran_ci | ss_hot |" in text and "the run did not happen" in text
+    assert "1 of 3 runs gave their figures" in text
+    assert "comp_h4@ss_hot" in capsys.readouterr().err
+
+
+def test_unknown_variant_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not VARIANT@CORNER"):
+        convergence.report(str(tmp_path), str(tmp_path / "x.md"), ["comp_h8@tt"])
