@@ -58,18 +58,30 @@ class Variant:
     hold: bool = False      # comp: each drive step held HOLD_MEMORIES bias memories
 
 
+TIGHT = "reltol=1e-4 trtol=1"
+
+
 def _variants():
     out = []
     for bench in ("comp", "tran"):
         out += [Variant(f"{bench}_ci", bench, "CI setting (the committed deck)"),
                 Variant(f"{bench}_h2", bench, "largest step halved", step_div=2),
                 Variant(f"{bench}_h4", bench, "largest step quartered", step_div=4),
-                Variant(f"{bench}_tol", bench, "CI step, reltol 1e-4 and trtol 1 (defaults 1e-3 and 7)",
-                        options="reltol=1e-4 trtol=1"),
-                Variant(f"{bench}_gear", bench, "CI step, integration method gear (default trap)",
+                Variant(f"{bench}_tol", bench, "CI step, reltol 1e-4 and trtol 1 (ngspice's defaults 1e-3 and 7)",
+                        options=TIGHT),
+                Variant(f"{bench}_gear", bench, "CI step, integration method gear (ngspice's default trap)",
                         options="method=gear")]
-    out.append(Variant("comp_hold", "comp", "CI step, each drive step held about 60 ns (three bias memories)",
-                       hold=True))
+    out += [Variant("comp_hold", "comp", "CI step, each drive step held about 60 ns (three bias memories)",
+                    hold=True),
+            Variant("comp_tol5", "comp", "CI step, reltol 1e-5 and trtol 1", options="reltol=1e-5 trtol=1"),
+            Variant("comp_tol_h2", "comp", "largest step halved, reltol 1e-4 and trtol 1", step_div=2,
+                    options=TIGHT),
+            Variant("comp_tol_h4", "comp", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
+                    options=TIGHT),
+            Variant("comp_tol_hold", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held about 60 ns",
+                    options=TIGHT, hold=True),
+            Variant("tran_tol_h4", "tran", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
+                    options=TIGHT)]
     return out
 
 
@@ -244,39 +256,39 @@ def tree_state():
     return commit + (f", with these files changed or new: {', '.join(files)}" if files else "")
 
 
-def run_chain(config, runs_dir, name, corners, config_name):
-    """Each corner of one variant in turn (they share signoff's folder build/signoff/NAME.sim.VARIANT): its output
-    and exit code kept as RUNS_DIR/VARIANT.CORNER.log and .rc, and the small files of its run folder copied into
-    RUNS_DIR/VARIANT.CORNER/VARIANT/CORNER/."""
-    for corner in corners:
-        stem = os.path.join(runs_dir, f"{name}.{corner}")
-        command = ["signoff", "sim", config, name, "--corner", corner, "--samples", "0"]
-        print(" ".join(command), flush=True)
-        with open(stem + ".log", "w") as log:
-            rc = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
-        with open(stem + ".rc", "w") as handle:
-            handle.write(f"{rc}\n")
-        folder = os.path.join("build", "signoff", f"{config_name}.sim.{name}", "spec", name, corner)
-        if os.path.isdir(folder):
-            keep = os.path.join(stem, name, corner)
-            os.makedirs(keep, exist_ok=True)
-            for file_name in RUN_FILES:
-                if os.path.isfile(os.path.join(folder, file_name)):
-                    shutil.copy(os.path.join(folder, file_name), keep)
-        print(f"{name} {corner}: exit code {rc}", flush=True)
+def run_one(config, runs_dir, name, corner):
+    """One variant at one corner, in its own signoff folder (build/convergence/sim/VARIANT.CORNER): its output, exit
+    code and the tree it ran on kept as RUNS_DIR/VARIANT.CORNER.log, .rc and .tree, and the small files of its run
+    folder copied into RUNS_DIR/VARIANT.CORNER/VARIANT/CORNER/."""
+    stem = os.path.join(runs_dir, f"{name}.{corner}")
+    out = os.path.join("build", "convergence", "sim", f"{name}.{corner}")
+    command = ["signoff", "sim", config, name, "--corner", corner, "--samples", "0", "--out", out]
+    print(" ".join(command), flush=True)
+    with open(stem + ".tree", "w") as handle:
+        handle.write(tree_state() + "\n")
+    with open(stem + ".log", "w") as log:
+        rc = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(stem + ".rc", "w") as handle:
+        handle.write(f"{rc}\n")
+    folder = os.path.join(out, "spec", name, corner)
+    if os.path.isdir(folder):
+        keep = os.path.join(stem, name, corner)
+        os.makedirs(keep, exist_ok=True)
+        for file_name in RUN_FILES:
+            if os.path.isfile(os.path.join(folder, file_name)):
+                shutil.copy(os.path.join(folder, file_name), keep)
+    print(f"{name} {corner}: exit code {rc}", flush=True)
 
 
 def run_all(config, runs_dir, names, corners, jobs):
-    """The variants' chains, at most `jobs` at once (one ngspice run each, one thread a run)."""
+    """Every variant at every corner, at most `jobs` runs at once (one ngspice run each, one thread a run), in the
+    order given (the longest first keeps the machine busy)."""
     for name in names:
         if name not in VARIANTS:
             raise MeasurementError(f"unknown variant {name!r}; known: {', '.join(VARIANTS)}")
     os.makedirs(runs_dir, exist_ok=True)
-    with open(os.path.join(runs_dir, "tree.txt"), "w") as handle:
-        handle.write(tree_state() + "\n")
-    config_name = os.path.splitext(os.path.basename(config))[0]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(run_chain, config, runs_dir, n, corners, config_name) for n in names]:
+        for future in [pool.submit(run_one, config, runs_dir, n, c) for n in names for c in corners]:
             future.result()
 
 
@@ -284,6 +296,17 @@ def run_all(config, runs_dir, names, corners, jobs):
 # report
 
 STAMP_RE = re.compile(r"^\s*(\d{9,}\.\d+)\s*$")
+ROWS_RE = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)")
+
+
+def time_points(folder):
+    """The number of time points of the run's transient (ngspice's `No. of Data Rows`), or None."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        return None
+    with open(path, errors="replace") as handle:
+        found = [int(m.group(1)) for m in map(ROWS_RE.match, handle) if m]
+    return found[-1] if found else None
 
 
 def seconds_per_ns(folder):
@@ -311,6 +334,12 @@ def read_variant_run(runs_dir, name, corner):
     for key, text in run["figures"]:
         run["values"].setdefault(key, float(text))
     run["s_per_ns"] = None
+    run["points"] = time_points(os.path.join(runs_dir, f"{name}.{corner}", name, corner))
+    tree_path = os.path.join(runs_dir, f"{name}.{corner}.tree")
+    run["tree"] = "unknown (no record)"
+    if os.path.isfile(tree_path):
+        with open(tree_path) as handle:
+            run["tree"] = handle.read().strip() or run["tree"]
     if run["rc"] is not None:
         try:
             run["s_per_ns"] = seconds_per_ns(os.path.join(runs_dir, f"{name}.{corner}", name, corner))
@@ -330,19 +359,23 @@ def _shift(value, ref, decimals):
     return f"{value - ref:+.{decimals}f}"
 
 
-def render(runs, tree, corners):
+def render(runs, corners):
     """The Markdown text of the record; runs is {(variant, corner): run}."""
     out = ["# Convergence of the transient benches", "",
            f"Generated file: written by `make convergence` ({GENERATOR} report, from the runs it keeps in "
            "build/convergence/runs). Do not edit it by hand; rerun the target. Outside CI (review finding E3).", "",
-           f"Tree: commit {tree}. Each run is `signoff sim benches/convergence/convergence.toml VARIANT --corner "
-           "CORNER --samples 0`, the drawn core extracted from its layout (C only) and the input stage from its "
+           "Each run is `signoff sim benches/convergence/convergence.toml VARIANT --corner CORNER --samples 0 "
+           "--out build/convergence/sim/VARIANT.CORNER`, the drawn core extracted from its layout (C only) and the input stage from its "
            "schematic, as in the sign-off run. The variant decks are made from the committed benches/comp.sp and "
            f"benches/tran.sp by `{GENERATOR} decks`; each differs from its bench in one setting (below). The "
            "shift of a figure is the variant's value minus the CI setting's (BENCH_ci) at the same corner. s/ns is "
-           "the wall-clock time of the transient analysis per simulated ns, with up to four runs at once on a "
+           "the wall-clock time of the transient analysis per simulated ns and time points the number of points it "
+           "took (ngspice's count), with up to four runs at once on a "
            "shared 8-core machine, one thread a run.", "",
            "| variant | setting |", "|---|---|"]
+    trees = {}
+    for r in runs.values():
+        trees.setdefault(r["tree"], []).append(f"{r['bench']}@{r['corner']}")
     for v in VARIANTS.values():
         out.append(f"| {v.name} | {v.about} |")
     out.append("")
@@ -352,7 +385,7 @@ def render(runs, tree, corners):
         head = ["variant", "corner"]
         for key, _, shifted in figures:
             head += [key, "shift"] if shifted else [key]
-        head += ["s/ns", "result"]
+        head += ["time points", "s/ns", "result"]
         out += [f"## {bench}", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         for corner in corners:
             ref = runs.get((f"{bench}_ci", corner))
@@ -367,10 +400,15 @@ def render(runs, tree, corners):
                     cells.append(_cell(value, decimals))
                     if shifted:
                         cells.append("-" if v.name == f"{bench}_ci" else _shift(value, base, decimals))
+                cells.append("-" if r["points"] is None else str(r["points"]))
                 cells.append(_cell(r["s_per_ns"], 2))
                 cells.append("; ".join(r["problems"]) if r["problems"] else "ran, exit code 0")
                 out.append("| " + " | ".join(cells) + " |")
         out.append("")
+    out += ["## Trees", "", "The commit each run was made on (and the files that differed from it):", ""]
+    for tree, names in trees.items():
+        out.append(f"- {tree}: {', '.join(names)}")
+    out.append("")
     out += [f"{len(runs) - len(failed)} of {len(runs)} runs gave their figures."
             + (f" Failed or missing: {', '.join(r['bench'] + '@' + r['corner'] for r in failed)}." if failed else ""),
             ""]
@@ -386,9 +424,7 @@ def report(runs_dir, out_path, planned):
         pairs.append((name, corner))
     runs = {(n, c): read_variant_run(runs_dir, n, c) for n, c in pairs}
     corners = list(dict.fromkeys(c for _, c in pairs))
-    tree_path = os.path.join(runs_dir, "tree.txt")
-    tree = open(tree_path).read().strip() if os.path.isfile(tree_path) else "unknown (no tree.txt beside the runs)"
-    text, failed = render(runs, tree, corners)
+    text, failed = render(runs, corners)
     tmp = out_path + ".tmp"
     with open(tmp, "w") as handle:
         handle.write(text + "\n")

@@ -455,6 +455,7 @@ def settle_time(t, vs, vo, f0, t_off, w1, w2, vs_amplitude, vo_final):
 
 POWERUP_BAND = 0.01        # the output stage's current within 1 % of its final value
 POWERUP_FINAL_S = 5e-9     # its final value: the mean over the last 5 ns of the tone-off window
+POWERUP_START_TOL = 1e-3   # the record may start this share of the ramp-to-tone-off time after the ramp's start
 
 
 class NotSettled(MeasurementError):
@@ -473,7 +474,9 @@ def powerup_time(t, i, t_ramp, t_off, kick):
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
     final_start = t_off[1] - POWERUP_FINAL_S
-    if not (t[0] <= t_ramp < t_off[0] and kick.quiet_start <= final_start):
+    # the simulator's first written point may fall a little after the ramp's start (ngspice writes 20 fs)
+    late_start = t[0] - t_ramp > POWERUP_START_TOL * (t_off[0] - t_ramp)
+    if late_start or not (t_ramp < t_off[0] and kick.quiet_start <= final_start):
         raise MeasurementError(
             f"tran: the supply ramp must start ({t_ramp:.6g} s) inside the record and before the tone-off window "
             f"({t_off[0]:.6g} s), and the final-value window ({final_start:.6g} to {t_off[1]:.6g} s) after the "

@@ -164,11 +164,14 @@ def test_shift_is_the_variant_minus_the_ci_setting(tmp_path, ci, fine):
     runs = tmp_path / "runs"
     write_run(runs, "comp_ci", "ss_hot", {"comp_db": ci, "gain_ss_db": 11.8, "pdc_mw": 34.0}, seconds=100.0)
     write_run(runs, "comp_h2", "ss_hot", {"comp_db": fine, "gain_ss_db": 11.9, "pdc_mw": 34.0}, seconds=300.0)
-    (runs / "tree.txt").write_text("0123456789ab\n")
+    (runs / "comp_ci.ss_hot.tree").write_text("0123456789ab\n")
+    (runs / "comp_h2.ss_hot.tree").write_text("ba9876543210, with these files changed or new: benches/comp.sp\n")
     out = tmp_path / "convergence.md"
     assert convergence.report(str(runs), str(out), ["comp_ci@ss_hot", "comp_h2@ss_hot"]) == 0
     text = out.read_text()
-    assert "Generated file" in text and "0123456789ab" in text
+    assert "Generated file" in text
+    assert "- 0123456789ab: comp_ci@ss_hot" in text
+    assert "- ba9876543210, with these files changed or new: benches/comp.sp: comp_h2@ss_hot" in text
     rows = {row[0].strip("| "): row for row in rows_of(text, "comp")}
     assert rows["comp_h2"][2] == f"{fine:.3f}" and rows["comp_h2"][3] == f"{fine - ci:+.3f}"
     assert rows["comp_h2"][5] == "+0.100"            # gain_ss_db 11.9 against 11.8

@@ -349,6 +349,21 @@ def test_powerup_counts_from_the_ramp_start(tmp_path, post_runner):
     assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=SAMPLE * 1e9)
 
 
+def test_record_starting_just_after_the_ramp_passes(tmp_path, post_runner):
+    # ngspice writes its first point after 0 (at 20 fs); here the record starts one sample (10 ps) after the ramp
+    write_run(tmp_path)
+    t, vs, vo, vc, vk, iout = record()
+    write_wrdata(tmp_path / "tran.txt", t[1:], [vs[1:], vo[1:], vc[1:], vk[1:], iout[1:]])
+    code, fig, _, err = post_runner("tran", tmp_path)
+    assert code == 0, err
+    assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=2 * SAMPLE * 1e9)
+
+
+def test_ramp_before_the_record_fails(tmp_path, post_runner):
+    code, _, _, err = post_runner("tran", write_run(tmp_path, schedule=SCHEDULE[:15] + [-5e-9]))
+    assert code == 1 and "the supply ramp must start" in err
+
+
 def test_powerup_is_read_after_the_last_excursion(tmp_path, post_runner):
     # within 1 % from 6.9 ns, then 3 % high from 12 to 17 ns: the current reaches its band early but stays in it
     # only from 17 ns
