@@ -1,12 +1,14 @@
 comp: gain compression at 3 dBm output, supply power and device peaks, 2.45 GHz tone stepped in power
-* The tone's available power rises in twenty steps (-25 dBm for the small-signal gain, then -20 to -2 dBm in 1 dB
-* steps, so that 3 dBm output is bracketed within 1 dB at every corner, 20 dB of gain included), each held for
-* 30 cycles; the post step (python3 -m rebanto.post comp) fits the fundamental over whole
-* cycles after each step has settled, interpolates the gain at 3 dBm output and prints comp_db, pdc_mw,
-* p1db_dbm, gain_ss_db, comp1_db (interstage alone, R8), vds_max_v and vgd_max_v (R11).
-* Large-signal benches use the shunt-loss inductor form, whose DC resistance is that of a real choke (the
-* series form puts w0 L / 10, 31 ohm, in the choke's DC path). Each step is 30 cycles (12.2449 ns); keep f0, the step and the settling time equal to the schedule written
-* at the end of the control block.
+* Fixture: the shared one (fixture.sp: 1 nH supply line, 0.15 nH and 0.05 nH ground return, 100 uA reference
+* current), a 100 ohm differential source and load as two 50 ohm halves to ground, and the shunt-loss inductor form,
+* whose DC resistance is that of a real choke (the series form puts w0 L / 10 in each inductor's DC path).
+* The tone's available power rises in twenty steps: -25 dBm for the small-signal gain, then -20 to -2 dBm in 1 dB
+* steps, so that 3 dBm output is bracketed within 1 dB at every corner, 20 dB of gain included. Each step is held
+* 30 cycles (12.2449 ns).
+* The deck writes, for its post step (python3 -m rebanto.post comp): the source EMF and the output, differential;
+* the interstage voltage; the supply voltage and current; the output devices' drain-source and gate-drain voltages;
+* and the schedule (f0, the step, the number of steps, the settling time before each step's fit, the reference's
+* power), at the end of the control block, which must match the source above.
 .include ../cells/rebanto.spice
 .include fixture.sp
 .param f0=2.45g
