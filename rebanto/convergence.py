@@ -334,7 +334,15 @@ def read_variant_run(runs_dir, name, corner):
     for key, text in run["figures"]:
         run["values"].setdefault(key, float(text))
     run["s_per_ns"] = None
-    run["points"] = time_points(os.path.join(runs_dir, f"{name}.{corner}", name, corner))
+    folder = os.path.join(runs_dir, f"{name}.{corner}", name, corner)
+    run["points"] = time_points(folder)
+    run["settings"] = None
+    if os.path.isfile(os.path.join(folder, "run.sp")):
+        with open(os.path.join(folder, "run.sp"), errors="replace") as handle:
+            try:
+                run["settings"] = deck_settings(handle.read(), os.path.join(folder, "run.sp"))
+            except MeasurementError as err:
+                run["problems"].append(str(err))
     tree_path = os.path.join(runs_dir, f"{name}.{corner}.tree")
     run["tree"] = "unknown (no record)"
     if os.path.isfile(tree_path):
@@ -349,6 +357,31 @@ def read_variant_run(runs_dir, name, corner):
     return run
 
 
+OPTION_DEFAULTS = {"reltol": "1e-3", "trtol": "7", "method": "trap"}    # ngspice's own
+
+
+def deck_settings(text, what):
+    """The settings of a comp or tran deck that the variants change: {'tmax_s', 'tstop_s', 'reltol', 'trtol',
+    'method', 't_step_s' (comp's drive step, None for tran)}."""
+    _, _, tstop, tstart, tmax = tran_line(text, what)
+    settings = {"tmax_s": tmax, "tstop_s": tstop - tstart, **OPTION_DEFAULTS}
+    for line in re.findall(r"^\.options?[ \t]+(.*)$", text, re.M | re.I):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if key.lower() in OPTION_DEFAULTS:
+                settings[key.lower()] = value.lower()
+    m = re.search(r"^let sched\[1\][ \t]*=[ \t]*(\S+)", text, re.M)
+    settings["t_step_s"] = float(m.group(1)) if m and "pwl(time" in text else None
+    return settings
+
+
+def describe(settings):
+    words = [f"step {settings['tmax_s'] * 1e12:g} ps", f"reltol {settings['reltol']}", f"trtol {settings['trtol']}",
+             settings["method"]]
+    if settings["t_step_s"] is not None:
+        words.append(f"drive steps {settings['t_step_s'] * 1e9:.4g} ns")
+    return ", ".join(words)
+
+
 def _cell(value, decimals):
     return "-" if value is None else f"{value:.{decimals}f}"
 
@@ -359,25 +392,146 @@ def _shift(value, ref, decimals):
     return f"{value - ref:+.{decimals}f}"
 
 
-def render(runs, corners):
+# The choice of the CI setting: the compression row's figure (comp.comp_db at ss_hot) must lie within
+# CONVERGED_TOL_DB of the converged figure, and CI within CI_LIMIT_MIN on CI_CORES cores.
+ROW_FIGURE = {"comp": "comp_db", "tran": "gain_db"}
+ROW_CORNER = "ss_hot"
+CONVERGED_TOL_DB = 0.05
+REFERENCE = {"comp": "comp_tol_h4", "tran": "tran_tol_h4"}   # the finest step with the tighter tolerances
+HOLD_PAIR = ("comp_tol_hold", "comp_tol")                     # what holding each drive step 60 ns adds
+# CI today, on the CI tree at the committed settings (comp 4 ps, tran 10 ps): comp runs 18 times (signoff/rebanto.toml
+# four corners and ten mismatch seeds, signoff/rebanto_schematic.toml four corners), tran 8 times (four and four),
+# at the rates measured there; the whole CI run takes about 13.5 minutes on 8 cores.
+CI_RUNS = {"comp": 18, "tran": 8}
+CI_RATE_S_PER_NS = {"comp": 0.82, "tran": 0.29}
+CI_TODAY_MIN = 13.5
+CI_CORES = 8
+CI_LIMIT_MIN = 30.0
+
+
+def converged(runs, bench, corner):
+    """(converged estimate, how it was formed) of the row figure of one bench at one corner, or (None, why)."""
+    key = ROW_FIGURE[bench]
+
+    def value(name):
+        r = runs.get((name, corner))
+        return None if r is None or r["problems"] else r["values"].get(key)
+    ref = value(REFERENCE[bench])
+    if ref is None:
+        return None, f"{REFERENCE[bench]} at {corner} gave no {key}"
+    if bench != "comp":
+        return ref, REFERENCE[bench]
+    held, short = value(HOLD_PAIR[0]), value(HOLD_PAIR[1])
+    if held is None or short is None:
+        return None, f"{HOLD_PAIR[0]} or {HOLD_PAIR[1]} at {corner} gave no {key}"
+    return ref + held - short, f"{REFERENCE[bench]} + ({HOLD_PAIR[0]} - {HOLD_PAIR[1]})"
+
+
+def ci_minutes_delta(runs, bench, name, settings):
+    """Minutes that CI would gain (on CI_CORES cores) if the bench ran as variant `name`, from the variant's wall
+    time per simulated ns against the CI setting's (mean ratio over the corners where both ran), its simulated
+    length, and the bench's CI rate and run count; None when no corner has both times."""
+    ratios = []
+    for (n, corner), r in runs.items():
+        ci = runs.get((f"{bench}_ci", corner))
+        if n == name and ci and r["s_per_ns"] and ci["s_per_ns"]:
+            ratios.append(r["s_per_ns"] / ci["s_per_ns"])
+    if not ratios or settings.get(name) is None or settings.get(f"{bench}_ci") is None:
+        return None
+    ratio = sum(ratios) / len(ratios)
+    ns_new, ns_ci = settings[name]["tstop_s"] * 1e9, settings[f"{bench}_ci"]["tstop_s"] * 1e9
+    cpu_s = CI_RUNS[bench] * CI_RATE_S_PER_NS[bench] * (ns_new * ratio - ns_ci)
+    return cpu_s / 60.0 / CI_CORES
+
+
+def committed_match(settings, bench, root="."):
+    """The variant whose settings, as run, equal those of the committed deck now, or None."""
+    with open(os.path.join(root, BENCH_DECKS[bench])) as handle:
+        now = deck_settings(handle.read(), BENCH_DECKS[bench])
+    for name, s in settings.items():
+        if name.startswith(bench + "_") and s is not None and all(
+                (abs(s[k] - now[k]) <= 1e-9 * abs(now[k]) if isinstance(now[k], float) else s[k] == now[k])
+                for k in now if now[k] is not None or s[k] is not None):
+            return name, now
+    return None, now
+
+
+def choice_section(runs, settings, corners, root="."):
+    out = ["## Choice of the CI setting", "",
+           f"The converged figure at each corner is the run at a quarter of the CI step with reltol 1e-4 and trtol 1 "
+           f"({REFERENCE['comp']}, {REFERENCE['tran']}); for comp the effect of holding each drive step 60 ns at those "
+           f"tolerances ({HOLD_PAIR[0]} minus {HOLD_PAIR[1]}) is added. A setting may serve CI when the compression "
+           f"row's figure ({ROW_FIGURE['comp']} at {ROW_CORNER}) lies within {CONVERGED_TOL_DB} dB of it. CI minutes: "
+           f"about {CI_TODAY_MIN} minutes today on {CI_CORES} cores, with comp run {CI_RUNS['comp']} times at "
+           f"{CI_RATE_S_PER_NS['comp']} s/ns and tran {CI_RUNS['tran']} times at {CI_RATE_S_PER_NS['tran']} s/ns "
+           "(rates measured on the CI tree at its settings); a variant's rate is that one times its measured s/ns "
+           "over the CI setting's (the mean over both corners), and its CPU time is spread over the cores. The "
+           f"bound is {CI_LIMIT_MIN:g} minutes.", ""]
+    for bench in ("comp", "tran"):
+        key = ROW_FIGURE[bench]
+        head = ["variant", "setting as run"] + [f"{key} {c}, against converged" for c in corners] + [
+            "CI minutes added", "within 0.05 dB at " + ROW_CORNER]
+        out += [f"### {bench}", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+        conv = {c: converged(runs, bench, c) for c in corners}
+        for c in corners:
+            value, how = conv[c]
+            out.append(f"| converged, {c} | {how} | " + " | ".join(
+                _cell(value, 3) if cc == c else "" for cc in corners) + " | | |")
+        for v in VARIANTS.values():
+            if v.bench != bench:
+                continue
+            cells = [v.name, describe(settings[v.name]) if settings.get(v.name) else "-"]
+            verdict = "-"
+            for c in corners:
+                r = runs.get((v.name, c))
+                value = None if r is None or r["problems"] else r["values"].get(key)
+                cells.append("-" if value is None or conv[c][0] is None
+                             else f"{value:.3f} ({value - conv[c][0]:+.3f})")
+                if c == ROW_CORNER and value is not None and conv[c][0] is not None:
+                    verdict = "yes" if abs(value - conv[c][0]) < CONVERGED_TOL_DB else "no"
+            delta = ci_minutes_delta(runs, bench, v.name, settings)
+            cells += ["-" if delta is None else f"{delta:+.1f}", verdict]
+            out.append("| " + " | ".join(cells) + " |")
+        out.append("")
+    chosen, total = [], CI_TODAY_MIN
+    for bench in ("comp", "tran"):
+        name, now = committed_match(settings, bench, root)
+        if name is None:
+            chosen.append(f"{BENCH_DECKS[bench]} now runs {describe(now)}, which no recorded variant ran")
+            total = None
+            continue
+        delta = ci_minutes_delta(runs, bench, name, settings)
+        chosen.append(f"{BENCH_DECKS[bench]} now runs as variant {name} ({describe(now)}; "
+                      + ("CI time not measured" if delta is None else f"{delta:+.1f} minutes of CI") + ")")
+        total = None if total is None or delta is None else total + delta
+    out += ["The committed decks now: " + "; ".join(chosen) + ". "
+            + ("CI estimate: not formed (a setting lacks its time)." if total is None else
+               f"CI estimate: {total:.1f} minutes on {CI_CORES} cores, against the bound of {CI_LIMIT_MIN:g}."), ""]
+    return out
+
+
+def render(runs, corners, root="."):
     """The Markdown text of the record; runs is {(variant, corner): run}."""
+    settings = {}
+    for (name, _), r in runs.items():
+        if settings.get(name) is None:
+            settings[name] = r.get("settings")
     out = ["# Convergence of the transient benches", "",
            f"Generated file: written by `make convergence` ({GENERATOR} report, from the runs it keeps in "
            "build/convergence/runs). Do not edit it by hand; rerun the target. Outside CI (review finding E3).", "",
            "Each run is `signoff sim benches/convergence/convergence.toml VARIANT --corner CORNER --samples 0 "
-           "--out build/convergence/sim/VARIANT.CORNER`, the drawn core extracted from its layout (C only) and the input stage from its "
-           "schematic, as in the sign-off run. The variant decks are made from the committed benches/comp.sp and "
-           f"benches/tran.sp by `{GENERATOR} decks`; each differs from its bench in one setting (below). The "
-           "shift of a figure is the variant's value minus the CI setting's (BENCH_ci) at the same corner. s/ns is "
-           "the wall-clock time of the transient analysis per simulated ns and time points the number of points it "
-           "took (ngspice's count), with up to four runs at once on a "
-           "shared 8-core machine, one thread a run.", "",
-           "| variant | setting |", "|---|---|"]
-    trees = {}
-    for r in runs.values():
-        trees.setdefault(r["tree"], []).append(f"{r['bench']}@{r['corner']}")
+           "--out build/convergence/sim/VARIANT.CORNER`, the drawn core extracted from its layout (C only) and the "
+           "input stage from its schematic, as in the sign-off run. The variant decks are made from the committed "
+           f"benches/comp.sp and benches/tran.sp by `{GENERATOR} decks` on the tree of each run (Trees, below). "
+           "The shift of a figure is the variant's value minus the CI setting's (BENCH_ci, the committed deck of "
+           "that tree) at the same corner. s/ns is the wall-clock time of the transient analysis per simulated ns, "
+           "and time points the number of points it took (ngspice's count); the runs ran up to four at once, one "
+           "thread each, on a shared 8-core machine that other work also loaded, so s/ns is an upper bound that "
+           "varies with the load.", "",
+           "| variant | setting as run | what differs from the committed deck |", "|---|---|---|"]
     for v in VARIANTS.values():
-        out.append(f"| {v.name} | {v.about} |")
+        if any(n == v.name for n, _ in runs):
+            out.append(f"| {v.name} | {describe(settings[v.name]) if settings.get(v.name) else '-'} | {v.about} |")
     out.append("")
     failed = [r for r in runs.values() if r["problems"]]
     for bench in ("comp", "tran"):
@@ -405,6 +559,10 @@ def render(runs, corners):
                 cells.append("; ".join(r["problems"]) if r["problems"] else "ran, exit code 0")
                 out.append("| " + " | ".join(cells) + " |")
         out.append("")
+    out += choice_section(runs, settings, corners, root)
+    trees = {}
+    for r in runs.values():
+        trees.setdefault(r["tree"], []).append(f"{r['bench']}@{r['corner']}")
     out += ["## Trees", "", "The commit each run was made on (and the files that differed from it):", ""]
     for tree, names in trees.items():
         out.append(f"- {tree}: {', '.join(names)}")

@@ -195,3 +195,63 @@ def test_failed_and_missing_runs_are_rows_and_fail_the_report(tmp_path, capsys):
 def test_unknown_variant_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not VARIANT@CORNER"):
         convergence.report(str(tmp_path), str(tmp_path / "x.md"), ["comp_h8@tt"])
+
+
+# ---- the settings as run, the converged figure and the CI budget
+
+def test_settings_of_the_committed_decks():
+    comp = convergence.deck_settings(COMP, "comp")
+    assert comp["tmax_s"] == pytest.approx(tran_of(COMP)[3]) and comp["t_step_s"] == pytest.approx(sched(COMP, 1))
+    tran = convergence.deck_settings(TRAN, "tran")
+    assert tran["t_step_s"] is None and tran["tstop_s"] == pytest.approx(550e-9)
+    deck = convergence.variant_deck(convergence.VARIANTS["comp_tol"], COMP, "benches", "build/convergence")
+    tight = convergence.deck_settings(deck, "comp_tol")
+    assert (tight["reltol"], tight["trtol"], tight["method"]) == ("1e-4", "1", comp["method"])
+    gear = convergence.deck_settings(convergence.add_options(TRAN, "method=gear", "tran"), "tran")
+    assert gear["method"] == "gear" and gear["reltol"] == tran["reltol"]
+
+
+def fake(values, s_per_ns=None, problems=()):
+    return {"values": values, "s_per_ns": s_per_ns, "problems": list(problems)}
+
+
+@pytest.mark.parametrize("held, short", [(0.70, 0.80), (0.80, 0.70)])
+def test_converged_comp_adds_what_holding_the_steps_adds(held, short):
+    runs = {("comp_tol_h4", "ss_hot"): fake({"comp_db": 0.90}), ("comp_tol_hold", "ss_hot"): fake({"comp_db": held}),
+            ("comp_tol", "ss_hot"): fake({"comp_db": short})}
+    value, how = convergence.converged(runs, "comp", "ss_hot")
+    assert value == pytest.approx(0.90 + held - short)
+    assert "comp_tol_h4" in how
+
+
+def test_converged_without_its_reference_is_none():
+    runs = {("comp_tol_h4", "ss_hot"): fake({}, problems=["exit code 1"])}
+    assert convergence.converged(runs, "comp", "ss_hot")[0] is None
+
+
+def test_ci_minutes_known_answer():
+    # twice the CI setting's s/ns over the same 244.9 ns: 18 runs x 0.82 s/ns x 244.9 ns more, over 8 cores
+    runs = {("comp_ci", "tt"): fake({}, 0.5), ("comp_h2", "tt"): fake({}, 1.0),
+            ("comp_ci", "ss_hot"): fake({}, 0.6), ("comp_h2", "ss_hot"): fake({}, 1.2)}
+    settings = {"comp_ci": {"tstop_s": 244.9e-9}, "comp_h2": {"tstop_s": 244.9e-9}}
+    expected = 18 * 0.82 * 244.9 / 60 / 8
+    assert convergence.ci_minutes_delta(runs, "comp", "comp_h2", settings) == pytest.approx(expected, rel=1e-9)
+    # held steps: the same rate over 1200 ns
+    runs[("comp_hold", "tt")] = fake({}, 0.5)
+    settings["comp_hold"] = {"tstop_s": 1200e-9}
+    assert convergence.ci_minutes_delta(runs, "comp", "comp_hold", settings) == pytest.approx(
+        18 * 0.82 * (1200 - 244.9) / 60 / 8, rel=1e-9)
+    # no time for the CI setting: no estimate
+    assert convergence.ci_minutes_delta({("comp_h2", "tt"): fake({}, 1.0)}, "comp", "comp_h2", settings) is None
+
+
+def test_committed_deck_is_matched_to_the_variant_it_equals(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "comp.sp").write_text(COMP)
+    ci = convergence.deck_settings(COMP, "comp")
+    tol = convergence.deck_settings(convergence.add_options(COMP, "reltol=1e-4 trtol=1", "comp"), "comp_tol")
+    assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] == "comp_ci"
+    (tmp_path / "benches" / "comp.sp").write_text(convergence.add_options(COMP, "reltol=1e-4 trtol=1", "comp"))
+    assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] == "comp_tol"
+    (tmp_path / "benches" / "comp.sp").write_text(convergence.set_max_step(COMP, 3, "comp"))
+    assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] is None
