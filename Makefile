@@ -111,8 +111,8 @@ crossings: setup
 # written from them, failures included; the target fails if any run failed.
 CONV_CONFIG := benches/convergence/convergence.toml
 CONV_CORNERS := ss_hot tt
-CONV_VARIANTS := comp_tol_h4 comp_h4 comp_tol_hold comp_hold comp_tol_h2_hold25 comp_tol_s3_hold30 tran_tol_h4 tran_h4 \
-  comp_tol_hold30 comp_tol_h2 comp_h2 comp_tol_hold25 tran_h2 comp_tol5 comp_tol comp_gear tran_tol tran_gear comp_ci tran_ci
+CONV_VARIANTS := comp_tol_h8 comp_tol_h4 comp_h4 comp_tol_hold comp_hold comp_tol_h2_hold25 comp_tol_s3_hold30 tran_tol_h4 tran_h4 \
+  comp_tol_hold30 comp_tol_h2 comp_h2 comp_tol_hold25 tran_tol_h2 tran_h2 comp_tol5 comp_tol comp_gear tran_tol tran_gear comp_ci tran_ci
 CONV_JOBS := 4
 convergence: setup layout lvs-netlist
 	@rm -rf build/convergence && mkdir -p build/convergence/runs doc

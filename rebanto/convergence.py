@@ -79,6 +79,8 @@ def _variants():
                     options=TIGHT),
             Variant("comp_tol_h4", "comp", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
                     options=TIGHT),
+            Variant("comp_tol_h8", "comp", "largest step an eighth, reltol 1e-4 and trtol 1", step_div=8,
+                    options=TIGHT),
             Variant("comp_tol_hold", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held about 60 ns",
                     options=TIGHT, hold_s=held),
             # settings that CI could afford, held shorter than three bias memories
@@ -90,6 +92,8 @@ def _variants():
                     "drive step held 74 cycles", step_div=4 / 3, options=TIGHT, hold_s=74 / 2.45e9),
             Variant("comp_tol_h2_hold25", "comp", "largest step halved, reltol 1e-4 and trtol 1, each drive step "
                     "held 60 cycles", step_div=2, options=TIGHT, hold_s=60 / 2.45e9),
+            Variant("tran_tol_h2", "tran", "largest step halved, reltol 1e-4 and trtol 1", step_div=2,
+                    options=TIGHT),
             Variant("tran_tol_h4", "tran", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
                     options=TIGHT)]
     return out
@@ -407,7 +411,9 @@ def _shift(value, ref, decimals):
 ROW_FIGURE = {"comp": "comp_db", "tran": "gain_db"}
 ROW_CORNER = "ss_hot"
 CONVERGED_TOL_DB = 0.05
-REFERENCE = {"comp": "comp_tol_h4", "tran": "tran_tol_h4"}   # the finest step with the tighter tolerances
+REFERENCE = {"comp": "comp_tol_h4", "tran": "tran_tol_h4"}   # a quarter of the CI step, the tighter tolerances
+STEP_CHECK = {"comp": "comp_tol_h8", "tran": None}            # half the reference's step, to show it converged
+RELTOL_MAX = 1e-4   # at reltol 1e-3 the figures scatter with the step; 1e-5 reads as 1e-4 (comp_tol5 against comp_tol)
 HOLD_PAIR = ("comp_tol_hold", "comp_tol")                     # what holding each drive step 60 ns adds
 # CI today, on the CI tree at the committed settings (comp 4 ps, tran 10 ps): comp runs 18 times (signoff/rebanto.toml
 # four corners and ten mismatch seeds, signoff/rebanto_schematic.toml four corners), tran 8 times (four and four),
@@ -458,10 +464,12 @@ def committed_match(settings, bench, root="."):
     """The variant whose settings, as run, equal those of the committed deck now, or None."""
     with open(os.path.join(root, BENCH_DECKS[bench])) as handle:
         now = deck_settings(handle.read(), BENCH_DECKS[bench])
+    def same(a, b):
+        if isinstance(a, float) and isinstance(b, float):
+            return abs(a - b) <= 1e-9 * abs(b)
+        return a == b
     for name, s in settings.items():
-        if name.startswith(bench + "_") and s is not None and all(
-                (abs(s[k] - now[k]) <= 1e-9 * abs(now[k]) if isinstance(now[k], float) else s[k] == now[k])
-                for k in now if now[k] is not None or s[k] is not None):
+        if name.startswith(bench + "_") and s is not None and all(same(s[k], now[k]) for k in now):
             return name, now
     return None, now
 
@@ -471,7 +479,9 @@ def choice_section(runs, settings, corners, root="."):
            "The converged figure at each corner is the run at a quarter of the CI step with reltol 1e-4 and trtol 1 "
            f"({REFERENCE['comp']}, {REFERENCE['tran']}); for comp the effect of holding each drive step 60 ns at those "
            f"tolerances ({HOLD_PAIR[0]} minus {HOLD_PAIR[1]}) is added. A setting may serve CI when the compression "
-           f"row's figure ({ROW_FIGURE['comp']} at {ROW_CORNER}) lies within {CONVERGED_TOL_DB} dB of it. CI minutes: "
+           f"row's figure ({ROW_FIGURE['comp']} at {ROW_CORNER}) lies within {CONVERGED_TOL_DB} dB of it and its "
+           f"reltol is {RELTOL_MAX:g} or tighter: at ngspice's default 1e-3 the figures scatter with the step "
+           "(the shifts of comp_h2 and comp_h4 above), so agreement there is chance. CI minutes: "
            f"about {CI_TODAY_MIN} minutes today on {CI_CORES} cores, with comp run {CI_RUNS['comp']} times at "
            f"{CI_RATE_S_PER_NS['comp']} s/ns and tran {CI_RUNS['tran']} times at {CI_RATE_S_PER_NS['tran']} s/ns "
            "(rates measured on the CI tree at its settings); a variant's rate is that one times its measured s/ns "
@@ -488,7 +498,7 @@ def choice_section(runs, settings, corners, root="."):
             out.append(f"| converged, {c} | {how} | " + " | ".join(
                 _cell(value, 3) if cc == c else "" for cc in corners) + " | | |")
         for v in VARIANTS.values():
-            if v.bench != bench:
+            if v.bench != bench or not any(n == v.name for n, _ in runs):
                 continue
             cells = [v.name, describe(settings[v.name]) if settings.get(v.name) else "-"]
             verdict = "-"
@@ -499,9 +509,20 @@ def choice_section(runs, settings, corners, root="."):
                              else f"{value:.3f} ({value - conv[c][0]:+.3f})")
                 if c == ROW_CORNER and value is not None and conv[c][0] is not None:
                     verdict = "yes" if abs(value - conv[c][0]) < CONVERGED_TOL_DB else "no"
+                    if verdict == "yes" and settings.get(v.name) and float(settings[v.name]["reltol"]) > RELTOL_MAX:
+                        verdict = f"no: reltol above {RELTOL_MAX:g}, where the figure scatters with the step"
             delta = ci_minutes_delta(runs, bench, v.name, settings)
             cells += ["-" if delta is None else f"{delta:+.1f}", verdict]
             out.append("| " + " | ".join(cells) + " |")
+        check = STEP_CHECK[bench]
+        if check:
+            diffs = []
+            for c in corners:
+                a, b = runs.get((check, c)), runs.get((REFERENCE[bench], c))
+                if a and b and not a["problems"] and not b["problems"] and key in a["values"] and key in b["values"]:
+                    diffs.append(f"{a['values'][key] - b['values'][key]:+.3f} dB at {c}")
+            out += ["", f"Step check: {check} minus {REFERENCE[bench]}: "
+                    + (", ".join(diffs) if diffs else "not measured") + "."]
         out.append("")
     chosen, total = [], CI_TODAY_MIN
     for bench in ("comp", "tran"):

@@ -255,3 +255,31 @@ def test_committed_deck_is_matched_to_the_variant_it_equals(tmp_path):
     assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] == "comp_tol"
     (tmp_path / "benches" / "comp.sp").write_text(convergence.set_max_step(COMP, 3, "comp"))
     assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] is None
+
+
+def write_comp_run(runs, name, corner, comp_db, options="", seconds=100.0):
+    write_run(runs, name, corner, {"comp_db": comp_db}, seconds=seconds)
+    deck = runs / f"{name}.{corner}" / name / corner / "run.sp"
+    deck.write_text(f"* run at {corner}\n{options}\n.control\ntran 2p 244.9n 0 4p\n.endc\n")
+
+
+@pytest.mark.parametrize("ci_value", [0.699, 0.701])
+def test_choice_needs_the_tighter_reltol_as_well_as_the_figure(tmp_path, ci_value):
+    # converged at ss_hot: 0.77 + (0.745 - 0.815) = 0.700; the CI setting at reltol 1e-3 lands on it by chance and
+    # is refused, the tight one 0.115 dB off is refused for its distance, and a tight one 0.04 dB off serves
+    runs = tmp_path / "runs"
+    tight = ".options reltol=1e-4 trtol=1"
+    write_comp_run(runs, "comp_ci", "ss_hot", ci_value)
+    write_comp_run(runs, "comp_tol", "ss_hot", 0.815, tight)
+    write_comp_run(runs, "comp_tol_h4", "ss_hot", 0.770, tight)
+    write_comp_run(runs, "comp_tol_hold", "ss_hot", 0.745, tight)
+    write_comp_run(runs, "comp_tol_hold30", "ss_hot", 0.740, tight)
+    out = tmp_path / "convergence.md"
+    names = ["comp_ci", "comp_tol", "comp_tol_h4", "comp_tol_hold", "comp_tol_hold30"]
+    convergence.report(str(runs), str(out), [f"{n}@ss_hot" for n in names])
+    section = out.read_text().split("### comp", 1)[1].split("###", 1)[0]
+    rows = {line.split(" | ")[0].strip("| "): line for line in section.splitlines() if line.startswith("| comp_")}
+    assert "| 0.700 |" in section
+    assert rows["comp_ci"].endswith("no: reltol above 0.0001, where the figure scatters with the step |")
+    assert rows["comp_tol"].endswith("| no |") and "(+0.115)" in rows["comp_tol"]
+    assert rows["comp_tol_hold30"].endswith("| yes |") and "(+0.040)" in rows["comp_tol_hold30"]
