@@ -443,21 +443,35 @@ def converged(runs, bench, corner):
     return ref + held - short, f"{REFERENCE[bench]} + ({HOLD_PAIR[0]} - {HOLD_PAIR[1]})"
 
 
-def ci_minutes_delta(runs, bench, name, settings):
-    """Minutes that CI would gain (on CI_CORES cores) if the bench ran as variant `name`, from the variant's wall
-    time per simulated ns against the CI setting's (mean ratio over the corners where both ran), its simulated
-    length, and the bench's CI rate and run count; None when no corner has both times."""
+def ci_minutes_delta(runs, bench, name, settings, basis="time"):
+    """Minutes that CI would gain (on CI_CORES cores) if the bench ran as variant `name`, from its simulated length
+    and, per simulated ns, its cost against the CI setting's (the mean ratio over the corners where both ran), times
+    the bench's CI rate and run count. basis "time": the ratio of wall-clock s/ns, which the machine's load also
+    moves; "points": the ratio of time points per ns, blind to the load and to the cost of each point. None when
+    no corner has both."""
     ratios = []
     for (n, corner), r in runs.items():
         ci = runs.get((f"{bench}_ci", corner))
-        if n == name and ci and r["s_per_ns"] and ci["s_per_ns"]:
+        if n != name or not ci:
+            continue
+        if basis == "time" and r["s_per_ns"] and ci["s_per_ns"]:
             ratios.append(r["s_per_ns"] / ci["s_per_ns"])
+        if basis == "points" and r.get("points") and ci.get("points") and r.get("settings") and ci.get("settings"):
+            ratios.append((r["points"] / r["settings"]["tstop_s"]) / (ci["points"] / ci["settings"]["tstop_s"]))
     if not ratios or settings.get(name) is None or settings.get(f"{bench}_ci") is None:
         return None
     ratio = sum(ratios) / len(ratios)
     ns_new, ns_ci = settings[name]["tstop_s"] * 1e9, settings[f"{bench}_ci"]["tstop_s"] * 1e9
     cpu_s = CI_RUNS[bench] * CI_RATE_S_PER_NS[bench] * (ns_new * ratio - ns_ci)
     return cpu_s / 60.0 / CI_CORES
+
+
+def ci_minutes_both(runs, bench, name, settings):
+    """(from s/ns, from time points, the larger of the two or None)."""
+    by_time = ci_minutes_delta(runs, bench, name, settings, "time")
+    by_points = ci_minutes_delta(runs, bench, name, settings, "points")
+    known = [x for x in (by_time, by_points) if x is not None]
+    return by_time, by_points, (max(known) if known else None)
 
 
 def committed_match(settings, bench, root="."):
@@ -484,19 +498,21 @@ def choice_section(runs, settings, corners, root="."):
            "(the shifts of comp_h2 and comp_h4 above), so agreement there is chance. CI minutes: "
            f"about {CI_TODAY_MIN} minutes today on {CI_CORES} cores, with comp run {CI_RUNS['comp']} times at "
            f"{CI_RATE_S_PER_NS['comp']} s/ns and tran {CI_RUNS['tran']} times at {CI_RATE_S_PER_NS['tran']} s/ns "
-           "(rates measured on the CI tree at its settings); a variant's rate is that one times its measured s/ns "
-           "over the CI setting's (the mean over both corners), and its CPU time is spread over the cores. The "
-           f"bound is {CI_LIMIT_MIN:g} minutes.", ""]
+           "(rates measured on the CI tree at its settings); a variant's rate is that one times its cost per "
+           "simulated ns over the CI setting's (the mean over both corners), taken once from the measured s/ns, "
+           "which the machine's load also moves, and once from the time points per ns, which the load does not "
+           "move but which miss the cost of each point; the larger counts. Its CPU time is spread over the cores. "
+           f"The bound is {CI_LIMIT_MIN:g} minutes.", ""]
     for bench in ("comp", "tran"):
         key = ROW_FIGURE[bench]
         head = ["variant", "setting as run"] + [f"{key} {c}, against converged" for c in corners] + [
-            "CI minutes added", "within 0.05 dB at " + ROW_CORNER]
+            "CI minutes added (s/ns)", "CI minutes added (time points)", "serves (0.05 dB at " + ROW_CORNER + ")"]
         out += [f"### {bench}", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         conv = {c: converged(runs, bench, c) for c in corners}
         for c in corners:
             value, how = conv[c]
             out.append(f"| converged, {c} | {how} | " + " | ".join(
-                _cell(value, 3) if cc == c else "" for cc in corners) + " | | |")
+                _cell(value, 3) if cc == c else "" for cc in corners) + " | | | |")
         for v in VARIANTS.values():
             if v.bench != bench or not any(n == v.name for n, _ in runs):
                 continue
@@ -511,8 +527,9 @@ def choice_section(runs, settings, corners, root="."):
                     verdict = "yes" if abs(value - conv[c][0]) < CONVERGED_TOL_DB else "no"
                     if verdict == "yes" and settings.get(v.name) and float(settings[v.name]["reltol"]) > RELTOL_MAX:
                         verdict = f"no: reltol above {RELTOL_MAX:g}, where the figure scatters with the step"
-            delta = ci_minutes_delta(runs, bench, v.name, settings)
-            cells += ["-" if delta is None else f"{delta:+.1f}", verdict]
+            by_time, by_points, _ = ci_minutes_both(runs, bench, v.name, settings)
+            cells += ["-" if by_time is None else f"{by_time:+.1f}", "-" if by_points is None else f"{by_points:+.1f}",
+                      verdict]
             out.append("| " + " | ".join(cells) + " |")
         check = STEP_CHECK[bench]
         if check:
@@ -531,7 +548,7 @@ def choice_section(runs, settings, corners, root="."):
             chosen.append(f"{BENCH_DECKS[bench]} now runs {describe(now)}, which no recorded variant ran")
             total = None
             continue
-        delta = ci_minutes_delta(runs, bench, name, settings)
+        delta = ci_minutes_both(runs, bench, name, settings)[2]
         chosen.append(f"{BENCH_DECKS[bench]} now runs as variant {name} ({describe(now)}; "
                       + ("CI time not measured" if delta is None else f"{delta:+.1f} minutes of CI") + ")")
         total = None if total is None or delta is None else total + delta

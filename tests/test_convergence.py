@@ -229,6 +229,19 @@ def test_converged_without_its_reference_is_none():
     assert convergence.converged(runs, "comp", "ss_hot")[0] is None
 
 
+def test_ci_minutes_from_time_points():
+    # twice the points per ns at one corner, three times at the other: a mean ratio of 2.5 over the same length
+    runs = {("comp_ci", "tt"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
+            ("comp_h2", "tt"): {**fake({}, 0.5), "points": 2000, "settings": {"tstop_s": 100e-9}},
+            ("comp_ci", "ss_hot"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
+            ("comp_h2", "ss_hot"): {**fake({}, 0.5), "points": 3000, "settings": {"tstop_s": 100e-9}}}
+    settings = {"comp_ci": {"tstop_s": 100e-9}, "comp_h2": {"tstop_s": 100e-9}}
+    expected = 18 * 0.82 * 100 * 1.5 / 60 / 8
+    assert convergence.ci_minutes_delta(runs, "comp", "comp_h2", settings, "points") == pytest.approx(expected)
+    by_time, by_points, larger = convergence.ci_minutes_both(runs, "comp", "comp_h2", settings)
+    assert by_time == pytest.approx(0.0) and larger == pytest.approx(expected)
+
+
 def test_ci_minutes_known_answer():
     # twice the CI setting's s/ns over the same 244.9 ns: 18 runs x 0.82 s/ns x 244.9 ns more, over 8 cores
     runs = {("comp_ci", "tt"): fake({}, 0.5), ("comp_h2", "tt"): fake({}, 1.0),
