@@ -25,6 +25,10 @@ Rlp outp 0 50
 Rln outn 0 50
 Xdut inp inn outp outn vdd vss iref rebanto
 .save v(ep) v(en) v(kp) v(outp) v(outn) l.xdut.xn.xlcp.l1#branch l.xdut.xn.xlcn.l1#branch
+* reltol 1e-4, as in comp (where ngspice's default 1e-3 let the compression scatter with the time step); here it
+* takes 5 % more time points. The largest step stays 10 ps: the gain reads 0.05 to 0.07 dB below its value at 2.5 ps
+* (Convergence of the transient benches, make convergence), against a margin of 1.8 dB on its rows.
+.options reltol=1e-4 trtol=1
 .control
 set num_threads=1
 alterparam lform=1

@@ -260,13 +260,14 @@ def test_ci_minutes_known_answer():
 
 def test_committed_deck_is_matched_to_the_variant_it_equals(tmp_path):
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "comp.sp").write_text(COMP)
-    ci = convergence.deck_settings(COMP, "comp")
-    tol = convergence.deck_settings(convergence.add_options(COMP, "reltol=1e-4 trtol=1", "comp"), "comp_tol")
+    base = convergence.add_options(COMP, "reltol=1e-3 trtol=7", "comp")       # ngspice's defaults, written out
+    tight = convergence.add_options(COMP, "reltol=1e-4 trtol=1", "comp")
+    ci, tol = convergence.deck_settings(base, "comp"), convergence.deck_settings(tight, "comp_tol")
+    (tmp_path / "benches" / "comp.sp").write_text(base)
     assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] == "comp_ci"
-    (tmp_path / "benches" / "comp.sp").write_text(convergence.add_options(COMP, "reltol=1e-4 trtol=1", "comp"))
+    (tmp_path / "benches" / "comp.sp").write_text(tight)
     assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] == "comp_tol"
-    (tmp_path / "benches" / "comp.sp").write_text(convergence.set_max_step(COMP, 3, "comp"))
+    (tmp_path / "benches" / "comp.sp").write_text(convergence.set_max_step(tight, 3, "comp"))
     assert convergence.committed_match({"comp_ci": ci, "comp_tol": tol}, "comp", str(tmp_path))[0] is None
 
 
