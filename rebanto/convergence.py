@@ -81,6 +81,8 @@ def _variants():
                     options=TIGHT),
             Variant("comp_tol_h8", "comp", "largest step an eighth, reltol 1e-4 and trtol 1", step_div=8,
                     options=TIGHT),
+            Variant("comp_tol5_h8", "comp", "largest step an eighth, reltol 1e-5 and trtol 1", step_div=8,
+                    options="reltol=1e-5 trtol=1"),
             Variant("comp_tol_hold", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held about 60 ns",
                     options=TIGHT, hold_s=held),
             # settings that CI could afford, held shorter than three bias memories
@@ -411,8 +413,11 @@ def _shift(value, ref, decimals):
 ROW_FIGURE = {"comp": "comp_db", "tran": "gain_db"}
 ROW_CORNER = "ss_hot"
 CONVERGED_TOL_DB = 0.05
-REFERENCE = {"comp": "comp_tol_h4", "tran": "tran_tol_h4"}   # a quarter of the CI step, the tighter tolerances
-STEP_CHECK = {"comp": "comp_tol_h8", "tran": None}            # half the reference's step, to show it converged
+# the converged figure: the first of these that gave the figure at the corner (the finest step, the tightest tolerance)
+REFERENCE = {"comp": ["comp_tol5_h8", "comp_tol_h8", "comp_tol_h4"], "tran": ["tran_tol_h4"]}
+# the step series at the tighter tolerances, with 30-cycle drive steps for comp: printed to show whether it settles
+STEP_SERIES = {"comp": ["comp_tol", "comp_tol_h2", "comp_tol_h4", "comp_tol_h8"],
+               "tran": ["tran_tol", "tran_tol_h2", "tran_tol_h4"]}
 RELTOL_MAX = 1e-4   # at reltol 1e-3 the figures scatter with the step; 1e-5 reads as 1e-4 (comp_tol5 against comp_tol)
 HOLD_PAIR = ("comp_tol_hold", "comp_tol")                     # what holding each drive step 60 ns adds
 # CI today, on the CI tree at the committed settings (comp 4 ps, tran 10 ps): comp runs 18 times (signoff/rebanto.toml
@@ -432,15 +437,16 @@ def converged(runs, bench, corner):
     def value(name):
         r = runs.get((name, corner))
         return None if r is None or r["problems"] else r["values"].get(key)
-    ref = value(REFERENCE[bench])
-    if ref is None:
-        return None, f"{REFERENCE[bench]} at {corner} gave no {key}"
+    name = next((n for n in REFERENCE[bench] if value(n) is not None), None)
+    if name is None:
+        return None, f"none of {', '.join(REFERENCE[bench])} at {corner} gave {key}"
+    ref = value(name)
     if bench != "comp":
-        return ref, REFERENCE[bench]
+        return ref, name
     held, short = value(HOLD_PAIR[0]), value(HOLD_PAIR[1])
     if held is None or short is None:
         return None, f"{HOLD_PAIR[0]} or {HOLD_PAIR[1]} at {corner} gave no {key}"
-    return ref + held - short, f"{REFERENCE[bench]} + ({HOLD_PAIR[0]} - {HOLD_PAIR[1]})"
+    return ref + held - short, f"{name} + ({HOLD_PAIR[0]} - {HOLD_PAIR[1]})"
 
 
 def ci_minutes_delta(runs, bench, name, settings, basis="time"):
@@ -490,11 +496,12 @@ def committed_match(settings, bench, root="."):
 
 def choice_section(runs, settings, corners, root="."):
     out = ["## Choice of the CI setting", "",
-           "The converged figure at each corner is the run at a quarter of the CI step with reltol 1e-4 and trtol 1 "
-           f"({REFERENCE['comp']}, {REFERENCE['tran']}); for comp the effect of holding each drive step 60 ns at those "
-           f"tolerances ({HOLD_PAIR[0]} minus {HOLD_PAIR[1]}) is added. A setting may serve CI when the compression "
+           "The converged figure at each corner is the run at the finest step with the tightest tolerances that gave "
+           f"it (the first of {', '.join(REFERENCE['comp'])} for comp, {', '.join(REFERENCE['tran'])} for tran); "
+           "for comp the effect of holding each drive step 60 ns at reltol 1e-4 "
+           f"({HOLD_PAIR[0]} minus {HOLD_PAIR[1]}) is added. A setting may serve CI when the compression "
            f"row's figure ({ROW_FIGURE['comp']} at {ROW_CORNER}) lies within {CONVERGED_TOL_DB} dB of it and its "
-           f"reltol is {RELTOL_MAX:g} or tighter: at ngspice's default 1e-3 the figures scatter with the step "
+           "reltol is 1e-4 or tighter: at ngspice's default 1e-3 the figures scatter with the step "
            "(the shifts of comp_h2 and comp_h4 above), so agreement there is chance. CI minutes: "
            f"about {CI_TODAY_MIN} minutes today on {CI_CORES} cores, with comp run {CI_RUNS['comp']} times at "
            f"{CI_RATE_S_PER_NS['comp']} s/ns and tran {CI_RUNS['tran']} times at {CI_RATE_S_PER_NS['tran']} s/ns "
@@ -526,21 +533,23 @@ def choice_section(runs, settings, corners, root="."):
                 if c == ROW_CORNER and value is not None and conv[c][0] is not None:
                     verdict = "yes" if abs(value - conv[c][0]) < CONVERGED_TOL_DB else "no"
                     if verdict == "yes" and settings.get(v.name) and float(settings[v.name]["reltol"]) > RELTOL_MAX:
-                        verdict = f"no: reltol above {RELTOL_MAX:g}, where the figure scatters with the step"
+                        verdict = "no: reltol above 1e-4, where the figure scatters with the step"
             by_time, by_points, _ = ci_minutes_both(runs, bench, v.name, settings)
             cells += ["-" if by_time is None else f"{by_time:+.1f}", "-" if by_points is None else f"{by_points:+.1f}",
                       verdict]
             out.append("| " + " | ".join(cells) + " |")
-        check = STEP_CHECK[bench]
-        if check:
-            diffs = []
-            for c in corners:
-                a, b = runs.get((check, c)), runs.get((REFERENCE[bench], c))
-                if a and b and not a["problems"] and not b["problems"] and key in a["values"] and key in b["values"]:
-                    diffs.append(f"{a['values'][key] - b['values'][key]:+.3f} dB at {c}")
-            out += ["", f"Step check: {check} minus {REFERENCE[bench]}: "
-                    + (", ".join(diffs) if diffs else "not measured") + "."]
+        series = []
+        for c in corners:
+            values = []
+            for n in STEP_SERIES[bench]:
+                r = runs.get((n, c))
+                if r and not r["problems"] and key in r["values"] and settings.get(n):
+                    values.append(f"{r['values'][key]:.3f} dB at {settings[n]['tmax_s'] * 1e12:g} ps")
+            series.append(f"{c}: " + (", ".join(values) if values else "not measured"))
+        out += ["", f"Step series at the tighter tolerances ({', '.join(STEP_SERIES[bench])}): "
+                + "; ".join(series) + "."]
         out.append("")
+    conv_row = converged(runs, "comp", ROW_CORNER)
     chosen, total = [], CI_TODAY_MIN
     for bench in ("comp", "tran"):
         name, now = committed_match(settings, bench, root)
@@ -552,6 +561,22 @@ def choice_section(runs, settings, corners, root="."):
         chosen.append(f"{BENCH_DECKS[bench]} now runs as variant {name} ({describe(now)}; "
                       + ("CI time not measured" if delta is None else f"{delta:+.1f} minutes of CI") + ")")
         total = None if total is None or delta is None else total + delta
+    serving = []
+    for v in VARIANTS.values():
+        if v.bench != "comp" or (v.name, ROW_CORNER) not in runs or conv_row[0] is None:
+            continue
+        r = runs[(v.name, ROW_CORNER)]
+        value = None if r["problems"] else r["values"].get(ROW_FIGURE["comp"])
+        if value is None or not settings.get(v.name) or float(settings[v.name]["reltol"]) > RELTOL_MAX:
+            continue
+        if abs(value - conv_row[0]) < CONVERGED_TOL_DB:
+            extra = ci_minutes_both(runs, "comp", v.name, settings)[2]
+            serving.append(f"{v.name} ({'time not measured' if extra is None else f'{CI_TODAY_MIN + extra:.1f} min'})")
+    out += ["Settings within 0.05 dB of the converged compression at " + ROW_CORNER + ", reltol 1e-4 or tighter, "
+            "and the CI time each would give (the other bench as today): "
+            + (", ".join(serving) if serving else "none") + "."
+            + ("" if serving else " No setting tried both serves and fits; the committed setting stands instead "
+               "(Design notes, section 24, gives why)."), ""]
     out += ["The committed decks now: " + "; ".join(chosen) + ". "
             + ("CI estimate: not formed (a setting lacks its time)." if total is None else
                f"CI estimate: {total:.1f} minutes on {CI_CORES} cores, against the bound of {CI_LIMIT_MIN:g}."), ""]

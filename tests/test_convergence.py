@@ -294,6 +294,6 @@ def test_choice_needs_the_tighter_reltol_as_well_as_the_figure(tmp_path, ci_valu
     section = out.read_text().split("### comp", 1)[1].split("###", 1)[0]
     rows = {line.split(" | ")[0].strip("| "): line for line in section.splitlines() if line.startswith("| comp_")}
     assert "| 0.700 |" in section
-    assert rows["comp_ci"].endswith("no: reltol above 0.0001, where the figure scatters with the step |")
+    assert rows["comp_ci"].endswith("no: reltol above 1e-4, where the figure scatters with the step |")
     assert rows["comp_tol"].endswith("| no |") and "(+0.115)" in rows["comp_tol"]
     assert rows["comp_tol_hold30"].endswith("| yes |") and "(+0.040)" in rows["comp_tol_hold30"]
