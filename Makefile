@@ -101,18 +101,18 @@ crossings: setup
 	done
 	$(PYTHON) -m rebanto.crossings $(CROSS_CONFIG) build/crossings doc/crossings.md $(CROSS_RUNS)
 
-# Convergence record (outside CI; E3): comp and tran at their CI setting, at half and a quarter of their largest
-# step, with tighter tolerances (reltol, trtol) and with gear integration at the CI step, and comp with each drive
-# step held about 60 ns (three bias memories), at ss_hot (the compression row's corner) and tt. The variant decks are
+# Convergence record (outside CI; E3): comp and tran at their CI setting, at half, a quarter and (comp) an eighth of
+# their largest step, with tighter tolerances (reltol, trtol) and with gear integration, and comp with each drive
+# step held longer (up to about 60 ns, three bias memories), at ss_hot (the compression row's corner) and tt. The variant decks are
 # made from the committed benches/comp.sp and benches/tran.sp into build/convergence (python3 -m rebanto.convergence
-# decks); each run is one `signoff sim` of benches/convergence/convergence.toml, at most four at once, the two
-# corners of a variant in turn (they share signoff's run folder); about 40 minutes on 8 cores with the extracted
-# core. Each run's output, exit code and small files are kept in build/convergence/runs, and doc/convergence.md is
-# written from them, failures included; the target fails if any run failed.
+# decks); each run is one `signoff sim` of benches/convergence/convergence.toml in its own folder
+# (build/convergence/sim), at most four at once; about 330 CPU-minutes with the extracted core, an hour and a half
+# with four at once. Each run's output, exit code, tree and small files are kept in build/convergence/runs, and
+# doc/convergence.md is written from them, failures included; the target fails if any run failed.
 CONV_CONFIG := benches/convergence/convergence.toml
 CONV_CORNERS := ss_hot tt
-CONV_VARIANTS := comp_tol_h8 comp_tol_h4 comp_h4 comp_tol_hold comp_hold comp_tol_h2_hold25 comp_tol_s3_hold30 tran_tol_h4 tran_h4 \
-  comp_tol_hold30 comp_tol_h2 comp_h2 comp_tol_hold25 tran_tol_h2 tran_h2 comp_tol5 comp_tol comp_gear tran_tol tran_gear comp_ci tran_ci
+CONV_VARIANTS := comp_tol5_h8 comp_tol_h8 comp_tol_h4 comp_h4 comp_tol_hold comp_hold comp_tol_h2_hold25 comp_tol_s3_hold30 tran_tol_h4 tran_h4 \
+  comp_tol_hold30 comp_tol_h2 comp_h2 comp_tol_hold25 tran_tol_h2 tran_h2 comp_tol5 comp_tol comp_gear tran_tol tran_gear comp_def tran_def comp_ci tran_ci
 CONV_JOBS := 4
 convergence: setup layout lvs-netlist
 	@rm -rf build/convergence && mkdir -p build/convergence/runs doc

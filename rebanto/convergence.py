@@ -50,54 +50,65 @@ HOLD_MEMORIES = 3              # a held step lasts this many bias memories
 
 @dataclass(frozen=True)
 class Variant:
-    name: str               # bench name in the convergence configuration, e.g. comp_h2
-    bench: str              # the committed bench it is made from (comp, tran), and its post step
-    about: str              # what differs from the committed deck
-    step_div: float = 1     # the largest time step divided by this
-    options: str = ""       # .options added to the deck
-    hold_s: float = 0.0     # comp: each drive step held at least this long (whole cycles); 0 keeps the deck's
+    """One setting of a bench. Every setting is stated whole (step, tolerances, method, comp's drive-step length),
+    so that a variant means the same whatever the committed deck holds; BENCH_ci alone is the committed deck as is."""
+    name: str                  # bench name in the convergence configuration, e.g. comp_tol_h2
+    bench: str                 # the committed bench it is made from (comp, tran), and its post step
+    step_ps: float = 0.0       # the largest time step, ps (0: the committed deck as is)
+    reltol: str = "1e-3"
+    trtol: str = "7"
+    method: str = "trap"
+    hold_cycles: int = 0       # comp: cycles each drive step is held (0: as the committed deck)
+
+    @property
+    def about(self):
+        if not self.step_ps:
+            return "the committed deck as is (the CI setting)"
+        words = [f"step {self.step_ps:g} ps", f"reltol {self.reltol}", f"trtol {self.trtol}", self.method]
+        if self.hold_cycles:
+            words.append(f"drive steps of {self.hold_cycles} cycles")
+        return ", ".join(words)
 
 
-TIGHT = "reltol=1e-4 trtol=1"
+DEFAULT = {"reltol": "1e-3", "trtol": "7"}     # ngspice's own
+TIGHT = {"reltol": "1e-4", "trtol": "1"}
+COMP_STEP_PS, TRAN_STEP_PS = 4.0, 10.0         # the largest steps that CI ran before the record
+SHORT, HELD = 30, 147                          # comp's drive steps before the record, and three bias memories (60 ns)
 
 
 def _variants():
-    out = []
-    for bench in ("comp", "tran"):
-        out += [Variant(f"{bench}_ci", bench, "CI setting (the committed deck)"),
-                Variant(f"{bench}_h2", bench, "largest step halved", step_div=2),
-                Variant(f"{bench}_h4", bench, "largest step quartered", step_div=4),
-                Variant(f"{bench}_tol", bench, "CI step, reltol 1e-4 and trtol 1 (ngspice's defaults 1e-3 and 7)",
-                        options=TIGHT),
-                Variant(f"{bench}_gear", bench, "CI step, integration method gear (ngspice's default trap)",
-                        options="method=gear")]
-    held = HOLD_MEMORIES * BIAS_MEMORY_S
-    out += [Variant("comp_hold", "comp", "CI step, each drive step held about 60 ns (three bias memories)",
-                    hold_s=held),
-            Variant("comp_tol5", "comp", "CI step, reltol 1e-5 and trtol 1", options="reltol=1e-5 trtol=1"),
-            Variant("comp_tol_h2", "comp", "largest step halved, reltol 1e-4 and trtol 1", step_div=2,
-                    options=TIGHT),
-            Variant("comp_tol_h4", "comp", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
-                    options=TIGHT),
-            Variant("comp_tol_h8", "comp", "largest step an eighth, reltol 1e-4 and trtol 1", step_div=8,
-                    options=TIGHT),
-            Variant("comp_tol5_h8", "comp", "largest step an eighth, reltol 1e-5 and trtol 1", step_div=8,
-                    options="reltol=1e-5 trtol=1"),
-            Variant("comp_tol_hold", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held about 60 ns",
-                    options=TIGHT, hold_s=held),
+    c, t = COMP_STEP_PS, TRAN_STEP_PS
+    comp = [("comp_ci", 0, {}, "trap", 0),
+            ("comp_def", c, DEFAULT, "trap", SHORT),          # the CI setting before the record
+            ("comp_h2", c / 2, DEFAULT, "trap", SHORT),
+            ("comp_h4", c / 4, DEFAULT, "trap", SHORT),
+            ("comp_gear", c, DEFAULT, "gear", SHORT),
+            ("comp_hold", c, DEFAULT, "trap", HELD),
+            ("comp_tol", c, TIGHT, "trap", SHORT),
+            ("comp_tol5", c, {"reltol": "1e-5", "trtol": "1"}, "trap", SHORT),
+            ("comp_tol_h2", c / 2, TIGHT, "trap", SHORT),
+            ("comp_tol_h4", c / 4, TIGHT, "trap", SHORT),
+            ("comp_tol_h8", c / 8, TIGHT, "trap", SHORT),
+            ("comp_tol5_h8", c / 8, {"reltol": "1e-5", "trtol": "1"}, "trap", SHORT),
+            ("comp_tol_hold", c, TIGHT, "trap", HELD),
             # settings that CI could afford, held shorter than three bias memories
-            Variant("comp_tol_hold25", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held 60 cycles",
-                    options=TIGHT, hold_s=60 / 2.45e9),
-            Variant("comp_tol_hold30", "comp", "CI step, reltol 1e-4 and trtol 1, each drive step held 74 cycles",
-                    options=TIGHT, hold_s=74 / 2.45e9),
-            Variant("comp_tol_s3_hold30", "comp", "largest step 3/4 of the CI step, reltol 1e-4 and trtol 1, each "
-                    "drive step held 74 cycles", step_div=4 / 3, options=TIGHT, hold_s=74 / 2.45e9),
-            Variant("comp_tol_h2_hold25", "comp", "largest step halved, reltol 1e-4 and trtol 1, each drive step "
-                    "held 60 cycles", step_div=2, options=TIGHT, hold_s=60 / 2.45e9),
-            Variant("tran_tol_h2", "tran", "largest step halved, reltol 1e-4 and trtol 1", step_div=2,
-                    options=TIGHT),
-            Variant("tran_tol_h4", "tran", "largest step quartered, reltol 1e-4 and trtol 1", step_div=4,
-                    options=TIGHT)]
+            ("comp_tol_hold25", c, TIGHT, "trap", 60),
+            ("comp_tol_hold30", c, TIGHT, "trap", 74),
+            ("comp_tol_s3_hold30", 3.0, TIGHT, "trap", 74),
+            ("comp_tol_h2_hold25", c / 2, TIGHT, "trap", 60)]
+    tran = [("tran_ci", 0, {}, "trap", 0),
+            ("tran_def", t, DEFAULT, "trap", 0),              # the CI setting before the record
+            ("tran_h2", t / 2, DEFAULT, "trap", 0),
+            ("tran_h4", t / 4, DEFAULT, "trap", 0),
+            ("tran_gear", t, DEFAULT, "gear", 0),
+            ("tran_tol", t, TIGHT, "trap", 0),
+            ("tran_tol_h2", t / 2, TIGHT, "trap", 0),
+            ("tran_tol_h4", t / 4, TIGHT, "trap", 0)]
+    out = []
+    for bench, rows in (("comp", comp), ("tran", tran)):
+        for name, step, tol, method, hold in rows:
+            out.append(Variant(name, bench, step_ps=step, reltol=tol.get("reltol", "1e-3"),
+                               trtol=tol.get("trtol", "7"), method=method, hold_cycles=hold))
     return out
 
 
@@ -223,18 +234,25 @@ def hold_steps(text, what, hold_s=HOLD_MEMORIES * BIAS_MEMORY_S):
     return text[:first_end] + note + text[first_end:]
 
 
+def set_step(text, tmax_s, what):
+    """The tran line's largest step set to tmax_s (and its print step no larger)."""
+    m, tstep, tstop, tstart, tmax = tran_line(text, what)
+    return set_max_step(text, tmax / tmax_s, what)
+
+
 def variant_deck(variant, source_text, src_dir, dst_dir):
-    """The text of one variant deck, made from the committed deck's text."""
+    """The text of one variant deck, made from the committed deck's text: the committed deck as is for BENCH_ci,
+    else with its largest step, tolerances and method (an .options line after the deck's own, so it rules) and, for
+    comp, its drive steps' length set to the variant's."""
     what = f"{BENCH_DECKS[variant.bench]} ({variant.name})"
     text = relocate_includes(source_text, src_dir, dst_dir)
-    if variant.step_div != 1:
-        text = set_max_step(text, variant.step_div, what)
-    if variant.options:
-        text = add_options(text, variant.options, what)
-    if variant.hold_s:
+    if variant.step_ps:
+        text = set_step(text, variant.step_ps * 1e-12, what)
+        text = add_options(text, f"reltol={variant.reltol} trtol={variant.trtol} method={variant.method}", what)
+    if variant.hold_cycles:
         if variant.bench != "comp":
             raise MeasurementError(f"{what}: only comp holds drive steps")
-        text = hold_steps(text, what, variant.hold_s)
+        text = hold_steps(text, what, variant.hold_cycles / _sched_value(text, 0, what)[1])
     text = add_timer(text, what)
     first_end = text.index("\n") + 1
     header = (f"* Generated by {GENERATOR} decks from {BENCH_DECKS[variant.bench]}: {variant.about}. "
@@ -424,6 +442,7 @@ HOLD_PAIR = ("comp_tol_hold", "comp_tol")                     # what holding eac
 # four corners and ten mismatch seeds, signoff/rebanto_schematic.toml four corners), tran 8 times (four and four),
 # at the rates measured there; the whole CI run takes about 13.5 minutes on 8 cores.
 CI_RUNS = {"comp": 18, "tran": 8}
+BASE = {"comp": "comp_def", "tran": "tran_def"}   # the settings at which those rates were measured
 CI_RATE_S_PER_NS = {"comp": 0.82, "tran": 0.29}
 CI_TODAY_MIN = 13.5
 CI_CORES = 8
@@ -457,17 +476,17 @@ def ci_minutes_delta(runs, bench, name, settings, basis="time"):
     no corner has both."""
     ratios = []
     for (n, corner), r in runs.items():
-        ci = runs.get((f"{bench}_ci", corner))
+        ci = runs.get((BASE[bench], corner))
         if n != name or not ci:
             continue
         if basis == "time" and r["s_per_ns"] and ci["s_per_ns"]:
             ratios.append(r["s_per_ns"] / ci["s_per_ns"])
         if basis == "points" and r.get("points") and ci.get("points") and r.get("settings") and ci.get("settings"):
             ratios.append((r["points"] / r["settings"]["tstop_s"]) / (ci["points"] / ci["settings"]["tstop_s"]))
-    if not ratios or settings.get(name) is None or settings.get(f"{bench}_ci") is None:
+    if not ratios or settings.get(name) is None or settings.get(BASE[bench]) is None:
         return None
     ratio = sum(ratios) / len(ratios)
-    ns_new, ns_ci = settings[name]["tstop_s"] * 1e9, settings[f"{bench}_ci"]["tstop_s"] * 1e9
+    ns_new, ns_ci = settings[name]["tstop_s"] * 1e9, settings[BASE[bench]]["tstop_s"] * 1e9
     cpu_s = CI_RUNS[bench] * CI_RATE_S_PER_NS[bench] * (ns_new * ratio - ns_ci)
     return cpu_s / 60.0 / CI_CORES
 
@@ -502,11 +521,11 @@ def choice_section(runs, settings, corners, root="."):
            f"({HOLD_PAIR[0]} minus {HOLD_PAIR[1]}) is added. A setting may serve CI when the compression "
            f"row's figure ({ROW_FIGURE['comp']} at {ROW_CORNER}) lies within {CONVERGED_TOL_DB} dB of it and its "
            "reltol is 1e-4 or tighter: at ngspice's default 1e-3 the figures scatter with the step "
-           "(the shifts of comp_h2 and comp_h4 above), so agreement there is chance. CI minutes: "
+           "(comp_def, comp_h2 and comp_h4 above), so agreement there is chance. CI minutes: "
            f"about {CI_TODAY_MIN} minutes today on {CI_CORES} cores, with comp run {CI_RUNS['comp']} times at "
            f"{CI_RATE_S_PER_NS['comp']} s/ns and tran {CI_RUNS['tran']} times at {CI_RATE_S_PER_NS['tran']} s/ns "
-           "(rates measured on the CI tree at its settings); a variant's rate is that one times its cost per "
-           "simulated ns over the CI setting's (the mean over both corners), taken once from the measured s/ns, "
+           "(rates measured on the CI tree at its settings then, comp_def and tran_def); a variant's rate is that "
+           "one times its cost per simulated ns over that setting's (the mean over both corners), taken once from the measured s/ns, "
            "which the machine's load also moves, and once from the time points per ns, which the load does not "
            "move but which miss the cost of each point; the larger counts. Its CPU time is spread over the cores. "
            f"The bound is {CI_LIMIT_MIN:g} minutes.", ""]
@@ -595,13 +614,14 @@ def render(runs, corners, root="."):
            "Each run is `signoff sim benches/convergence/convergence.toml VARIANT --corner CORNER --samples 0 "
            "--out build/convergence/sim/VARIANT.CORNER`, the drawn core extracted from its layout (C only) and the "
            "input stage from its schematic, as in the sign-off run. The variant decks are made from the committed "
-           f"benches/comp.sp and benches/tran.sp by `{GENERATOR} decks` on the tree of each run (Trees, below). "
-           "The shift of a figure is the variant's value minus the CI setting's (BENCH_ci, the committed deck of "
-           "that tree) at the same corner. s/ns is the wall-clock time of the transient analysis per simulated ns, "
+           f"benches/comp.sp and benches/tran.sp by `{GENERATOR} decks` on the tree of each run (Trees, below); "
+           "each states its whole setting (largest step, reltol, trtol, method, and comp's drive-step length), "
+           "except BENCH_ci, the committed deck as is. The shift of a figure is the variant's value minus the "
+           "committed deck's (BENCH_ci) at the same corner. s/ns is the wall-clock time of the transient analysis per simulated ns, "
            "and time points the number of points it took (ngspice's count); the runs ran up to four at once, one "
            "thread each, on a shared 8-core machine that other work also loaded, so s/ns is an upper bound that "
            "varies with the load.", "",
-           "| variant | setting as run | what differs from the committed deck |", "|---|---|---|"]
+           "| variant | setting as run | setting stated |", "|---|---|---|"]
     for v in VARIANTS.values():
         if any(n == v.name for n, _ in runs):
             out.append(f"| {v.name} | {describe(settings[v.name]) if settings.get(v.name) else '-'} | {v.about} |")

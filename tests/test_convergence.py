@@ -33,8 +33,7 @@ def tran_of(text):
 def test_halved_and_quartered_steps_of_comp():
     tstep, tstop, _, tmax = tran_of(COMP)
     for divide in (2, 4):
-        deck = convergence.variant_deck(convergence.Variant("x", "comp", "x", step_div=divide), COMP, "benches",
-                                        "build/convergence")
+        deck = convergence.set_max_step(COMP, divide, "comp")
         new_step, new_stop, _, new_max = tran_of(deck)
         assert new_max == pytest.approx(tmax / divide, rel=1e-9)
         assert new_stop == pytest.approx(tstop, rel=1e-12)
@@ -60,10 +59,9 @@ def test_tran_line_without_a_largest_step_fails():
 
 
 def test_options_go_before_the_control_block():
-    deck = convergence.variant_deck(convergence.Variant("x", "tran", "x", options="method=gear"), TRAN, "benches",
-                                    "build/convergence")
+    deck = convergence.variant_deck(convergence.VARIANTS["tran_gear"], TRAN, "benches", "build/convergence")
     lines = deck.splitlines()
-    assert lines.index(".options method=gear") == lines.index(".control") - 1
+    assert lines.index(".options reltol=1e-3 trtol=7 method=gear") == lines.index(".control") - 1
 
 
 def test_includes_name_the_same_files_from_the_new_folder():
@@ -231,11 +229,11 @@ def test_converged_without_its_reference_is_none():
 
 def test_ci_minutes_from_time_points():
     # twice the points per ns at one corner, three times at the other: a mean ratio of 2.5 over the same length
-    runs = {("comp_ci", "tt"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
+    runs = {("comp_def", "tt"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
             ("comp_h2", "tt"): {**fake({}, 0.5), "points": 2000, "settings": {"tstop_s": 100e-9}},
-            ("comp_ci", "ss_hot"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
+            ("comp_def", "ss_hot"): {**fake({}, 0.5), "points": 1000, "settings": {"tstop_s": 100e-9}},
             ("comp_h2", "ss_hot"): {**fake({}, 0.5), "points": 3000, "settings": {"tstop_s": 100e-9}}}
-    settings = {"comp_ci": {"tstop_s": 100e-9}, "comp_h2": {"tstop_s": 100e-9}}
+    settings = {"comp_def": {"tstop_s": 100e-9}, "comp_h2": {"tstop_s": 100e-9}}
     expected = 18 * 0.82 * 100 * 1.5 / 60 / 8
     assert convergence.ci_minutes_delta(runs, "comp", "comp_h2", settings, "points") == pytest.approx(expected)
     by_time, by_points, larger = convergence.ci_minutes_both(runs, "comp", "comp_h2", settings)
@@ -243,10 +241,10 @@ def test_ci_minutes_from_time_points():
 
 
 def test_ci_minutes_known_answer():
-    # twice the CI setting's s/ns over the same 244.9 ns: 18 runs x 0.82 s/ns x 244.9 ns more, over 8 cores
-    runs = {("comp_ci", "tt"): fake({}, 0.5), ("comp_h2", "tt"): fake({}, 1.0),
-            ("comp_ci", "ss_hot"): fake({}, 0.6), ("comp_h2", "ss_hot"): fake({}, 1.2)}
-    settings = {"comp_ci": {"tstop_s": 244.9e-9}, "comp_h2": {"tstop_s": 244.9e-9}}
+    # twice the old CI setting's (comp_def) s/ns over the same 244.9 ns: 18 runs x 0.82 s/ns x 244.9 ns more, over 8 cores
+    runs = {("comp_def", "tt"): fake({}, 0.5), ("comp_h2", "tt"): fake({}, 1.0),
+            ("comp_def", "ss_hot"): fake({}, 0.6), ("comp_h2", "ss_hot"): fake({}, 1.2)}
+    settings = {"comp_def": {"tstop_s": 244.9e-9}, "comp_h2": {"tstop_s": 244.9e-9}}
     expected = 18 * 0.82 * 244.9 / 60 / 8
     assert convergence.ci_minutes_delta(runs, "comp", "comp_h2", settings) == pytest.approx(expected, rel=1e-9)
     # held steps: the same rate over 1200 ns
