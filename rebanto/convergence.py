@@ -580,7 +580,7 @@ def choice_section(runs, settings, corners, root="."):
         chosen.append(f"{BENCH_DECKS[bench]} now runs as variant {name} ({describe(now)}; "
                       + ("CI time not measured" if delta is None else f"{delta:+.1f} minutes of CI") + ")")
         total = None if total is None or delta is None else total + delta
-    serving = []
+    serving, fitting = [], []
     for v in VARIANTS.values():
         if v.bench != "comp" or (v.name, ROW_CORNER) not in runs or conv_row[0] is None:
             continue
@@ -591,11 +591,14 @@ def choice_section(runs, settings, corners, root="."):
         if abs(value - conv_row[0]) < CONVERGED_TOL_DB:
             extra = ci_minutes_both(runs, "comp", v.name, settings)[2]
             serving.append(f"{v.name} ({'time not measured' if extra is None else f'{CI_TODAY_MIN + extra:.1f} min'})")
+            if extra is not None and CI_TODAY_MIN + extra <= CI_LIMIT_MIN:
+                fitting.append(v.name)
     out += ["Settings within 0.05 dB of the converged compression at " + ROW_CORNER + ", reltol 1e-4 or tighter, "
             "and the CI time each would give (the other bench as today): "
             + (", ".join(serving) if serving else "none") + "."
-            + ("" if serving else " No setting tried both serves and fits; the committed setting stands instead "
-               "(Design notes, section 24, gives why)."), ""]
+            + (f" Of these, within {CI_LIMIT_MIN:g} minutes: {', '.join(fitting)}." if fitting else
+               " None of them fits the CI bound; the committed setting stands instead (Design notes, section 24, "
+               "gives why)."), ""]
     out += ["The committed decks now: " + "; ".join(chosen) + ". "
             + ("CI estimate: not formed (a setting lacks its time)." if total is None else
                f"CI estimate: {total:.1f} minutes on {CI_CORES} cores, against the bound of {CI_LIMIT_MIN:g}."), ""]

@@ -207,15 +207,50 @@ from the repository and are named only so that the history reads straight. Every
   with envelope memory (a bias state driven by the envelope through a fitted time constant) and a two-tone
   transistor run per corner to fit it would close it; the two-tone transistor run takes about 9 minutes a corner.
 
+## 24. The transient figures moved with ngspice's tolerance, its step and the drive steps' length (E3)
+- Seen: `make convergence` (the record Convergence of the transient benches; extracted core, ss_hot and tt). The
+  compression row's figure, comp_db at ss_hot, read 0.708 dB at the CI setting (4 ps, ngspice's default reltol 1e-3,
+  drive steps of 30 cycles), 0.516 and 0.573 dB at 2 and 1 ps, 0.680 dB with gear; at tt 0.409, 0.303, 0.347 and
+  0.476 dB. With reltol 1e-4 it read 0.815, 0.811, 0.770 and 0.688 dB at 4, 2, 1 and 0.5 ps (tt 0.587, 0.579, 0.440,
+  0.462), and with reltol 1e-5 0.809 dB at 4 ps and 0.732 dB at 0.5 ps (tt 0.586, 0.466). Holding each drive step
+  147 cycles (60 ns, three bias memories) in place of 30 lowered it by 0.070 dB at ss_hot and 0.078 dB at tt (reltol
+  1e-4, 4 ps); held 60 or 74 cycles it stood 0.020 and 0.012 dB above the 147-cycle figure. Across these settings
+  the supply power (pdc_mw) moved by up to 1.7 mW and p1db_dbm by up to 1.9 dB. The tran gain at ss_hot read 11.772
+  dB at the CI setting (10 ps, reltol 1e-3), and 11.775, 11.794 and 11.841 dB at 10, 5 and 2.5 ps with reltol 1e-4
+  (tt 15.916; 15.916, 15.922, 15.966 dB), 0.10 to 0.15 dB lower with gear at 10 ps; its power-up time did not move
+  (294.0 ns at ss_hot, 236.1 ns at tt, every variant).
+- Cause, as far as these runs show: the output stage's average current, and with it the gain at each drive step,
+  follows the drive through the bias network's slow nodes (the 20 ns bias memory). With reltol 1e-3 each time
+  point's solution may miss by 0.1 %, and over 60,000 points the slow nodes carry that error differently at each
+  step size: the figures scatter by 0.2 dB instead of converging. At reltol 1e-4 they repeat to 0.01 dB at 4 ps
+  (1e-5 agrees there) and 4 and 2 ps agree to 0.01 dB, but 1 and 0.5 ps move them again, by up to 0.14 dB and in no
+  steady direction, and at 0.5 ps reltol 1e-5 reads 0.044 dB above 1e-4 at ss_hot: over the 490,000 points of the
+  finest step the tolerance no longer holds. We have not found why the finer steps move. A 30-cycle step (12.2 ns)
+  leaves the bias lagging the drive, which reads as more compression.
+- Fix: comp and tran run at reltol 1e-4 and trtol 1 (trtol moves no step of comp and adds 5 % of time points to
+  tran), and comp holds each drive step 60 cycles (24.49 ns) with the same 7.24 ns fit at its end; the largest steps
+  stay 4 and 10 ps. The 0.05 dB criterion against a converged figure could not be met: no figure settled as the step
+  shrank below 2 ps, and the finer steps cost 2 to 8 times more (a quarter step adds about 23 minutes of CI). The
+  choice reads 0.765 dB at ss_hot (0.531 dB at tt): 0.02 dB above the 4 and 2 ps figures with the held-step
+  correction (0.745 and 0.741 dB) and 0.10 dB above the finest, tightest run with it (0.5 ps, reltol 1e-5: 0.661 dB;
+  tt 0.388 dB), so on the pessimistic side of every finer run for a row bounded from above. The one setting tried
+  that came within 0.05 dB of that figure (0.5 ps, reltol 1e-4, 30-cycle steps) would take CI to about 66 minutes.
+  The choice costs about 7.5 minutes of CI (about 22 minutes in all, from the time points of the runs; the bound is
+  30). Shown by: the record's tables (comp_ci, the committed comp, reads as comp_tol_hold25 to the last digit;
+  tran_tol is the committed tran). Not shown: the four-corner and mismatch runs at the new setting; compression
+  under mismatch stood at 0.90 dB at ss_hot with the old one, and its nominal figure rose 0.06 dB.
+
 ## Open, not yet a failure of a row
-- Start-up is slow: from the supply ramp, Iq reaches 1 % of its final value after about 430 ns at every
-  corner (bias block scratch runs, before the drawable schematic), because the input stage's bias nodes (about
-  4.6 pF on vb_in through 5.1 kohm) are charged by a 62.5 uA branch. The tran bench's windows (450 to 550 ns)
-  pass; a faster start needs more bias current or less decoupling.
+- Start-up: the tran bench now prints t_powerup_ns, the time from the supply ramp's start until the output
+  stage's current (its two drain chokes) stays within 1 % of its value at the end of the tone-off window: 236.1 ns
+  at tt and 294.0 ns at ss_hot (extracted core, `make convergence`; ss_cold and ff_cold not run yet). The 430 ns
+  of the bias block's scratch runs before the drawable schematic no longer stands; which node sets the time now
+  (the input stage's bias nodes, about 4.6 pF on vb_in through 5.1 kohm, set it then) was not measured.
 - The gain spread over the corners is about 8 dB (11.6 dB at ss_hot to 19.6 dB at ff_cold, extracted); the
   margins now stand at mu_dm 1.357 and K_T 1.368 at ff_cold, extracted.
-- Compression under mismatch at ss_hot reads 0.90 dB at worst of ten samples (limit 1 dB): the tank's loss
-  resistor raises the stage-1 current swing at 3 dBm (comp1_db 0.48 dB at ss_hot on the schematic).
+- Compression under mismatch at ss_hot read 0.90 dB at worst of ten samples (limit 1 dB) with comp's setting
+  before entry 24; at the new setting the nominal figure reads 0.06 dB higher and the samples were not rerun. The
+  tank's loss resistor raises the stage-1 current swing at 3 dBm (comp1_db 0.48 dB at ss_hot on the schematic).
 - Supply power is read at the drive step at or above 3 dBm output (38.0 mW at tt, extracted, read at about
   3.1 dBm); the 32 mW design target is not met.
 - The drawn core is 229 um x 185 um (42,365 um^2), above the 200 um x 200 um (40,000 um^2) budget; no figure
@@ -223,6 +258,7 @@ from the repository and are named only so that the history reads straight. Every
   about 3 mA peak a row at 3 dBm) is not checked by any run.
 - The transient figures move with ngspice's largest time step: in the two-tone deck (tt, extracted core) the gain
   at -14 dBm per tone reads 15.165, 15.388 and 15.546 dB at 10, 2.5 and 1.25 ps, and OIP3 at -20 dBm per tone
-  11.995, 12.140 and 12.162 dBm. The comp, tran and model sweep decks run at 4 ps; how far their compression and
-  the model's law move at 1.25 ps is not measured. The small-signal agreement (model_agreement, 0.04 dB at tt)
-  says the low-drive steps are close.
+  11.995, 12.140 and 12.162 dBm. comp and tran were recorded (entry 24); the model's sweep deck (4 ps), the comp
+  crossing deck (4 ps) and the two-tone deck (2.5 ps) still run at ngspice's default reltol 1e-3 with 30-cycle or
+  shorter settling, where comp's figures scattered by 0.2 dB. The small-signal agreement (model_agreement, 0.04 dB
+  at tt) says the low-drive steps are close.
