@@ -5,18 +5,22 @@
         benches/comp.sp and benches/tran.sp (so no near-copy of a bench is committed)
     python3 -m rebanto.convergence run CONFIG RUNS_DIR JOBS "CORNER CORNER" VARIANT ...
         runs each variant at each corner with `signoff sim CONFIG VARIANT --corner CORNER --samples 0`, at most JOBS
-        at once, and keeps each run's output, exit code and small files in RUNS_DIR
+        at once, each in its own signoff folder, and keeps each run's output, exit code, tree and small files in
+        RUNS_DIR
     python3 -m rebanto.convergence report RUNS_DIR OUT.md VARIANT@CORNER ...
         writes OUT.md (doc/convergence.md) from those runs
 
-A variant changes one setting of the committed deck: its largest time step (halved, quartered), its tolerances
-(reltol and trtol tighter), its integration method (gear in place of ngspice's default trap), or, for comp, how
-long each drive step is held (three times the driver's bias memory of about 20 ns). Every variant deck also
-prints a wall-clock time stamp before and after its transient analysis (ngspice `shell date`, into its log), from
-which the table gives the seconds per simulated ns.
+BENCH_ci is the committed deck as is (the CI setting). Every other variant states its whole setting: the largest
+time step, reltol, trtol and the integration method (an .options line after the deck's own), and for comp how many
+cycles each drive step is held (the fit keeps the committed deck's window at the end of each step), so that a
+variant means the same whatever the committed deck holds. comp_def and tran_def are the CI settings before the
+record (4 and 10 ps, ngspice's default tolerances, 30-cycle drive steps). Every variant deck also prints a
+wall-clock time stamp before and after its transient analysis (ngspice `shell date`, into its log), from which the
+table gives the seconds per simulated ns.
 
-The table gives each variant's figures at each corner and the shift of each figure against the CI setting (the
-committed deck, variant BENCH_ci) at the same corner. A run that failed is a row too, with its reason; the
+The table gives each variant's figures at each corner and the shift of each figure against the committed deck
+(BENCH_ci) at the same corner, then the choice of the CI setting: each setting against the converged figure and
+the CI minutes it would add. A run that failed is a row too, with its reason; the
 report exits 1 when a planned run failed or is missing, after writing the table.
 """
 
