@@ -237,13 +237,16 @@ from the repository and are named only so that the history reads straight. Every
   that came within 0.05 dB of that figure (0.5 ps, reltol 1e-4, 30-cycle steps) would take CI to about 66 minutes.
   The choice costs about 7.5 minutes of CI (about 22 minutes in all, from the time points of the runs; the bound is
   30). Shown by: the record's tables (comp_ci, the committed comp, reads as comp_tol_hold25 to the last digit;
-  tran_tol is the committed tran). Not shown: the four-corner and mismatch runs at the new setting; compression
+  tran_tol is the committed tran); the committed decks also ran at ss_cold and ff_cold (`signoff sim
+  signoff/rebanto.toml comp` and `tran`, `--samples 0`): comp_db 0.313 and 0.622 dB, vds_max_v 1.84 V at ff_cold,
+  tran gain 14.66 and 19.35 dB, every check passing. Not shown: the mismatch runs at the new setting; compression
   under mismatch stood at 0.90 dB at ss_hot with the old one, and its nominal figure rose 0.06 dB.
 
 ## Open, not yet a failure of a row
 - Start-up: the tran bench now prints t_powerup_ns, the time from the supply ramp's start until the output
   stage's current (its two drain chokes) stays within 1 % of its value at the end of the tone-off window: 236.1 ns
-  at tt and 294.0 ns at ss_hot (extracted core, `make convergence`; ss_cold and ff_cold not run yet). The 430 ns
+  at tt and 294.0 ns at ss_hot (extracted core, `make convergence`), 292.4 ns at ss_cold and 280.0 ns at ff_cold
+  (`signoff sim signoff/rebanto.toml tran --corner CORNER --samples 0`). The 430 ns
   of the bias block's scratch runs before the drawable schematic no longer stands; which node sets the time now
   (the input stage's bias nodes, about 4.6 pF on vb_in through 5.1 kohm, set it then) was not measured.
 - The gain spread over the corners is about 8 dB (11.6 dB at ss_hot to 19.6 dB at ff_cold, extracted); the
