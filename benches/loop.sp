@@ -3,7 +3,7 @@ loop: loop gain of the replica bias loop (vgo -> vg), Tian's method
 * differential source and load, as 50 ohm halves to ground. rebanto_nodes brings out the bias driver's output vgo
 * and the bias net vg as two pins (one net in rebanto); the deck breaks the loop between them with a series
 * voltage probe Vi (vgo to vg) and a shunt current probe Ii (into vg), each driven alone in one AC run from
-* 1 kHz to 10 GHz, in both inductor forms (0 series loss, 1 shunt loss, R7).
+* 1 kHz to 10 GHz, in each of the three inductor forms.
 * Vi's + side is vg, the loop's input side, and Ii drives into vg; from the probe voltage v(vg) and the current
 * i(Vi) (+ to - through Vi) of the two runs, with
 *   D = 2 (i1 v2 - v1 i2) + v1 + i2,  T = -1 / (1 - 1/D)

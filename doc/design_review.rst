@@ -113,8 +113,8 @@ Runs named below:
        item 6).
      - sp, kt and loop at every corner, both forms; test ``test_sp_figures_worse_of_both_forms``
        (tests/test_post_sp.py).
-     - Datasheet: rows mu_dm, mu_cm and kt, each the worse of the two forms (CI run); the sp bench prints each
-       form's figures (for example mu_dm_series, mu_dm_shunt).
+     - Datasheet: rows mu_dm, mu_cm and kt, each the worst of the forms (two then, three since D3; CI run); the
+       sp bench prints each form's figures (for example mu_dm_series, mu_dm_shunt).
    * - R8
      - At 3 dBm out the input pair steers 3.2 mA of a 4 mA tail at tt and 92 to 105 % at ss_hot, losing 0.5 to
        1.8 dB before the output stage compresses.

@@ -397,7 +397,10 @@ def figure_block(key, build_dir, pending_keys, blocks=None):
         run = os.path.join(build_dir, name, "spec", bench, corner)
         if not os.path.isdir(run):
             raise MeasurementError(f"{run}: no run folder; make the sign-off run first: signoff run {config}")
-        printed[corner] = read_figures(run)
+        # a bench with a post step prints its figures there; its deck's own lines (a meas in a loop, as iq's)
+        # stay out
+        post = os.path.isfile(os.path.join(run, "post.log"))
+        printed[corner] = read_figures(run, ("post.log",)) if post else read_figures(run)
     header = "| corner | " + " | ".join(col[1] for col in columns) + " |"
     lines = [f"Run: `signoff run {config}`, bench {bench}; source: {source}.", "", header,
              "|---" * (len(columns) + 1) + "|"]

@@ -150,14 +150,15 @@ FIGURE_RE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
 ERROR_RE = re.compile(r"^\s*(error:|Error\b)")
 
 
-def read_figures(folder):
-    """{name: value} of every `name = number` line in the run folder's logs; refuses a missing folder or log, an
-    error line, and a name printed with two different values."""
+def read_figures(folder, logs=FIGURE_LOGS):
+    """{name: value} of every `name = number` line in the run folder's logs (those of `logs` that are there);
+    refuses a missing folder or log, an error line, and a name printed with two different values."""
     if not os.path.isdir(folder):
         raise MeasurementError(f"{folder}: no run folder (run the bench first)")
-    found, logs = {}, [name for name in FIGURE_LOGS if os.path.isfile(os.path.join(folder, name))]
+    wanted = logs
+    found, logs = {}, [name for name in wanted if os.path.isfile(os.path.join(folder, name))]
     if not logs:
-        raise MeasurementError(f"{folder}: none of {', '.join(FIGURE_LOGS)} is there")
+        raise MeasurementError(f"{folder}: none of {', '.join(wanted)} is there")
     for log in logs:
         path = os.path.join(folder, log)
         with open(path, errors="replace") as handle:

@@ -413,3 +413,16 @@ def test_report_block(tmp_path, figures, words):
     else:
         with pytest.raises(MeasurementError, match=words):
             datasheet.report_block("core", str(tmp_path / "build"), CORE)
+
+
+def test_figure_block_reads_a_post_step_bench_from_its_post_log(tmp_path):
+    # the iq deck measures iq_now once a temperature, so run.log holds it with several values; the figures of a
+    # bench with a post step are read from post.log alone
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "run.log").write_text("iq_now = 0.0073\niq_now = 0.0075\n")
+    (run / "post.log").write_text("iq_ma = 7.5\n")
+    from rebanto.io import read_figures
+    assert read_figures(str(run), ("post.log",)) == {"iq_ma": 7.5}
+    with pytest.raises(MeasurementError, match="printed again"):
+        read_figures(str(run))
