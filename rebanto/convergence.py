@@ -35,6 +35,7 @@ from dataclasses import dataclass
 
 from . import MeasurementError
 from .crossings import read_run
+from .io import write_generated
 
 GENERATOR = "python3 -m rebanto.convergence"
 BENCH_DECKS = {"comp": "benches/comp.sp", "tran": "benches/tran.sp"}
@@ -683,10 +684,7 @@ def report(runs_dir, out_path, planned):
     runs = {(n, c): read_variant_run(runs_dir, n, c) for n, c in pairs}
     corners = list(dict.fromkeys(c for _, c in pairs))
     text, failed = render(runs, corners)
-    tmp = out_path + ".tmp"
-    with open(tmp, "w") as handle:
-        handle.write(text + "\n")
-    os.replace(tmp, out_path)
+    write_generated(out_path, text)
     for r in failed:
         print(f"error: convergence run {r['bench']}@{r['corner']}: {'; '.join(r['problems'])}", file=sys.stderr)
     print(f"{out_path}: {len(runs) - len(failed)} of {len(runs)} runs gave their figures")

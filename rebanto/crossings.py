@@ -19,6 +19,8 @@ import subprocess
 import sys
 import tomllib
 
+from .io import write_generated
+
 # a printed figure: `name = value` (echo, print, the post step) or a meas result `name   =  value from= ...`
 FIGURE_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s.*)?$")
 ROW_RE = re.compile(r"^row ([A-Za-z0-9_]+), ([^:]+): (.*)$")
@@ -299,10 +301,7 @@ def main(argv=None):
     before = read_tree(os.path.join(runs_dir, "tree.txt"))
     issues = tree_problems(before, tree_state(out_path))
     text, failed = render(config, runs, rows, before["commit"] if before else None, issues)
-    tmp = out_path + ".tmp"
-    with open(tmp, "w") as handle:
-        handle.write(text + "\n")
-    os.replace(tmp, out_path)
+    write_generated(out_path, text)
     for r in failed:
         print(f"error: crossing run {r['bench']}@{r['corner']}: {'; '.join(r['problems'])}", file=sys.stderr)
     for issue in issues:

@@ -190,3 +190,12 @@ def need(figures, name, folder):
     if not math.isfinite(value):
         raise MeasurementError(f"{folder}: {name} is {value!r}, not a finite number")
     return value
+
+
+def write_generated(path, text):
+    """Write a generated document whole: to a temporary file beside it, then moved into place, so that a failed
+    run leaves the last good copy."""
+    tmp = path + ".tmp"
+    with open(tmp, "w") as handle:
+        handle.write(text + "\n")
+    os.replace(tmp, path)
