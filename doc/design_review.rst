@@ -227,7 +227,8 @@ Runs named below:
      - sp and kt at every corner with the allowance; the extracted coupling, printed by ``make coupling``
        (rebanto.extracted, tests/test_extracted.py).
      - make coupling (in CI) prints cgd_p_ff and cgd_n_ff, the drawn gate-to-drain coupling of each output device:
-       9.48 fF a side against the 10 fF allowance in an earlier CI run (design notes 20); rows mu_dm and kt
+       9.05 fF a side against the 10 fF allowance on the redrawn core (make coupling after the sign-off runs of
+       this tree; 9.48 fF before the redraw, design notes 20); rows mu_dm and kt
        (datasheet, CI run, extracted).
    * - S3
      - The bulks of XMs and XMs2 are on x, XMref's on vdd_d, XMref2's on sh and the mirror's on vdd; one shared

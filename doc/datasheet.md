@@ -87,8 +87,8 @@ and of the Coilcraft 0402CS Series (1005) table.
 
 | inductor | pins | value | tolerance | least Q at 2.45 GHz | least self-resonance | DC current (each) |
 |---|---|---|---|---|---|---|
-| Lt, interstage tank (2) | dp, dn -> vdd_t | 6.8 nH | +-2 % | 10 | 6.0 GHz | about 2 mA (estimate: the idle supply current, 12.2 mA, less Iq 7.89 mA, the reference and the bias block, iq bench at tt) |
-| Lc, drain chokes (2) | drp, drn -> vdd_d | 14 nH | +-5 % | 10 | 3.2 GHz | 3.9 mA idle (Iq 7.89 mA both sides, iq bench at tt); about 9 mA at 3 dBm output (estimate: the comp bench's supply current at 3 dBm, 20.9 mA at tt and 21.6 mA at ss_hot on the extracted core, less the idle current of the input stage and bias) |
+| Lt, interstage tank (2) | dp, dn -> vdd_t | 6.8 nH | +-2 % | 10 | 6.0 GHz | about 2 mA (estimate: the input stage's tail, 2 mA a side, returns through it) |
+| Lc, drain chokes (2) | drp, drn -> vdd_d | 14 nH | +-5 % | 10 | 3.2 GHz | half the output stage's Iq at idle (Idle: iq_ma); at 3 dBm output up to half the supply current (Large signal; the em_ratio row takes each half as half of it) |
 | Llf, low-frequency returns (2) | lfp, lfn -> vss | 68 nH | +-5 % | 10 | 1.6 GHz | none (Rlf returns the AC-coupled outputs) |
 
 The tank is the part that matters: its winding capacitance adds to the ~0.56 pF at dp and dn, and parts that
@@ -96,8 +96,8 @@ self-resonate at 4.8 GHz (the least of another 0402 series of these values) move
 row at ss_hot (design notes 27). Every run uses Q 10 at 2.45 GHz; parts of higher Q (the series above state 25
 or more at 250 MHz) lose less and were not run, so how they move Mu and K_T is not shown. With every
 inductor at its tolerance limit, both signs, at ss_hot and ff_cold, sp and kt meet their rows on the extracted
-core (single runs of the crossing corners ss_hot_lhi, ss_hot_llo, ff_cold_lhi and ff_cold_llo; least gain
-10.24 dB, design notes 27); `make crossings` runs them with comp and writes doc/crossings.md. The kit's own
+core (the crossing corners ss_hot_lhi, ss_hot_llo, ff_cold_lhi and ff_cold_llo of doc/crossings.md, which `make
+crossings` writes, with comp at each). The kit's own
 spiral (2 x 4.96 nH with 205 fF across its windings) would self-resonate at about 5.1, 2.5 and 0.5 GHz at these
 three values: the chokes and returns cannot be spirals of that kind.
 
@@ -188,8 +188,9 @@ Run: `signoff run signoff/rebanto.toml`, bench tran; source: extracted rebanto_c
 <!-- END core -->
 
 The drawn core, rebanto_core (layout/core.py), is checked by the core run (`signoff run
-signoff/rebanto_core.toml`: DRC in Magic and KLayout, LVS in netgen, its verdict in the runs table); 79 devices
-and 19 ports matched (*earlier run*). The input stage is not drawn; the inductors are off the core.
+signoff/rebanto_core.toml`: DRC in Magic and KLayout, LVS in netgen, its verdict in the runs table); netgen
+matched the circuits uniquely, 66 devices (after its merging of parallel devices) and 32 nets, with 21 ports
+(each half's vdd, vdd_d and vss_p or vss_n among them) in the run of this tree. The input stage is not drawn; the inductors are off the core.
 
 ## Stability beyond the rows
 
