@@ -155,11 +155,11 @@ def read_figures(folder, logs=FIGURE_LOGS):
     refuses a missing folder or log, an error line, and a name printed with two different values."""
     if not os.path.isdir(folder):
         raise MeasurementError(f"{folder}: no run folder (run the bench first)")
-    wanted = logs
-    found, logs = {}, [name for name in wanted if os.path.isfile(os.path.join(folder, name))]
-    if not logs:
-        raise MeasurementError(f"{folder}: none of {', '.join(wanted)} is there")
-    for log in logs:
+    present = [name for name in logs if os.path.isfile(os.path.join(folder, name))]
+    if not present:
+        raise MeasurementError(f"{folder}: none of {', '.join(logs)} is there")
+    found = {}
+    for log in present:
         path = os.path.join(folder, log)
         with open(path, errors="replace") as handle:
             for line_no, line in enumerate(handle, start=1):

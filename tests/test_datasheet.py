@@ -415,7 +415,7 @@ def test_report_block(tmp_path, figures, words):
             datasheet.report_block("core", str(tmp_path / "build"), CORE)
 
 
-def test_figure_block_reads_a_post_step_bench_from_its_post_log(tmp_path):
+def test_read_figures_of_a_post_step_bench_from_its_post_log_alone(tmp_path):
     # the iq deck measures iq_now once a temperature, so run.log holds it with several values; the figures of a
     # bench with a post step are read from post.log alone
     run = tmp_path / "run"
