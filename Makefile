@@ -9,7 +9,9 @@
 #   make convergence the convergence record of comp and tran (outside CI) and its table doc/convergence.md
 #   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
 #                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
-#   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
+#   make oip3-transistors  the two-tone record (outside CI, before each release): the transistors' and the model's
+#                    OIP3 at every corner, side by side, doc/oip3.md
+#   make model-params  the model's parameter file of each corner, model/corners/, from the last sign-off run
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -19,7 +21,7 @@ BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
 .PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
-  oip3-transistors
+  oip3-transistors model-params
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -130,14 +132,20 @@ convergence: setup layout lvs-netlist
 	$(PYTHON) -m rebanto.convergence report build/convergence/runs doc/convergence.md \
 	  $(foreach v,$(CONV_VARIANTS),$(foreach c,$(CONV_CORNERS),$(v)@$(c)))
 
-# Two-tone OIP3 (outside CI): the whole driver with the extracted core under two equal tones at tt
-# (benches/oip3/oip3.toml, bench twotone, about nine minutes), then the model bench at tt, then doc/oip3.md from both
-# run folders (python3 -m rebanto.oip3report), which fails when a figure of either run is missing.
+# Two-tone record (outside CI, before each release): the bench oip3 of benches/oip3/oip3.toml at the four corners
+# of its rows, four at once (each runs the transistors' two-tone deck, about nine minutes, beside the model bench's
+# two decks), then doc/oip3.md from the run folder (python3 -m rebanto.oip3report), which fails when a figure or a
+# corner is missing. The rows' verdicts are signoff's, in its table.
 OIP3_CONFIG := benches/oip3/oip3.toml
 oip3-transistors: setup layout lvs-netlist
-	signoff sim $(OIP3_CONFIG) twotone --corner tt --samples 0
-	signoff sim $(CONFIG) model --corner tt --samples 0
+	signoff sim $(OIP3_CONFIG) oip3 --samples 0 -j 4
 	$(PYTHON) -m rebanto.oip3report
+
+# The committed parameter files of the model (model/corners/rebanto_CORNER.svh) from the model bench's run folders
+# of the last sign-off run (make signoff or CI); the model bench compares each fresh fit with them (params_drift).
+MODEL_RUNS ?= build/signoff/rebanto/spec/model
+model-params:
+	$(PYTHON) -m rebanto.modelbench install $(MODEL_RUNS) model/corners
 
 # ---- drawn core
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for

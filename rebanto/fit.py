@@ -1,24 +1,13 @@
-"""The behavioural model's parameters, fitted from transistor runs of one corner.
+"""The behavioural model's band and delay, fitted from the AC run of one corner (the law: rebanto.law).
 
-The model (model/rebanto_model.sv) is a memoryless odd law y = a1 u + a3 u^3 + a5 u^5 on the source EMF u, then
-a second-order band-pass of centre f0 and quality factor q with unity gain at f0, then a group delay tau. Voltages
-are those of the 100 ohm differential fixture (rebanto.tone): vs the source EMF, vo the voltage across the load.
-
-Large signal. For u = A cos(w t) the law's fundamental has amplitude (the describing function)
-
-    Y1(A) = a1 A + (3/4) a3 A^3 + (5/8) a5 A^5,
-
-so the transient power sweep's fundamental gain Y1 / A = c0 + c1 A^2 + c2 A^4 is fitted by least squares over the
-steps whose gain lies within FIT_COMPRESSION_DB of the smallest step's, and a1 = c0, a3 = (4/3) c1,
-a5 = (8/5) c2 (Power amplifier design fundamentals, lecture 3, section 3.6: odd-order terms and the fundamental).
-
-Band. The AC transducer gain over 2.30 to 2.60 GHz is fitted by a second-order band-pass,
+The model (model/rebanto_model.sv, model/rebanto_env.sv) follows its law (rebanto.law) with a second-order
+band-pass of centre f0 and quality factor q, then a pure delay. The AC transducer gain over 2.30 to 2.60 GHz is
+fitted by
 
     GT_dB(f) = G0_dB - 10 log10(1 + q^2 (f / f0 - f0 / f)^2),
 
-and the model's delay is what the band-pass leaves of the AC group delay at the tone: tau = tau_ac - tau_bp.
-Since the band-pass has unity gain at f0 and not at the tone, every law coefficient is divided by the band-pass's
-|H| at the tone, so that the model's fundamental at the tone equals the transient law.
+and the model's delay is what the band-pass leaves of the AC group delay at the carrier: tau_ac - tau_bp. The
+models scale the band-pass to unity magnitude at the carrier, where the law was measured.
 """
 
 import math
@@ -28,64 +17,6 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import MeasurementError
-
-FIT_COMPRESSION_DB = 3.0   # the law is fitted over the steps within 3 dB of the smallest step's gain
-MIN_FIT_STEPS = 4          # three coefficients need at least four steps
-
-
-@dataclass
-class OddLaw:
-    a1: float          # V/V
-    a3: float          # V/V^3
-    a5: float          # V/V^5
-    n_steps: int       # steps in the fit
-    a_max: float       # the largest EMF amplitude fitted (V peak)
-    err_db: float      # largest |fit - sweep| of the fundamental gain over the fitted steps, dB
-
-    def fundamental(self, a):
-        """Y1(A) = a1 A + (3/4) a3 A^3 + (5/8) a5 A^5."""
-        a = np.asarray(a, dtype=float)
-        return self.a1 * a + 0.75 * self.a3 * a ** 3 + 0.625 * self.a5 * a ** 5
-
-
-def _check_sweep(vs_amp, vo_amp, what):
-    vs_amp = np.asarray(vs_amp, dtype=float)
-    vo_amp = np.asarray(vo_amp, dtype=float)
-    if vs_amp.ndim != 1 or vs_amp.shape != vo_amp.shape:
-        raise MeasurementError(f"{what}: source and output amplitudes must be two equal 1-D lists")
-    if len(vs_amp) < MIN_FIT_STEPS:
-        raise MeasurementError(f"{what}: {len(vs_amp)} steps, at least {MIN_FIT_STEPS} are needed")
-    if not (np.all(np.isfinite(vs_amp)) and np.all(np.isfinite(vo_amp))):
-        raise MeasurementError(f"{what}: an amplitude is not a finite number")
-    if np.any(vs_amp <= 0) or np.any(vo_amp <= 0):
-        raise MeasurementError(f"{what}: amplitudes must be positive")
-    if np.any(np.diff(vs_amp) <= 0):
-        raise MeasurementError(f"{what}: source amplitudes must rise step by step")
-    return vs_amp, vo_amp
-
-
-def fit_odd_law(vs_amp, vo_amp, what="model sweep"):
-    """OddLaw from the fundamental amplitudes of a power sweep: vs_amp the source EMF (peak, rising), vo_amp the
-    output across the load (peak)."""
-    vs_amp, vo_amp = _check_sweep(vs_amp, vo_amp, what)
-    gain = vo_amp / vs_amp
-    keep = 20.0 * np.log10(gain / gain[0]) >= -FIT_COMPRESSION_DB
-    # the fit range ends at the first step past FIT_COMPRESSION_DB: a later recovery is not part of the law
-    if not np.all(keep):
-        keep[int(np.argmin(keep)):] = False
-    n = int(np.count_nonzero(keep))
-    if n < MIN_FIT_STEPS:
-        raise MeasurementError(f"{what}: only {n} steps lie within {FIT_COMPRESSION_DB} dB of the smallest step's "
-                               f"gain; at least {MIN_FIT_STEPS} are needed")
-    a = vs_amp[keep]
-    basis = np.stack([np.ones_like(a), a ** 2, a ** 4], axis=1)
-    c, *_ = np.linalg.lstsq(basis, gain[keep], rcond=None)
-    law = OddLaw(a1=float(c[0]), a3=float(c[1] * 4.0 / 3.0), a5=float(c[2] * 8.0 / 5.0), n_steps=n,
-                 a_max=float(a[-1]), err_db=0.0)
-    if law.a1 <= 0:
-        raise MeasurementError(f"{what}: the fitted linear gain a1 = {law.a1:.4g} is not positive")
-    law.err_db = float(np.max(np.abs(20.0 * np.log10(law.fundamental(a) / vo_amp[keep]))))
-    return law
 
 
 @dataclass
@@ -138,13 +69,3 @@ def group_delay_at(f, phase_rad, f_at, what="model delay"):
     k = int(np.searchsorted(f, f_at))
     lo, hi = max(k - 1, 0), min(k + 1, len(f) - 1)
     return float(-(ph[hi] - ph[lo]) / (2.0 * math.pi * (f[hi] - f[lo])))
-
-
-def model_params(law, band, tau_ac, f_tone):
-    """The model's plusargs: the law divided by the band-pass's |H| at the tone, the largest drive fitted (umax,
-    past which the model holds its output), the band, and the delay that the band-pass leaves of the AC group
-    delay (at least 0)."""
-    h = abs(complex(band.h(f_tone)))
-    tau = max(0.0, tau_ac - float(band.group_delay(f_tone)))
-    return {"a1": law.a1 / h, "a3": law.a3 / h, "a5": law.a5 / h, "umax": law.a_max, "f0": band.f0, "q": band.q,
-            "tau": tau}

@@ -1,39 +1,36 @@
-"""The OIP3 comparison doc/oip3.md: `python3 -m rebanto.oip3report [TWOTONE_DIR MODEL_DIR OUT.md]`.
+"""The two-tone record doc/oip3.md: `python3 -m rebanto.oip3report [RUN_DIR OUT.md]`.
 
-Run by `make oip3-transistors` after its two runs at tt:
+Run by `make oip3-transistors` after
 
-    signoff sim benches/oip3/oip3.toml twotone --corner tt --samples 0     (the transistors, extracted core)
-    signoff sim signoff/rebanto.toml model --corner tt --samples 0         (the behavioural model)
+    signoff sim benches/oip3/oip3.toml oip3 --samples 0 -j 4
 
-signoff keeps each run of a bench at a corner in build/signoff/CONFIG.sim.BENCH/spec/BENCH/CORNER/: the deck's
-own output in run.log, the post step's in post.log (a bench run by a command: command.log). Every line
-`name = number` there is a printed figure. This module reads the figures it needs from both folders and writes
-OUT.md: OIP3, IM3 and gain at each drive step of the transistors, the model's OIP3, and their difference, each
-naming its run and its source. A figure that is missing, printed twice with two values, or not a number, a post
-step that printed an error, or a missing folder stops it with MeasurementError (exit 1) and no file is written.
+which runs the bench oip3 (rebanto.oip3bench: the transistors' two tones and the model's, fitted at the same corner)
+at the four corners of its rows, keeping each corner's run in RUN_DIR/spec/oip3/CORNER/ (the bench's output in
+command.log) and signoff's table of the rows in RUN_DIR/spec/table.md. This module reads the figures of every
+corner and the rows' status lines as signoff wrote them, and writes OUT.md: at each corner and drive step the
+transistors' and the model's output, gain, IM3 and OIP3, and their difference; then signoff's table. A missing
+corner folder or figure, a figure printed twice with two values, a bench that printed an error, or a missing table
+stops it with MeasurementError (exit 1) and no file is written.
 """
 
 import os
 import sys
 
 from . import MeasurementError
-from .io import need, read_figures
+from .io import need, read_figures, write_generated
 
 GENERATOR = "python3 -m rebanto.oip3report"
-TWOTONE_RUN = "signoff sim benches/oip3/oip3.toml twotone --corner tt --samples 0"
-MODEL_RUN = "signoff sim signoff/rebanto.toml model --corner tt --samples 0"
-TWOTONE_DIR = "build/signoff/oip3.sim.twotone/spec/twotone/tt"
-MODEL_DIR = "build/signoff/rebanto.sim.model/spec/model/tt"
+RUN = "signoff sim benches/oip3/oip3.toml oip3 --samples 0 -j 4"
+RUN_DIR = "build/signoff/oip3.sim.oip3"
 OUT = "doc/oip3.md"
-# the twotone post step's figures: the smallest drive unsuffixed, the next with _s1 (rebanto.twotone.figures)
-STEP_KEYS = ("pav", "pout", "gain", "im3", "im3_low", "im3_high", "oip3")
-STEP_UNITS = {"pav": "dbm", "pout": "dbm", "gain": "db", "im3": "dbc", "im3_low": "dbm", "im3_high": "dbm",
-              "oip3": "dbm"}
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+STEPS = (("", "-20 dBm"), ("_s1", "-14 dBm"))
+ROWS = ("oip3_agreement", "oip3_transistors")
 
 
 def conditions(folder):
-    """The corner line signoff writes at the top of the run's deck (`* run at tt, 1.8 V, 27 C`), or ''."""
-    for name in ("run.sp", "header.spice"):
+    """The corner line at the top of the run's header (`* run at tt, 1.8 V, 27 C`), or ''."""
+    for name in ("header.spice", "run.sp"):
         path = os.path.join(folder, name)
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:
@@ -41,77 +38,86 @@ def conditions(folder):
     return ""
 
 
-def transistor_steps(folder):
-    """[{key: value}] of the two drive steps, smallest drive first, and the IM3 slope."""
+def corner_figures(folder):
     fig = read_figures(folder)
-    steps = []
-    for sfx in ("", "_s1"):
-        steps.append({key: need(fig, f"{key}{sfx}_{STEP_UNITS[key]}", folder) for key in STEP_KEYS})
-    if not steps[0]["pav"] < steps[1]["pav"]:
-        raise MeasurementError(f"{folder}: the steps are not in order of drive ({steps[0]['pav']!r}, "
-                               f"{steps[1]['pav']!r} dBm)")
-    return steps, need(fig, "im3_slope", folder)
+    out = {}
+    for sfx, _ in STEPS:
+        for who in ("tr", "model"):
+            for key, unit in (("pav", "dbm"), ("pout", "dbm"), ("gain", "db"), ("im3", "dbc"), ("oip3", "dbm")):
+                out[f"{who}_{key}{sfx}"] = need(fig, f"{who}_{key}{sfx}_{unit}", folder)
+        out[f"diff{sfx}"] = need(fig, f"oip3_diff{sfx}_db", folder)
+    return out
 
 
-def report(twotone_dir, model_dir):
+def table_rows(run_dir):
+    """The lines of signoff's table (spec/table.md) that hold the record's rows, with its header."""
+    path = os.path.join(run_dir, "spec", "table.md")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no table of the rows (signoff sim writes it)")
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise MeasurementError(f"{path}: not a table of rows")
+    picked = [ln for ln in lines[2:] if "two-tone" in ln.lower() or "third-order intercept of the transistors" in ln]
+    if len(picked) < len(ROWS):
+        raise MeasurementError(f"{path}: {len(picked)} of the record's {len(ROWS)} rows are in the table")
+    return lines[:2] + picked
+
+
+def report(run_dir):
     """The text of doc/oip3.md."""
-    steps, slope = transistor_steps(twotone_dir)
-    model_fig = read_figures(model_dir)
-    model_oip3 = need(model_fig, "oip3_dbm", model_dir)
-    model_pav = need(model_fig, "two_tone_pav_dbm", model_dir)
-    model_im3 = need(model_fig, "im3_dbc", model_dir)
-    model_pout = model_oip3 + model_im3 / 2.0      # OIP3 = P1 - IM3_dBc / 2
-    same = [st for st in steps if abs(st["pav"] - model_pav) < 0.05]
-    if not same:
-        raise MeasurementError(f"{model_dir}: the model's two tones ({model_pav:.2f} dBm each) match no drive step "
-                               f"of the transistors' run ({', '.join(format(st['pav'], '.2f') for st in steps)} dBm)")
-    ours = f"`{TWOTONE_RUN}` ({twotone_dir}, {conditions(twotone_dir) or 'conditions not recorded'})"
-    theirs = f"`{MODEL_RUN}` ({model_dir}, {conditions(model_dir) or 'conditions not recorded'})"
+    if not os.path.isdir(run_dir):
+        raise MeasurementError(f"{run_dir}: no run folder")
     lines = [
-        "# Two-tone OIP3: the transistors against the model",
+        "# Two-tone OIP3: the transistors against the model, every corner",
         "",
-        f"Generated file: made by `make oip3-transistors` ({GENERATOR}) from the two runs named below; do not edit.",
+        f"Generated file: made by `make oip3-transistors` ({GENERATOR}) from the run named below; do not edit.",
         "",
-        "Two equal tones at 2.445 and 2.455 GHz, 100 ohm differential source and load, typical corner. Powers are",
-        "per tone: drive is the available power, output the mean of the two tones' output powers, IM3 the worse of",
-        "the products at 2 f1 - f2 and 2 f2 - f1 below that output, OIP3 = P1 + (P1 - P_IM3) / 2 (rebanto.twotone).",
+        f"Run: `{RUN}` ({run_dir}). At each corner the bench oip3 (rebanto.oip3bench) simulates the transistors",
+        "(drawn core extracted from its layout, C only; input stage from its schematic; winding inductor form) under",
+        "two equal tones at 2.445 and 2.455 GHz (benches/oip3/twotone.sp, -20 then -14 dBm available per tone, each",
+        "held 351 ns, a 200 ns window after 150 ns), fits the model at the same corner (rebanto.modelbench: its AC",
+        "and sweep runs) and runs the passband model (model/rebanto_model.sv under Verilator) at the same two drives.",
+        "Powers are per tone: drive the available power, output the mean of the two tones' output powers, IM3 the",
+        "worse product at 2 f1 - f2 or 2 f2 - f1 below that output, OIP3 = P1 + (P1 - P_IM3) / 2 (rebanto.twotone).",
         "",
-        "| source | drive (dBm) | output (dBm) | gain (dB) | IM3 (dBc) | IM3 low / high (dBm) | OIP3 (dBm) |",
+        "| corner | drive | source | output (dBm) | gain (dB) | IM3 (dBc) | OIP3 (dBm) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for s in steps:
-        lines.append(f"| transistors, extracted core | {s['pav']:.2f} | {s['pout']:.2f} | {s['gain']:.2f} | "
-                     f"{s['im3']:.2f} | {s['im3_low']:.2f} / {s['im3_high']:.2f} | {s['oip3']:.2f} |")
-    lines += [
-        f"| model | {model_pav:.2f} | {model_pout:.2f} | {model_pout - model_pav:.2f} | {model_im3:.2f} | - | "
-        f"{model_oip3:.2f} |",
-        f"| model minus transistors, at {same[0]['pav']:.0f} dBm | | | | {model_im3 - same[0]['im3']:+.2f} | | "
-        f"{model_oip3 - same[0]['oip3']:+.2f} |",
-        "",
-        f"IM3 slope of the transistors from {steps[0]['pav']:.0f} to {steps[1]['pav']:.0f} dBm: {slope:.2f} dB per dB "
-        "of drive (3 for a third-order product alone).",
-        "",
-        f"- transistors (extracted core, input stage from its schematic): {ours}; the deck, "
-        "benches/oip3/twotone.sp, states in its header how its figures move with the largest time step",
-        f"- model: {theirs}",
-        "",
-    ]
+    for corner in CORNERS:
+        folder = os.path.join(run_dir, "spec", "oip3", corner)
+        if not os.path.isdir(folder):
+            raise MeasurementError(f"{folder}: no run folder for corner {corner}")
+        f = corner_figures(folder)
+        for sfx, drive in STEPS:
+            lines.append(f"| {corner} | {drive} | transistors | {f['tr_pout' + sfx]:.2f} | {f['tr_gain' + sfx]:.2f} | "
+                         f"{f['tr_im3' + sfx]:.2f} | {f['tr_oip3' + sfx]:.2f} |")
+            lines.append(f"| {corner} | {drive} | model | {f['model_pout' + sfx]:.2f} | "
+                         f"{f['model_gain' + sfx]:.2f} | {f['model_im3' + sfx]:.2f} | {f['model_oip3' + sfx]:.2f} |")
+            lines.append(f"| {corner} | {drive} | model minus transistors | | "
+                         f"{f['model_gain' + sfx] - f['tr_gain' + sfx]:+.2f} | "
+                         f"{f['model_im3' + sfx] - f['tr_im3' + sfx]:+.2f} | "
+                         f"{f['model_oip3' + sfx] - f['tr_oip3' + sfx]:+.2f} |")
+    lines += ["", "Corners as run: " + "; ".join(
+        f"{c}: {conditions(os.path.join(run_dir, 'spec', 'oip3', c)) or 'not recorded'}" for c in CORNERS), ""]
+    lines += ["The record's rows as signoff judged them in this run (benches/oip3/oip3.toml: oip3_agreement, the "
+              "model within 1 dB of the transistors at -20 dBm per tone at every corner; oip3_transistors, stretch, "
+              "the transistors' OIP3 at least 12 dBm):", ""]
+    lines += table_rows(run_dir) + [""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) not in (0, 3):
-            raise MeasurementError(f"usage: {GENERATOR} [TWOTONE_DIR MODEL_DIR OUT.md]")
-        twotone_dir, model_dir, out = argv or (TWOTONE_DIR, MODEL_DIR, OUT)
-        text = report(twotone_dir, model_dir)
+        if len(argv) not in (0, 2):
+            raise MeasurementError(f"usage: {GENERATOR} [RUN_DIR OUT.md]")
+        run_dir, out = argv or (RUN_DIR, OUT)
+        text = report(run_dir)
     except MeasurementError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    with open(out, "w") as handle:
-        handle.write(text)
+    write_generated(out, text)
     print(f"wrote {out}")
     return 0
 

@@ -1,5 +1,6 @@
 twotone: the whole driver under two equal tones at 2.445 and 2.455 GHz, two drive steps, for the OIP3
-* Outside CI: run by `make oip3-transistors` through benches/oip3/oip3.toml. Two equal tones, f1 = 2.445 GHz and
+* Outside CI: run by `make oip3-transistors` through benches/oip3/oip3.toml (python3 -m rebanto.oip3bench,
+* which includes the corner's header and cells above this text). Two equal tones, f1 = 2.445 GHz and
 * f2 = 2.455 GHz, 10 MHz apart about the band centre, as a differential EMF behind the 100 ohm source (two 50 ohm
 * halves), into the 100 ohm load. Per-tone available power -20 dBm, then -14 dBm; each step is held 351 ns:
 * 150 ns to settle, then a 200 ns window, one whole period of 5 MHz (the largest frequency of which both tones are
@@ -7,7 +8,7 @@ twotone: the whole driver under two equal tones at 2.445 and 2.455 GHz, two driv
 * (the post step ends its window at least 0.01 cycle before the step's end). The post step (python3 -m rebanto.post
 * twotone) fits DC and every product up to fifth order over each window and prints oip3_dbm, im3_dbc, gain_db
 * (the -20 dBm step), the same with the suffix _s1 (the -14 dBm step) and im3_slope.
-* Settling, 150 ns: with the -20 dBm tones applied at t = 0 and held for 1.1 us, a 200 ns window from 20 ns read
+* Settling, 150 ns (runs on an earlier tree of the driver, like the step figures below): with the -20 dBm tones applied at t = 0 and held for 1.1 us, a 200 ns window from 20 ns read
 * OIP3 0.29 dB high (IM3 0.6 dB low) against later windows, which agree within 0.01 dB from 100 ns on; after the
 * step to -14 dBm, windows from 100 ns on agree within 0.002 dB (tt, extracted core, 10 ps steps).
 * Largest time step 2.5 ps. The fit needs only 8 points a cycle of 5 f2 = 12.275 GHz (10.18 ps), but the figures
@@ -15,7 +16,8 @@ twotone: the whole driver under two equal tones at 2.445 and 2.455 GHz, two driv
 * oip3_s1_dbm 14.904 / 14.845 / 14.930, gain_s1_db 15.165 / 15.388 / 15.546. At 2.5 ps the -20 dBm step is within
 * 0.03 dB of the 1.25 ps run; the -14 dBm step, near output P1dB in its peaks, still moves by 0.09 dB in OIP3
 * and 0.16 dB in gain from 2.5 to 1.25 ps. A run takes about 9 minutes at 2.5 ps on one thread.
-* Shunt-loss inductor form, as in the other large-signal benches. Keep f1, f2, the step, the settling time and the
+* Winding inductor form, as in the other large-signal benches and the model's sweep (like with like).
+* Keep f1, f2, the step, the settling time and the
 * number of steps equal to the schedule written at the end of the control block.
 .include ../../cells/rebanto.spice
 .include ../fixture.sp
@@ -35,7 +37,7 @@ Xdut inp inn outp outn vdd vss iref rebanto
 .save v(ep) v(en) v(outp) v(outn)
 .control
 set num_threads=1
-alterparam lform=1
+alterparam lform=2
 reset
 tran 1p 702n 0 2.5p
 let vs = v(ep) - v(en)

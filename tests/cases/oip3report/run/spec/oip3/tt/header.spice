@@ -1,2 +1,1 @@
 * run at tt, 1.8 V, 27 C
-.include cells.spice

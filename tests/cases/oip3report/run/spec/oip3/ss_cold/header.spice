@@ -1,0 +1,1 @@
+* run at ss_cold, 1.62 V, -40 C

@@ -1,0 +1,1 @@
+* run at ss_hot, 1.62 V, 85 C

@@ -361,6 +361,31 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   tran gain 14.66 and 19.35 dB, every check passing. Not shown: the mismatch runs at the new setting; compression
   under mismatch stood at 0.90 dB at ss_hot with the old one, and its nominal figure rose 0.06 dB.
 
+## 31. The slow gain term is the drain feed node vdd_d; lowering its impedance was tried three ways (M1)
+- Failed: two tones of -20 dBm at 10 MHz spacing read OIP3 13.18 dBm at tt, 11.56 at ss_hot, 13.37 at ss_cold and
+  14.01 at ff_cold on the transistors (scratch runs of benches/oip3/twotone.sp's first step, extracted core, winding
+  form, 2.5 ps, window 150 to 350 ns): ss_hot misses the stretch row's 12 dBm.
+- Found: scratch runs at tt (extracted core; a step from -25 to -10 dBm available at 40 ns, back at 140 ns; the
+  gain of each 5-cycle window) with each bias node held in turn by 1 uF to vss. Unheld, the gain falls 0.83 dB at
+  the step and recovers 0.37 dB over about 20 ns (8.33 to 8.70 dB, vo/vs); held: vg 0.14 dB of recovery, vb_tail,
+  vb_casc, vb_in, iref and the tank supply vtf unchanged (0.37 dB), vdd_d 0.04 dB, and the step's fall at once
+  shrinks from 0.83 to 0.37 dB. vdd_d sags 0.11 V at once and 0.24 V after 100 ns (drive rises the output stage's
+  class-AB current through the 23.5 ohm feed). In the two-tone run at tt, vdd_d held gives 16.07 dBm (IM3 -42.0
+  dBc against -36.4), vg held 13.09 dBm (no gain): the node is vdd_d, at the envelope frequencies its impedance is
+  the feed resistor.
+- Tried at ss_hot (two tones, -20 dBm each; drain peak from one tone at -15 dBm available, about 4 dBm output, at
+  ff_cold, where the drain_peak row is least met):
+  1. the feed at 8 strips (17.6 ohm) for 6: OIP3 11.92 dBm; drain peak 1.93 V against 1.82 V (limit 1.98 V);
+  2. the feed at 12 strips (11.75 ohm): 12.33 dBm; drain peak 2.03 V, over the oxide limit (P1);
+  3. a 10 nF 0402 capacitor (0.1 ohm, 0.5 nH) from each vdd_d pin to ground on the board: 13.14 dBm (ideal hold:
+     13.24), but the node's envelope time constant moves from tens of ns to about 0.47 us (23.5 ohm with 20 nF):
+     every large-signal bench (comp's 24.5 ns steps, the model's 73 ns long steps) would read an unsettled droop,
+     and the steady-state compression is unchanged.
+  On-chip capacitance cannot reach the envelope frequencies (23.5 ohm at 10 MHz needs about 680 pF), and an
+  active feed (a regulator holding vdd_d with tens of MHz of loop bandwidth) is a new drawn block.
+- Kept: the circuit as it is; the stretch row oip3_transistors stands missed at ss_hot with its best figure in
+  doc/oip3.md and signoff/pending. The slow term stays in the model (y = M(s) G(|u|) u, design notes 32).
+
 ## Open, not yet a failure of a row
 - Start-up: the tran bench now prints t_powerup_ns, the time from the supply ramp's start until the output
   stage's current (its two drain chokes) stays within 1 % of its value at the end of the tone-off window: 236.1 ns
