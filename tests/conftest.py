@@ -99,3 +99,17 @@ def post_runner(monkeypatch, capsys):
     def run(bench, run_dir):
         return run_post(bench, run_dir, monkeypatch, capsys)
     return run
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The behavioural model's two variants, built once a session with the synthetic law (tests/cases/model).
+@pytest.fixture(scope="session")
+def model_exe(tmp_path_factory):
+    from rebanto import model
+    return model.build(tmp_path_factory.mktemp("model"), CASES / "model" / "synthetic.svh")
+
+
+@pytest.fixture(scope="session")
+def env_exe(tmp_path_factory):
+    from rebanto import model
+    return model.build_env(tmp_path_factory.mktemp("model_env"), CASES / "model" / "synthetic.svh")

@@ -361,6 +361,22 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   tran gain 14.66 and 19.35 dB, every check passing. Not shown: the mismatch runs at the new setting; compression
   under mismatch stood at 0.90 dB at ss_hot with the old one, and its nominal figure rose 0.06 dB.
 
+## 31. The behavioural model's two variants: tables that Verilator would not override, and the envelope band
+- Seen: (a) Verilator 5.046 refused an array parameter sized by another parameter, G_GAIN_VV [G_N], when both were
+  overridden ("Assignment pattern with too many elements", a scratch build). (b) The envelope variant's band, the
+  near pole kept and the far pole's term taken at the carrier, strays 1.5 dB from the band-pass at FC +- 50 MHz for
+  Q = 0.499 and divides by zero at Q = 1/2 (computed from its equations). (c) At FC +- 50 MHz the two variants
+  parted by 0.086 dB with the synthetic law, where the near-pole error alone is 0.003 dB.
+- Cause: (a) Verilator sizes the override's pattern by the default of G_N, not by its override, a known limitation
+  of that version. (b) The residues grow as 1 / (p - p*) as the two poles meet. (c) The first-order hold of the
+  envelope at 1 ns droops as about sinc^2 of f DT_S (0.07 dB at 50 MHz), and the linear interpolation of the
+  fractional delay (41.5 ps) adds 0.017 dB.
+- Fix: (a) the tables are arrays of 64 entries, written index-keyed with an unset default; G_N says how many are
+  set, and the model checks that none past it is. (b) The envelope variant refuses Q below 1 (the passband variant
+  takes Q from 0.3). (c) Stated in the envelope model (0.016 dB within +-10 MHz, 0.19 dB within +-50 MHz at the
+  worst fractional delay) and in doc/model-include.md; the agreement test holds the variants to the difference
+  that the equations give, within 0.01 dB. Shown by: tests/test_model_env.py.
+
 ## Open, not yet a failure of a row
 - Start-up: the tran bench now prints t_powerup_ns, the time from the supply ramp's start until the output
   stage's current (its two drain chokes) stays within 1 % of its value at the end of the tone-off window: 236.1 ns
