@@ -10,6 +10,8 @@
 #   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
 #                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
 #   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
+#   make model-speed    the two model variants' simulated time per wall second and their ratio (Verilator only)
+#   make model-example  builds and runs model/examples/rebanto_example.sv, a top that includes both variants
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -19,7 +21,7 @@ BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
 .PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
-  oip3-transistors
+  oip3-transistors model-speed model-example
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -138,6 +140,22 @@ oip3-transistors: setup layout lvs-netlist
 	signoff sim $(OIP3_CONFIG) twotone --corner tt --samples 0
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) -m rebanto.oip3report
+
+# ---- the behavioural model's two variants (Verilator only; one build at a time, -j 1)
+# model-speed: both variants built with MODEL_PARAMS and driven by the same two-tone envelope, one run each; prints
+# each one's simulated time per wall second and their ratio (python3 -m rebanto.modelspeed).
+# model-example: the include example, model/examples/rebanto_example.sv, built and run.
+# MODEL_PARAMS is the synthetic law of the tests until model/corners/ holds the corners' files.
+MODEL_PARAMS ?= tests/cases/model/synthetic.svh
+MODEL_EXAMPLE_DIR ?= build/model-example
+model-speed:
+	$(PYTHON) -m rebanto.modelspeed $(MODEL_PARAMS) build/model-speed
+
+model-example:
+	@mkdir -p $(MODEL_EXAMPLE_DIR)
+	verilator --binary --timing -j 1 -Itests/cases/model --top-module rebanto_example --Mdir $(MODEL_EXAMPLE_DIR) \
+	  model/rebanto_model.sv model/rebanto_env.sv model/examples/rebanto_example.sv > $(MODEL_EXAMPLE_DIR)/build.log
+	$(MODEL_EXAMPLE_DIR)/Vrebanto_example
 
 # ---- drawn core
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for
