@@ -13,7 +13,9 @@ Modules:
     plots       PNG plots for the documentation (make plots, make datasheet)
     datasheet   the generated blocks of doc/datasheet.md and README.md from the sign-off runs (make datasheet)
     crossings   the crossing table doc/crossings.md from the runs of `make crossings`
-    model       the behavioural model (model/*.sv) under Verilator: build, run, gain and two-tone OIP3
+    model       the behavioural model's two variants (model/*.sv) under Verilator: build, run, gain and two-tone OIP3
+    modelparams the model's parameter file of one corner: its entries, units and ranges, writing, reading, comparing
+    modelspeed  the two variants' simulated time per wall second in one run (make model-speed)
 """
 
 
