@@ -9,15 +9,11 @@
 #   make convergence the convergence record of comp and tran (outside CI) and its table doc/convergence.md
 #   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
 #                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
-<<<<<<< HEAD
 #   make oip3-transistors  the two-tone record (outside CI, before each release): the transistors' and the model's
 #                    OIP3 at every corner, side by side, doc/oip3.md
 #   make model-params  the model's parameter file of each corner, model/corners/, from the last sign-off run
-=======
-#   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
 #   make model-speed    the two model variants' simulated time per wall second and their ratio (Verilator only)
 #   make model-example  builds and runs model/examples/rebanto_example.sv, a top that includes both variants
->>>>>>> envmodel
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -27,11 +23,7 @@ BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
 .PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
-<<<<<<< HEAD
-  oip3-transistors model-params
-=======
-  oip3-transistors model-speed model-example
->>>>>>> envmodel
+  oip3-transistors model-params model-speed model-example
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
