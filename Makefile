@@ -143,13 +143,12 @@ oip3-transistors: setup layout lvs-netlist
 	signoff sim $(OIP3_CONFIG) oip3 --samples 0 -j 4
 	$(PYTHON) -m rebanto.oip3report
 
-<<<<<<< HEAD
 # The committed parameter files of the model (model/corners/rebanto_CORNER.svh) from the model bench's run folders
 # of the last sign-off run (make signoff or CI); the model bench compares each fresh fit with them (params_drift).
 MODEL_RUNS ?= build/signoff/rebanto/spec/model
 model-params:
 	$(PYTHON) -m rebanto.modelbench install $(MODEL_RUNS) model/corners
-=======
+
 # ---- the behavioural model's two variants (Verilator only; one build at a time, -j 1)
 # model-speed: both variants built with MODEL_PARAMS and driven by the same two-tone envelope, one run each; prints
 # each one's simulated time per wall second and their ratio (python3 -m rebanto.modelspeed).
@@ -165,7 +164,6 @@ model-example:
 	verilator --binary --timing -j 1 -Itests/cases/model --top-module rebanto_example --Mdir $(MODEL_EXAMPLE_DIR) \
 	  model/rebanto_model.sv model/rebanto_env.sv model/examples/rebanto_example.sv > $(MODEL_EXAMPLE_DIR)/build.log
 	$(MODEL_EXAMPLE_DIR)/Vrebanto_example
->>>>>>> envmodel
 
 # ---- drawn core
 # layout/core.py runs under $(PYTHON_EXE) (the Python with klayout.db) and calls Magic (on PATH, also in CI) for
