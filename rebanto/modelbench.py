@@ -232,7 +232,7 @@ def main():
     params, figures, extra = fit_corner(run_dir, header, netlist)
     params_file = os.path.join(run_dir, "model_params.svh")
     modelparams.write_params(params_file, params, corner_header(corner))
-    worst, worst_name = drift(modelparams.read_params(params_file),
+    worst_name, worst = drift(modelparams.read_params(params_file),
                               os.path.join(CORNER_FILES, f"rebanto_{corner}.svh"))
 
     exe = model.build(os.path.join(run_dir, "verilator"), params_file)
