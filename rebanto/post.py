@@ -82,7 +82,7 @@ def load_sp(run_dir, form):
 
 def sp_form_figures(run_dir, form):
     """The sp figures of one inductor form, as a dict."""
-    f_log, sdd_log, scc_log, f_lin, sdd_lin, _ = load_sp(run_dir, form)
+    f_log, sdd_log, scc_log, f_lin, sdd_lin, scc_lin = load_sp(run_dir, form)
     lin = f"sp_{form}_lin.txt"
     log = f"sp_{form}_log.txt"
     gt_lin = sparams.transducer_gain_db(sdd_lin[:, 1, 0])
@@ -93,6 +93,15 @@ def sp_form_figures(run_dir, form):
     }
     _, rl_band = sparams.in_band(f_lin, sparams.return_loss_db(sdd_lin[:, 0, 0]), *BAND, lin)
     fig["rl_in_db"] = float(np.min(rl_band))
+    # the output's return loss in each mode (Sdd22 against 100 ohm, Scc22 against 25 ohm) and the reverse
+    # transmission |Sdd12|, over the wide band and at 2.45 GHz
+    for mode, s22 in (("dm", sdd_lin[:, 1, 1]), ("cm", scc_lin[:, 1, 1])):
+        rl_out = sparams.return_loss_db(s22, floor=True)
+        _, rl_band = sparams.in_band(f_lin, rl_out, *BAND_WIDE, lin)
+        fig[f"rl_out_{mode}_db"] = float(np.min(rl_band))
+        fig[f"rl_out_{mode}_f0_db"] = sparams.value_at(f_lin, rl_out, F0, lin)
+    _, s12_band = sparams.in_band(f_lin, sparams.magnitude_db(sdd_lin[:, 0, 1]), *BAND_WIDE, lin)
+    fig["s12dd_max_db"] = float(np.max(s12_band))
     for mode, s in (("dm", sdd_log), ("cm", scc_log)):
         mu = stability.mu(s)
         fig[f"mu_{mode}"], fig[f"f_mu_{mode}"] = stability.least(f_log, mu, *STABILITY_SPAN, log)
@@ -109,10 +118,18 @@ def _worse(per_form, key, lower_is_worse=True):
     return per_form[form][key], form
 
 
+# figures for the datasheet's views, each the worst of the forms: output return loss in both modes, least over
+# 2.30 to 2.60 GHz and at 2.45 GHz (lower is worse); the largest |Sdd12| over 2.30 to 2.60 GHz, dB (higher is worse)
+SP_VIEW_FIGURES = (("rl_out_dm_db", True), ("rl_out_dm_f0_db", True), ("rl_out_cm_db", True),
+                   ("rl_out_cm_f0_db", True), ("s12dd_max_db", False))
+
+
 def bench_sp(run_dir):
     per_form = {form: sp_form_figures(run_dir, form) for form in FORMS}
     figures = []
     for key, lower_is_worse in (("gt_db", True), ("flat_db", False), ("flat_wide_db", False), ("rl_in_db", True)):
+        figures.append((key, _worse(per_form, key, lower_is_worse)[0]))
+    for key, lower_is_worse in SP_VIEW_FIGURES:
         figures.append((key, _worse(per_form, key, lower_is_worse)[0]))
     for key in ("mu_dm", "mu_cm", "mu_dm_rf", "mu_cm_rf", "rezin_cm_min_ohm"):
         value, form = _worse(per_form, key)
@@ -121,6 +138,8 @@ def bench_sp(run_dir):
     for form in FORMS:
         for key in ("gt_db", "flat_db", "flat_wide_db", "rl_in_db", "mu_dm", "mu_cm", "mu_dm_rf", "mu_cm_rf",
                     "rezin_cm_min_ohm"):
+            figures.append((f"{key}_{form}", per_form[form][key]))
+        for key, _ in SP_VIEW_FIGURES:
             figures.append((f"{key}_{form}", per_form[form][key]))
         for key in ("mu_dm", "mu_cm"):
             figures.append((f"f_{key}_ghz_{form}", per_form[form][f"f_{key}"] / 1e9))

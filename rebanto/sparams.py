@@ -51,8 +51,20 @@ def transducer_gain_db(s21):
     return 10.0 * np.log10(np.abs(s21) ** 2)
 
 
-def return_loss_db(s11):
-    """Return loss, -20 log10 |S11|."""
+# the smallest |S| that magnitude_db reads: 200 dB down, far below any simulated coupling, so that an exactly zero
+# entry prints as a finite floor instead of failing the bench's other figures
+S_FLOOR = 1e-10
+
+
+def magnitude_db(s):
+    """20 log10 |S|, held at 20 log10 S_FLOOR (-200 dB) where |S| is smaller."""
+    return 20.0 * np.log10(np.maximum(np.abs(s), S_FLOOR))
+
+
+def return_loss_db(s11, floor=False):
+    """Return loss, -20 log10 |S11| (with floor=True held at 200 dB where |S11| is below S_FLOOR)."""
+    if floor:
+        return -magnitude_db(s11)
     return -20.0 * np.log10(np.abs(s11))
 
 

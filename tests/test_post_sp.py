@@ -3,7 +3,9 @@
 Each of the three inductor forms is a network without mode conversion: Sdd21 a single-tuned response of peak gain
 g0_db and loaded Q q at 2.45 GHz; Sdd11 real and rising linearly through the band (slope per 50 MHz);
 Sdd12 = Scc12 = 0, so Mu = 1 / |S22| exactly and each Mu dip is set by |S22| at one sweep point; Scc11 sets
-Re Zin_cm at one point.
+Re Zin_cm at one point. In the linear sweep (2.30 to 2.60 GHz, which no Mu figure reads) Sdd22 and Scc22 rise or
+fall linearly with frequency (value at 2.45 GHz, change per 50 MHz) and Sdd12 likewise, for the output return loss
+and the reverse isolation.
 """
 
 import itertools
@@ -18,13 +20,16 @@ F0 = 2.45e9
 F_LOG = log_sweep()
 F_LIN = lin_sweep()
 
+# Output views (linear sweep): Sdd22 of A runs 0.05 to 0.35 from 2.30 to 2.60 GHz, of B 0.37 to 0.13, of C 0.3
+# throughout (with a phase); Scc22 of A 0.5 throughout (negative), of B 0.34 to 0.46, of C 0.0 to 0.6; Sdd12 of
+# A -0.01 throughout, of B 0 to 0.02, of C 0.015j throughout.
 FORM_A = dict(g0_db=14.0, q=3.0, rho_slope=0.10, mu_dm=[(70, 0.99995), (270, 1.2)], mu_cm=[(150, 1.05), (290, 1.3)],
-              scc11=(100, -0.2))
+              scc11=(100, -0.2), sdd22=(0.2, 0.05), scc22=(-0.5, 0.0), sdd12=(-0.01, 0.0))
 FORM_B = dict(g0_db=13.0, q=2.0, rho_slope=0.12, mu_dm=[(80, 1.01), (260, 1.15)], mu_cm=[(160, 0.97), (285, 1.35)],
-              scc11=(120, -0.1))
+              scc11=(120, -0.1), sdd22=(0.25, -0.04), scc22=(0.4, 0.02), sdd12=(0.01, 0.01 / 3))
 # C holds the least gain, RF Mu of both modes and common-mode input resistance; A and B the rest
 FORM_C = dict(g0_db=12.5, q=2.5, rho_slope=0.11, mu_dm=[(75, 1.005), (265, 1.12)], mu_cm=[(155, 0.98), (288, 1.25)],
-              scc11=(110, -0.3))
+              scc11=(110, -0.3), sdd22=(0.3j, 0.0), scc22=(0.3, 0.1), sdd12=(0.015j, 0.0))
 FORM_NAMES = ("series", "shunt", "winding")
 
 
@@ -50,7 +55,9 @@ def driver(f, form, dips_on_grid):
         index, value = form["scc11"]
         scc[index, 0, 0] = value
     else:
-        sdd[:, 1, 1] = scc[:, 1, 1] = 0.3
+        for block, (i, j), key in ((sdd, (1, 1), "sdd22"), (scc, (1, 1), "scc22"), (sdd, (0, 1), "sdd12")):
+            at_f0, per_50mhz = form[key]
+            block[:, i, j] = at_f0 + per_50mhz * (f - F0) / 50e6
     return mixed_to_se(sdd, scc)
 
 
@@ -94,6 +101,38 @@ def test_sp_figures_worst_of_three_forms(tmp_path, post_runner, forms):
         assert fig[f"gt_db_{name[id(form)]}"] == pytest.approx(gain, abs=1e-6)
         assert fig[f"mu_dm_{name[id(form)]}"] == pytest.approx(mu_dm, abs=1e-8)
     assert all(re.fullmatch(r"[A-Za-z0-9_]+ = \S+", line) for line in out.splitlines())
+
+
+@pytest.mark.parametrize("forms", list(itertools.permutations((FORM_A, FORM_B, FORM_C))),
+                         ids=lambda forms: "".join("ABC"[(FORM_A, FORM_B, FORM_C).index(f)] for f in forms))
+def test_output_return_loss_and_isolation_worst_of_three_forms(tmp_path, post_runner, forms):
+    code, fig, _, err = post_runner("sp", write_run(tmp_path, forms))
+    assert code == 0, err
+    # Sdd22, 2.30 to 2.60 GHz: worst B at 2.30 GHz, |S| 0.37 (8.636 dB); at 2.45 GHz worst C, 0.3 (10.458 dB)
+    assert fig["rl_out_dm_db"] == pytest.approx(-20 * np.log10(0.37), abs=1e-6)
+    assert fig["rl_out_dm_db"] == pytest.approx(8.636, abs=1e-3)
+    assert fig["rl_out_dm_f0_db"] == pytest.approx(-20 * np.log10(0.3), abs=1e-6)
+    # Scc22: worst in the band C at 2.60 GHz, 0.6 (4.437 dB); at 2.45 GHz A, 0.5 (6.021 dB)
+    assert fig["rl_out_cm_db"] == pytest.approx(-20 * np.log10(0.6), abs=1e-6)
+    assert fig["rl_out_cm_f0_db"] == pytest.approx(-20 * np.log10(0.5), abs=1e-6)
+    assert fig["rl_out_cm_f0_db"] == pytest.approx(6.021, abs=1e-3)
+    # |Sdd12|: B reaches 0.02 at 2.60 GHz (-33.979 dB); C 0.015, A 0.01 throughout
+    assert fig["s12dd_max_db"] == pytest.approx(20 * np.log10(0.02), abs=1e-6)
+    assert fig["s12dd_max_db"] == pytest.approx(-33.979, abs=1e-3)
+    name = {id(form): fn for form, fn in zip(forms, FORM_NAMES)}
+    for form, rl_dm, rl_cm_f0, s12 in ((FORM_A, 0.35, 0.5, 0.01), (FORM_B, 0.37, 0.4, 0.02),
+                                       (FORM_C, 0.3, 0.3, 0.015)):
+        assert fig[f"rl_out_dm_db_{name[id(form)]}"] == pytest.approx(-20 * np.log10(rl_dm), abs=1e-6)
+        assert fig[f"rl_out_cm_f0_db_{name[id(form)]}"] == pytest.approx(-20 * np.log10(rl_cm_f0), abs=1e-6)
+        assert fig[f"s12dd_max_db_{name[id(form)]}"] == pytest.approx(20 * np.log10(s12), abs=1e-6)
+
+
+def test_output_return_loss_reads_the_output_not_the_input(tmp_path, post_runner):
+    """With Sdd11 and Sdd22 (and Scc11 and Scc22) unequal, a swapped port would print the input's figure."""
+    code, fig, _, err = post_runner("sp", write_run(tmp_path))
+    assert code == 0, err
+    assert fig["rl_out_dm_db"] != pytest.approx(fig["rl_in_db"], abs=0.1)
+    assert fig["s12dd_max_db"] < -30      # the forward gain (Sdd21) would read above 10 dB
 
 
 def test_mu_just_below_one_prints_below_one(tmp_path, post_runner):
