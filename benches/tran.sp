@@ -7,8 +7,9 @@ tran: the whole driver powered up from zero, kicked off-balance, then amplifying
 * reaches inp through its 50 ohm source resistor (V1). The tone starts at 350 ns and runs to 550 ns.
 * The deck writes, for its post step (python3 -m rebanto.post tran): the source EMF and the output, differential;
 * the common-mode output; the kick's EMF; the output stage's current through its two drain chokes (their
-* inductors' own branch currents, so nothing is added to the driver); and the schedule of its windows, at the end
-* of the control block, which must match the sources above.
+* inductors' own branch currents, so nothing is added to the driver); the iref pin's voltage and the bench supply's
+* (the reference's compliance at idle); and the schedule of its windows, at the end of the control block, which
+* must match the sources above.
 .include ../cells/rebanto.spice
 .include fixture.sp
 .param f0=2.45g
@@ -24,7 +25,7 @@ Rsn en inn 50
 Rlp outp 0 50
 Rln outn 0 50
 Xdut inp inn outp outn vdd vss iref rebanto
-.save v(ep) v(en) v(kp) v(outp) v(outn) l.xdut.xn.xlcp.l1#branch l.xdut.xn.xlcn.l1#branch
+.save v(ep) v(en) v(kp) v(outp) v(outn) l.xdut.xn.xlcp.l1#branch l.xdut.xn.xlcn.l1#branch v(iref) v(vsup)
 * reltol 1e-4, as in comp (where ngspice's default 1e-3 let the compression scatter with the time step); here it
 * takes 5 % more time points. The largest step stays 10 ps: the gain reads 0.05 to 0.07 dB below its value at 2.5 ps
 * (Convergence of the transient benches, make convergence), against a margin of 1.8 dB on its rows.
@@ -42,7 +43,10 @@ let vc = (v(outp) + v(outn)) / 2
 let vk = v(kp) - v(ep)
 * the output stage's current: both drain chokes, from vdd_d into the drains
 let iout = -(l.xdut.xn.xlcp.l1#branch + l.xdut.xn.xlcn.l1#branch)
-wrdata tran.txt vs vo vc vk iout
+* the iref pin, fed by the fixture's 100 uA mirror output from vsup, and the bench supply
+let viref = v(iref)
+let vsup = v(vsup)
+wrdata tran.txt vs vo vc vk iout viref vsup
 * schedule, in a plot of its own: f0, tone-off window start and end, window 1 start and end, window 2 start and
 * end (s); the kick's start, its whole length with edges (s) and its EMF (V), as in Vkick; the kick's early and
 * late windows, start and end (s); the quiet window's start (s; it ends with the tone-off window); the supply

@@ -37,8 +37,8 @@ COMP_SCHEDULE = ["f0_hz", "t_step_s", "n_steps", "t_settle_s", "p_ref_w"]
 IQ_NAMES = ["temp_c", "iq_a", "iref_a", "pdc_w"]
 IQ_SPAN_C = (-40.0, 85.0)                 # the temperature range of the iq_tracking row
 # source EMF and output, both differential; common-mode output; kick EMF; the output stage's current (its two drain
-# chokes)
-TRAN_NAMES = ["vs", "vo", "vc", "vk", "iout"]
+# chokes); the iref pin's voltage and the bench supply's
+TRAN_NAMES = ["vs", "vo", "vc", "vk", "iout", "viref", "vsup"]
 TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
                  "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
                  "t_quiet_start", "t_ramp"]
@@ -283,6 +283,18 @@ def bench_iq(run_dir):
 # ---------------------------------------------------------------------------------------------------------------
 # tran
 
+TRAN_HARMONICS = ("hd2_dm_dbc", "hd3_dm_dbc", "hd2_cm_dbc", "tone_pav_dbm", "tone_pout_dbm")
+
+
+def iref_idle_figures(t, viref, vsup, window):
+    """The iref pin's compliance at idle: its mean voltage over the window (the quiet window: powered up, no tone,
+    the kick rung down), viref_idle_v, and the bench supply's margin above it, iref_headroom_v (the voltage left
+    across a reference source fed from that supply)."""
+    v_pin = tone.window_mean(t, viref, *window, "tran idle window viref")
+    v_sup = tone.window_mean(t, vsup, *window, "tran idle window vsup")
+    return [("viref_idle_v", v_pin), ("iref_headroom_v", v_sup - v_pin)]
+
+
 def bench_tran(run_dir):
     s = read_schedule(_path(run_dir, "tran_sched.txt"), TRAN_SCHEDULE)
     if not s["f0_hz"] > 0:
@@ -295,8 +307,9 @@ def bench_tran(run_dir):
         t, v["vs"], v["vo"], v["vc"], v["vk"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]),
         (s["t_w1_start"], s["t_w1_end"]), (s["t_w2_start"], s["t_w2_end"]), kick)
     keys = ("residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
-            "settle_ns")
+            "settle_ns") + TRAN_HARMONICS
     checks = [(key, fig[key]) for key in keys if key in fig]
+    checks += iref_idle_figures(t, v["viref"], v["vsup"], (s["t_quiet_start"], s["t_off_end"]))
     try:
         checks.append(("t_powerup_ns", 1e9 * tone.powerup_time(t, v["iout"], s["t_ramp"],
                                                                (s["t_off_start"], s["t_off_end"]), kick)))

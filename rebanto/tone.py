@@ -356,9 +356,9 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
     EMF. t_off, w1, w2: (start, end) of the tone-off window and the two measuring windows; kick: the kick and its
     windows (Kick), all inside the tone-off window. The quiet window runs from kick.quiet_start to the tone-off
     window's end, after the ring-down, and both modes are judged there. Returns (figures, failures): figures holds
-    gain_db, residual_dbc, drift_db, quiet_dbc, quiet_cm_dbc, kick_decay_dm_db, kick_decay_cm_db and settle_ns (a
-    figure is absent when it cannot be measured and another check has failed already); failures is a list of
-    reasons, empty when the gain figure may be printed.
+    gain_db, the harmonics of window 2 (harmonic_figures), residual_dbc, drift_db, quiet_dbc, quiet_cm_dbc,
+    kick_decay_dm_db, kick_decay_cm_db and settle_ns (a figure is absent when it cannot be measured and another
+    check has failed already); failures is a list of reasons, empty when the gain figure may be printed.
     """
     t = np.asarray(t, dtype=float)
     vs = np.asarray(vs, dtype=float)
@@ -388,6 +388,7 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
         raise MeasurementError("tran: no fundamental at vo or vs in a measuring window")
 
     fig = {"gain_db": float(10.0 * np.log10(output_power_w(o2.amplitude) / available_power_w(s2.amplitude)))}
+    fig.update(harmonic_figures(s2, o2, fit_tone(t, vc, f0, o2.t0, o2.t1, "tran window 2 vc")))
     # residual: rms of vo minus its whole fit (DC and harmonics 1..5), against the fundamental's rms
     residuals = [ratio_db(o.residual_rms, o.amplitude / np.sqrt(2.0)) for o in (o1, o2)]
     fig["residual_dbc"] = max(residuals)
@@ -419,6 +420,26 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
             raise
         failures.append(str(err))
     return fig, failures
+
+
+def harmonic_figures(source, out_dm, out_cm):
+    """The output's harmonics at the drive of one fit window, from the fits of the source EMF (source), the
+    differential output (out_dm) and the common-mode output (out_cm) over that window.
+
+    hd2_dm_dbc, hd3_dm_dbc: the differential output's second and third harmonic against its fundamental,
+    20 log10(|Vo_h| / |Vo_1|). hd2_cm_dbc: the common-mode output's second harmonic as a power against the
+    differential fundamental's: the common mode drives both 50 ohm halves of the load, 2 |Vc_2|^2 / (2 * 50), the
+    fundamental |Vo_1|^2 / (2 * 100), so the ratio is 20 log10(2 |Vc_2| / |Vo_1|). tone_pav_dbm and tone_pout_dbm
+    are the drive (available power) and the output power of the fundamental at which they are read.
+    """
+    if len(out_dm.phasors) < 3 or len(out_cm.phasors) < 2:
+        raise MeasurementError("tran: the fits hold fewer harmonics than the third")
+    fund = out_dm.amplitude
+    return {"hd2_dm_dbc": ratio_db(float(abs(out_dm.phasors[1])), fund),
+            "hd3_dm_dbc": ratio_db(float(abs(out_dm.phasors[2])), fund),
+            "hd2_cm_dbc": ratio_db(2.0 * float(abs(out_cm.phasors[1])), fund),
+            "tone_pav_dbm": float(dbm(available_power_w(source.amplitude))),
+            "tone_pout_dbm": float(dbm(output_power_w(fund)))}
 
 
 def settle_time(t, vs, vo, f0, t_off, w1, w2, vs_amplitude, vo_final):

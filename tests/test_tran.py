@@ -9,7 +9,8 @@ rings (18 and 9), so a ring of envelope time constant tau reads exactly -20 log1
 41 ns with a -20 dBm available EMF; vo = 0.3 V DC plus 14 dB of transducer gain times an envelope
 1 - exp(-(t - 41 ns) / 2 ns); vc = 0.9 V DC; windows 60 to 80 ns and 80 to 100 ns. The supply ramp starts at 0; the
 output stage's current rises as 7.9 mA (1 - exp(-t / 1.5 ns)), within 1 % of its final value (the mean over 35 to
-40 ns) from 1.5 ns ln 100 = 6.908 ns.
+40 ns) from 1.5 ns ln 100 = 6.908 ns. The iref pin's voltage steps from 0 to 0.7 V at 10 ns and the supply from 0
+to 1.8 V at 5 ns; a test may add a dip to either.
 """
 
 import numpy as np
@@ -34,6 +35,11 @@ T_POWERUP = TAU_I * np.log(100)          # 6.908 ns: within 1 % from here
 SCHEDULE = SCHEDULE + [0.0]              # the supply ramp's start
 
 
+def split(columns):
+    """(scale, vectors) of a record, for write_wrdata."""
+    return columns[0], list(columns[1:])
+
+
 def ring(t, mode, tau):
     """The kick's ring of one mode; tau=None is a sustained ring."""
     amplitude, f = RINGS[mode]
@@ -43,7 +49,7 @@ def ring(t, mode, tau):
 
 
 def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-9, extra_cm=None, kick_a=KICK_A,
-           extra_i=None, t_ramp=0.0):
+           extra_i=None, t_ramp=0.0, viref=0.7, vsupply=1.8, extra_viref=None):
     t = np.arange(int(round(100e-9 * F0 * 40)) + 1) / (F0 * 40)
     on = t >= t_on
     vs = np.where(on, A_S * np.sin(2 * np.pi * F0 * (t - t_on)), 0.0)
@@ -60,12 +66,15 @@ def record(extra=None, tau=TAU, drift_db=0.0, t_on=T_ON, tau_dm=1e-9, tau_cm=1e-
     iout = np.where(t >= t_ramp, I_FINAL * (1 - np.exp(-(t - t_ramp) / TAU_I)), 0.0)
     if extra_i is not None:
         iout = iout + extra_i(t)
-    return t, vs, vo, vc, vk, iout
+    v_pin = np.where(t >= 10e-9, viref, 0.0)
+    if extra_viref is not None:
+        v_pin = v_pin + extra_viref(t)
+    v_sup = np.where(t >= 5e-9, vsupply, 0.0)
+    return t, vs, vo, vc, vk, iout, v_pin, v_sup
 
 
 def write_run(run_dir, schedule=SCHEDULE, **kwargs):
-    t, vs, vo, vc, vk, iout = record(**kwargs)
-    write_wrdata(run_dir / "tran.txt", t, [vs, vo, vc, vk, iout])
+    write_wrdata(run_dir / "tran.txt", *split(record(**kwargs)))
     write_schedule(run_dir / "tran_sched.txt", schedule)
     return run_dir
 
@@ -86,7 +95,12 @@ def test_clean_tone_passes_with_its_gain(tmp_path, post_runner):
     assert out.splitlines()[0].startswith("gain_db = ")
     assert [line.split(" = ")[0] for line in out.splitlines()] == [
         "gain_db", "residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
-        "settle_ns", "t_powerup_ns"]
+        "settle_ns", "hd2_dm_dbc", "hd3_dm_dbc", "hd2_cm_dbc", "tone_pav_dbm", "tone_pout_dbm", "viref_idle_v",
+        "iref_headroom_v", "t_powerup_ns"]
+    # a pure tone: no harmonic above the fit's floor; the drive is the record's -20 dBm, out 14 dB above it
+    assert max(fig["hd2_dm_dbc"], fig["hd3_dm_dbc"], fig["hd2_cm_dbc"]) < -80
+    assert fig["tone_pav_dbm"] == pytest.approx(-20.0, abs=1e-3)
+    assert fig["tone_pout_dbm"] == pytest.approx(-6.0, abs=0.01)
 
 
 def test_settling_time_scales_with_the_envelope(tmp_path, post_runner):
@@ -114,6 +128,71 @@ def test_harmonics_are_not_residual(tmp_path, post_runner):
     code, fig, _, err = post_runner("tran", write_run(tmp_path, extra=harmonics))
     assert code == 0, err
     assert fig["residual_dbc"] < -80
+    assert fig["hd2_dm_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert fig["hd3_dm_dbc"] == pytest.approx(20 * np.log10(0.03), abs=0.01)     # -30.46 dBc
+
+
+@pytest.mark.parametrize("h2, h3", [(0.1, 0.03), (0.02, 0.2)])
+def test_harmonic_levels_known_answer(tmp_path, post_runner, h2, h3):
+    """The second and third harmonic of the differential output, each in dBc of its fundamental, in both orders of
+    size; the common-mode output's second (0.05 of the differential fundamental's amplitude) in power: 2 x 0.05,
+    -20 dBc, where reading it as an amplitude ratio would give -26 dBc."""
+    def harmonics(t):
+        phase = 2 * np.pi * F0 * (t - T_ON)
+        return np.where(t >= T_ON, G_LIN * A_S * (h2 * np.cos(2 * phase + 0.4) - h3 * np.sin(3 * phase)), 0.0)
+
+    def second_cm(t):
+        return np.where(t >= T_ON, 0.05 * G_LIN * A_S * np.sin(2 * 2 * np.pi * F0 * (t - T_ON)), 0.0)
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra=harmonics, extra_cm=second_cm))
+    assert code == 0, err
+    assert fig["hd2_dm_dbc"] == pytest.approx(20 * np.log10(h2), abs=0.01)
+    assert fig["hd3_dm_dbc"] == pytest.approx(20 * np.log10(h3), abs=0.01)
+    assert fig["hd2_cm_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert fig["tone_pav_dbm"] == pytest.approx(-20.0, abs=1e-3)
+
+
+def test_harmonics_are_read_at_window_2(tmp_path, post_runner):
+    """A third harmonic present in window 1 alone (60 to 80 ns) is not the figure."""
+    def third(t):
+        return np.where((t >= 60e-9) & (t < 80e-9), 0.1 * G_LIN * A_S * np.sin(3 * 2 * np.pi * F0 * (t - T_ON)), 0.0)
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra=third))
+    assert fig["hd3_dm_dbc"] < -80
+
+
+@pytest.mark.parametrize("viref, vsupply", [(0.62, 1.62), (0.81, 1.98)])
+def test_iref_pin_voltage_and_headroom(tmp_path, post_runner, viref, vsupply):
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, viref=viref, vsupply=vsupply))
+    assert code == 0, err
+    assert fig["viref_idle_v"] == pytest.approx(viref, abs=1e-9)
+    assert fig["iref_headroom_v"] == pytest.approx(vsupply - viref, abs=1e-9)
+
+
+def test_iref_pin_voltage_is_the_quiet_window_mean(tmp_path, post_runner):
+    """The pin's voltage is averaged over the quiet window (33 to 40 ns) alone: a 0.1 V rise in its first half reads
+    as 0.05 V, and a 1 V excursion before it (at power-up, 10 to 20 ns) is not read."""
+    def steps(t):
+        return np.where((t >= 33e-9) & (t < 36.5e-9), 0.1, 0.0) + np.where((t >= 10e-9) & (t < 20e-9), 1.0, 0.0)
+    code, fig, _, err = post_runner("tran", write_run(tmp_path, extra_viref=steps))
+    assert code == 0, err
+    assert fig["viref_idle_v"] == pytest.approx(0.75, abs=2e-3)
+    assert fig["iref_headroom_v"] == pytest.approx(1.05, abs=2e-3)
+
+
+def test_record_without_the_iref_columns_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    t, vectors = split(record())
+    write_wrdata(tmp_path / "tran.txt", t, vectors[:5])
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 1 has 10 columns, expected 14" in err
+
+
+def test_garbled_iref_column_fails(tmp_path, post_runner):
+    write_run(tmp_path)
+    replace_cell(tmp_path / "tran.txt", 1200, 11, "0.7V")
+    code, _, out, err = post_runner("tran", tmp_path)
+    assert code == 1 and out == ""
+    assert "line 1201, column 12 (viref)" in err and "not a number" in err
 
 
 def test_drifting_tone_fails(tmp_path, post_runner):
@@ -270,11 +349,11 @@ def test_old_schedule_without_the_kick_fails(tmp_path, post_runner):
 
 def test_record_without_the_common_mode_column_fails(tmp_path, post_runner):
     write_run(tmp_path)
-    t, vs, vo, _, _, _ = record()
+    t, vs, vo, *_ = record()
     write_wrdata(tmp_path / "tran.txt", t, [vs, vo])
     code, _, out, err = post_runner("tran", tmp_path)
     assert code == 1 and out == ""
-    assert "line 1 has 4 columns, expected 10" in err
+    assert "line 1 has 4 columns, expected 14" in err
 
 
 def replace_cell(path, line_index, column_index, text):
@@ -352,8 +431,8 @@ def test_powerup_counts_from_the_ramp_start(tmp_path, post_runner):
 def test_record_starting_just_after_the_ramp_passes(tmp_path, post_runner):
     # ngspice writes its first point after 0 (at 20 fs); here the record starts one sample (10 ps) after the ramp
     write_run(tmp_path)
-    t, vs, vo, vc, vk, iout = record()
-    write_wrdata(tmp_path / "tran.txt", t[1:], [vs[1:], vo[1:], vc[1:], vk[1:], iout[1:]])
+    t, vectors = split(record())
+    write_wrdata(tmp_path / "tran.txt", t[1:], [v[1:] for v in vectors])
     code, fig, _, err = post_runner("tran", tmp_path)
     assert code == 0, err
     assert fig["t_powerup_ns"] == pytest.approx(T_POWERUP * 1e9, abs=2 * SAMPLE * 1e9)
@@ -405,11 +484,11 @@ def test_no_output_stage_current_fails(tmp_path, post_runner):
 
 def test_record_without_the_current_column_fails(tmp_path, post_runner):
     write_run(tmp_path)
-    t, vs, vo, vc, vk, _ = record()
-    write_wrdata(tmp_path / "tran.txt", t, [vs, vo, vc, vk])
+    t, vs, vo, vc, vk, _, viref, vsup = record()
+    write_wrdata(tmp_path / "tran.txt", t, [vs, vo, vc, vk, viref, vsup])
     code, _, out, err = post_runner("tran", tmp_path)
     assert code == 1 and out == ""
-    assert "line 1 has 8 columns, expected 10" in err
+    assert "line 1 has 12 columns, expected 14" in err
 
 
 def test_garbled_current_column_fails(tmp_path, post_runner):
