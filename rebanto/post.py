@@ -213,7 +213,7 @@ def comp_steps(run_dir):
 def comp_figures(steps):
     fig = tone.compression_figures(steps, COMP_POUT_DBM)
     order = ["gain_ss_db", "comp_db", "comp1_db", "p1db_dbm", "p1db_lower_bound_dbm", "pout_max_dbm", "pdc_mw",
-             "idd_ma", "vds_max_v", "vgd_max_v"]
+             "idd_ma", "vds_max_v", "vgd_max_v", "pav_max_dbm", "vds_max_sweep_v", "vgd_max_sweep_v"]
     return [(key, fig[key]) for key in order if key in fig]
 
 

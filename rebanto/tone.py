@@ -227,6 +227,16 @@ def peaks_up_to(steps, pout_target_dbm):
     return fig
 
 
+def sweep_peaks(steps):
+    """{"pav_max_dbm", "vds_max_sweep_v", "vgd_max_sweep_v"}: the largest available power of the sweep and the
+    output devices' largest drain-source and gate-drain voltages over every step, whatever its drive (the ratings
+    that the sweep's largest drive reaches)."""
+    steps = _sorted_steps(steps)
+    return {"pav_max_dbm": float(dbm(steps[-1].pav_w)),
+            "vds_max_sweep_v": float(max(s.vds_max for s in steps)),
+            "vgd_max_sweep_v": float(max(s.vgd_max for s in steps))}
+
+
 def compression_figures(steps, pout_target_dbm=3.0):
     """Figures of the compression sweep at pout_target_dbm output.
 
@@ -251,6 +261,7 @@ def compression_figures(steps, pout_target_dbm=3.0):
     fig["idd_ma"] = 1e3 * max(s.idd_a for s in steps[:j + 1])
     peaks = peaks_up_to(steps, pout_target_dbm)
     fig["vds_max_v"], fig["vgd_max_v"] = peaks["vds_max_v"], peaks["vgd_max_v"]
+    fig.update(sweep_peaks(steps))
 
     # 1 dB compression point: the first step whose gain is 1 dB below the small-signal gain, and the one before
     below = np.nonzero(gain <= gain[0] - 1.0)[0]

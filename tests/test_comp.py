@@ -63,6 +63,22 @@ def test_ideal_linear_amplifier(tmp_path, post_runner):
     assert vo_at_3 == pytest.approx(0.64339, abs=1e-5)
     assert fig["vds_max_v"] == pytest.approx(VSUP + 1.0 * vo_at_3, abs=1e-5)
     assert fig["vgd_max_v"] == pytest.approx(1.2 + 0.8 * vo_at_3, abs=1e-5)
+    # over the whole sweep: the largest drive (8 dBm out, 14 dB below it available) and its peaks
+    assert fig["pav_max_dbm"] == pytest.approx(-6.0, abs=1e-3)
+    assert fig["vds_max_sweep_v"] == pytest.approx(VSUP + 1.0 * pout_to_vo(8), abs=1e-5)
+    assert fig["vgd_max_sweep_v"] == pytest.approx(1.2 + 0.8 * pout_to_vo(8), abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_peaks_at_the_largest_drive_in_either_schedule_order(tmp_path, post_runner, order):
+    """The sweep's largest drive and its peaks, with the steps run in either order: the 4 dBm step's drive
+    (-10 dBm available) and peaks, not those of the last step in the schedule (-8 dBm out, or -20 dBm)."""
+    amps = [pout_to_vo(p) / G_LIN for p in (-20, -12, -4, 0, 4, -8)][::order]
+    code, fig, _, err = post_runner("comp", write_run(tmp_path, amps, vds=(0.5, 1.0), vgd=(0.8, 0.4)))
+    assert code == 0, err
+    assert fig["pav_max_dbm"] == pytest.approx(4.0 - 14.0, abs=1e-3)
+    assert fig["vds_max_sweep_v"] == pytest.approx(VSUP + 1.0 * pout_to_vo(4), abs=1e-5)
+    assert fig["vgd_max_sweep_v"] == pytest.approx(1.2 + 0.8 * pout_to_vo(4), abs=1e-5)
 
 
 def tanh_fundamental(u):
