@@ -26,7 +26,7 @@ sp dec 100 10meg 20g
 wrdata sp_shunt_log.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp lin 61 2.3g 2.6g
 wrdata sp_shunt_lin.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-* series-loss inductors with their winding capacitance (D3)
+* shunt-loss inductors with their winding capacitance (D3)
 alterparam lform=2
 reset
 sp dec 100 10meg 20g
