@@ -10,6 +10,8 @@
 #   make datasheet   after a sign-off run of the three configurations (make signoff, or CI): doc/plots/*.png from
 #                    the run folders of signoff/rebanto.toml, and the rows of doc/datasheet.md (rebanto.datasheet)
 #   make oip3-transistors  the two-tone OIP3 of the transistors (outside CI) and of the model at tt, doc/oip3.md
+#   make touchstone  after a sign-off run (or, with TOUCHSTONE_FROM=sim, after `signoff sim` of the sp bench at the
+#                    four corners): doc/touchstone/rebanto_CORNER.s4p from the sp bench's run folders
 # signoff (a required tool, on PATH) decides: only its last line SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
@@ -19,7 +21,7 @@ BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
 .PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
-  oip3-transistors
+  oip3-transistors touchstone
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
@@ -56,13 +58,15 @@ plots:
 
 # The datasheet (after `make signoff` or a CI run): the plots doc/plots/*.png from the run folders of
 # `signoff run signoff/rebanto.toml` (extracted core, schematic input stage; model_vs_transistors from the model
-# bench), then the rows of doc/datasheet.md from spec/values.csv of all three configurations (python3 -m
-# rebanto.datasheet; it fails on a row with no value that signoff/pending does not list). A missing run folder
-# fails the target and says which run to make.
+# bench), the Touchstone files doc/touchstone/*.s4p from its sp runs (rebanto.touchstone), then the rows of
+# doc/datasheet.md from spec/values.csv of all three configurations (python3 -m rebanto.datasheet; it fails on a row
+# with no value that signoff/pending does not list). A missing run folder fails the target and says which run to
+# make.
 SIGNOFF_BUILD := build/signoff
 RUN := $(SIGNOFF_BUILD)/rebanto/spec
 RUN_NOTE := (signoff run $(CONFIG); make datasheet)
-DATASHEET_RUNS := $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ff_cold $(RUN)/comp/ss_hot $(RUN)/comp/tt $(RUN)/iq/tt \
+DATASHEET_RUNS := $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ss_cold $(RUN)/sp/ff_cold $(RUN)/comp/ss_hot $(RUN)/comp/tt \
+  $(RUN)/iq/tt \
   $(RUN)/model/tt $(RUN)/model/ss_hot
 datasheet:
 	@for d in $(DATASHEET_RUNS); do [ -d $$d ] || { echo "error: $$d is missing: make the sign-off run first," \
@@ -80,7 +84,16 @@ datasheet:
 	$(PYTHON) -m rebanto.plots model_vs_transistors doc/plots/model_vs_transistors.png \
 	  "Model (dashed) against transistors, extracted core (solid), model bench at tt and ss_hot $(RUN_NOTE)" \
 	  $(RUN)/model/tt $(RUN)/model/ss_hot
+	@$(MAKE) --no-print-directory touchstone TOUCHSTONE_FROM=run
 	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)
+
+# Touchstone files of the whole driver, one a corner (rebanto.touchstone): the four single-ended ports of the sp
+# bench's third inductor form, from the run folders of the last `signoff run $(CONFIG)` or, with
+# TOUCHSTONE_FROM=sim, of `signoff sim $(CONFIG) sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0`. Every corner's
+# folder is checked before any file is written; a missing or garbled one fails the target and writes nothing.
+TOUCHSTONE_FROM ?= run
+touchstone:
+	$(PYTHON) -m rebanto.touchstone --build $(SIGNOFF_BUILD) --out doc/touchstone $(if $(filter sim,$(TOUCHSTONE_FROM)),--sim)
 
 # Crossings (outside CI): each block's shortest bench (sp, kt for input, output and stabilization; loop and iq for
 # the bias) once at every crossing corner of benches/crossings/crossings.toml, iq at both supply ends, the comp

@@ -36,3 +36,6 @@ Hand-written cases (typed here, not simulated):
   (rebanto.oip3report): `twotone/` with the first line of its deck (`run.sp`), an excerpt of ngspice's `run.log`
   and a `post.log` of round figures in the twotone post step's names; `model/` with a `run.log` whose deck printed
   `oip3_dbm` and `gain_db`. Written by hand; they are not simulator output.
+- `touchstone/`: an excerpt of the deck that signoff writes for the sp bench (`run.sp`: its conditions line and the
+  four RF ports), of the cells it simulated (`cells.spice`: the comment line heading each cell) and a `post.log` of
+  round figures, which tests/test_touchstone.py copies into run folders beside sweeps that it writes, and damages.
