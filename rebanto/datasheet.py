@@ -25,14 +25,20 @@ Other marked blocks, each written only where its markers stand, from the same ru
 - runs (datasheet): each configuration's verdict from its report.json, and whether the files it read have changed;
 - core (datasheet): figures that signoff records itself in a run's report.json (REPORT_BLOCKS: the core's area);
 - model (datasheet): the model's parameters and figures at each corner (model bench, signoff/rebanto.toml);
-- powerup, small_signal, device_stability, bias_loop, large_signal, idle (datasheet): figures that the tran, sp,
-  kt, loop, comp and iq benches print at each corner
+- powerup, small_signal, device_stability, bias_loop, large_signal, largest_drive, iref, output_match, harmonics,
+  idle (datasheet): figures that the tran, sp, kt, loop, comp and iq benches print at each corner
   (FIGURE_BLOCKS). A figure that a run did not print fails, unless the pending file lists the figure as
   BENCH.FIGURE (for example tran.t_powerup_ns); a figure listed there that the runs did print fails too, so that
   the line is removed;
 - headline (README.md, the project's front page): the rows of HEADLINE, cut from the table of rows. The README is
   the one in the folder above the datasheet's when that folder is named doc (it must then hold the markers), or
-  the file given with --readme.
+  the file given with --readme;
+- touchstone (datasheet): the Touchstone files of make touchstone in the folder touchstone beside the datasheet,
+  each with the run and conditions that its header states.
+
+With --only KEYS, only those blocks of printed figures (or touchstone) are rewritten (the table of rows, the other
+blocks and the README untouched); with --sim besides, from the folders of `signoff sim CONFIG BENCH --corner ... --samples 0` of
+that bench alone, and the block's first line names that command and says that it is not the sign-off run.
 """
 
 import argparse
@@ -163,7 +169,7 @@ def worst(row, values):
 
 
 # Decimals shown for each unit: what a reader needs, finer than any limit's margin is read to.
-ROUNDING = {"dB": 2, "dBm": 2, "": 3, "mW": 1, "mA": 2, "V": 2, "%": 1, "ns": 1, "deg": 1, "um^2": 0, "ohm": 1,
+ROUNDING = {"dB": 2, "dBc": 2, "dBm": 2, "": 3, "mW": 1, "mA": 2, "V": 2, "%": 1, "ns": 1, "deg": 1, "um^2": 0, "ohm": 1,
             "GHz": 2, "MHz": 1}
 
 
@@ -372,6 +378,26 @@ FIGURE_BLOCKS = {
         ("pdc_mw", "supply power at 3 dBm output (mW)", "mW"),
         ("vds_max_v", "largest drain-source voltage (V)", "V"),
         ("vgd_max_v", "largest gate-drain voltage (V)", "V"))),
+    "largest_drive": ("signoff/rebanto.toml", "comp", CORNERS, (
+        ("pav_max_dbm", "largest available input power of the sweep (dBm)", "dBm"),
+        ("pout_max_dbm", "largest output power of the sweep (dBm)", "dBm"),
+        ("vds_max_sweep_v", "largest drain-source voltage over the sweep (V)", "V"),
+        ("vgd_max_sweep_v", "largest gate-drain voltage over the sweep (V)", "V"))),
+    "iref": ("signoff/rebanto.toml", "tran", CORNERS, (
+        ("viref_idle_v", "iref pin voltage at idle, 100 uA (V, viref_idle_v)", "V"),
+        ("iref_headroom_v", "supply minus the pin voltage (V, iref_headroom_v)", "V"))),
+    "output_match": ("signoff/rebanto.toml", "sp", CORNERS, (
+        ("rl_out_dm_db", "least output return loss, differential, 2.30 to 2.60 GHz (dB)", "dB"),
+        ("rl_out_dm_f0_db", "at 2.45 GHz (dB)", "dB"),
+        ("rl_out_cm_db", "least output return loss, common mode, 2.30 to 2.60 GHz (dB)", "dB"),
+        ("rl_out_cm_f0_db", "at 2.45 GHz (dB)", "dB"),
+        ("s12dd_max_db", "largest \\|Sdd12\\|, 2.30 to 2.60 GHz (dB)", "dB"))),
+    "harmonics": ("signoff/rebanto.toml", "tran", CORNERS, (
+        ("tone_pav_dbm", "available input power (dBm)", "dBm"),
+        ("tone_pout_dbm", "output power (dBm)", "dBm"),
+        ("hd2_dm_dbc", "second harmonic, differential output (dBc)", "dBc"),
+        ("hd3_dm_dbc", "third harmonic, differential output (dBc)", "dBc"),
+        ("hd2_cm_dbc", "second harmonic, common-mode output (dBc)", "dBc"))),
     "idle": ("signoff/rebanto.toml", "iq", ("tt",), (
         ("pdc_idle_mw", "idle supply power, reference included (mW)", "mW"),
         ("iq_ma", "output-stage Iq at 27 C, both sides (mA)", "mA"),
@@ -386,29 +412,44 @@ def _figure_pending(bench, figure, keys):
     return any(fnmatch.fnmatchcase(f"{bench}.{figure}", key) for key in keys if "." in key and ":" not in key)
 
 
-def figure_block(key, build_dir, pending_keys, blocks=None):
-    """The text of one block of printed figures: a line naming the run and source, then one table line a corner."""
+def sim_command(config, bench, corners):
+    """The `signoff sim` command whose run folders a block reads with sim=True."""
+    return f"signoff sim {config} {bench} --corner {','.join(corners)} --samples 0"
+
+
+def run_folder(build_dir, name, bench, corner, sim=False):
+    """A bench's run folder at one corner: of the last `signoff run` of configuration NAME, or (sim) of the last
+    `signoff sim` of that bench alone (build/signoff/NAME.sim.BENCH)."""
+    return os.path.join(build_dir, f"{name}.sim.{bench}" if sim else name, "spec", bench, corner)
+
+
+def figure_block(key, build_dir, pending_keys, blocks=None, sim=False):
+    """The text of one block of printed figures: a line naming the run and source, then one table line a corner.
+    With sim=True the figures come from the folders of `signoff sim CONFIG BENCH` at the block's corners instead of
+    the sign-off run's, and the first line names that command."""
     config, bench, corners, columns = (blocks or FIGURE_BLOCKS)[key]
     name, _, extracted, schematic = load_config(config)
     source = (f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}" if extracted and schematic
               else "extracted" if extracted else "schematic")
+    command = sim_command(config, bench, corners) if sim else f"signoff run {config}"
     printed = {}
     for corner in corners:
-        run = os.path.join(build_dir, name, "spec", bench, corner)
+        run = run_folder(build_dir, name, bench, corner, sim)
         if not os.path.isdir(run):
-            raise MeasurementError(f"{run}: no run folder; make the sign-off run first: signoff run {config}")
+            raise MeasurementError(f"{run}: no run folder; make the run first: {command}")
         # a bench with a post step prints its figures there; its deck's own lines (a meas in a loop, as iq's)
         # stay out
         post = os.path.isfile(os.path.join(run, "post.log"))
         printed[corner] = read_figures(run, ("post.log",)) if post else read_figures(run)
     header = "| corner | " + " | ".join(col[1] for col in columns) + " |"
-    lines = [f"Run: `signoff run {config}`, bench {bench}; source: {source}.", "", header,
-             "|---" * (len(columns) + 1) + "|"]
+    run_words = (f"`{command}` (one bench's run, not the sign-off run; make datasheet replaces it with the sign-off "
+                 f"run's figures)") if sim else f"`{command}`, bench {bench}"
+    lines = [f"Run: {run_words}; source: {source}.", "", header, "|---" * (len(columns) + 1) + "|"]
     for corner in corners:
         cells = [corner]
         for col in columns:
             figure, unit = col[0], col[2]
-            run = os.path.join(build_dir, name, "spec", bench, corner)
+            run = run_folder(build_dir, name, bench, corner, sim)
             if figure in printed[corner]:
                 cells.append(reading(need(printed[corner], figure, run), unit).removesuffix(unit).rstrip())
             elif len(col) > 3 and col[3][0] in printed[corner]:
@@ -425,6 +466,47 @@ def figure_block(key, build_dir, pending_keys, blocks=None):
             raise MeasurementError(f"{bench}.{col[0]} is printed at every corner but still stands in the pending "
                                    f"list: remove its line")
     return "\n".join(lines) + "\n"
+
+
+# ---- the Touchstone files (make touchstone), described from their own headers
+
+TOUCHSTONE_BEGIN = ("<!-- BEGIN touchstone: generated by make datasheet (python3 -m rebanto.datasheet) from the files "
+                    "of doc/touchstone; do not edit -->")
+TOUCHSTONE_END = "<!-- END touchstone -->"
+
+
+def touchstone_block(folder, corners=CORNERS):
+    """One table line a corner's Touchstone file (folder/rebanto_CORNER.s4p, linked from the datasheet beside
+    that folder): the run and conditions that its header names, its points and span, its size; and a line with the
+    source and inductor form that the files state. A missing file, one that does not read as a four-port Touchstone
+    file, or a header without those statements fails."""
+    from . import touchstone
+    lines = ["| corner | file | run | conditions | points | size |", "|---|---|---|---|---|---|"]
+    stated = set()
+    for corner in corners:
+        path = os.path.join(folder, f"rebanto_{corner}.s4p")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: missing file; make the files first: make touchstone")
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+        f, _, comments = touchstone.read_touchstone(text, path)
+        head = " ".join(comments)
+        found = {key: re.search(pattern, head) for key, pattern in (
+            ("run", r"Run: (.+?) \(run folder"), ("conditions", r"Conditions of the run: (.+?)\. Source:"),
+            ("source", r"Source: (.+?)\. Inductors off"), ("form", r"Inductor form: (.+?);"),
+            ("corner", rf"corner {re.escape(corner)}\."))}
+        missing = [key for key, m in found.items() if m is None]
+        if missing:
+            raise MeasurementError(f"{path}: the header does not state its {', '.join(missing)}")
+        stated.add((found["source"].group(1), found["form"].group(1)))
+        name = os.path.basename(path)
+        lines.append(f"| {corner} | [{name}]({os.path.basename(folder)}/{name}) | `{found['run'].group(1)}` | "
+                     f"{found['conditions'].group(1)} | {len(f)}, {f[0] / 1e6:.1f} MHz to {f[-1] / 1e9:.2f} GHz | "
+                     f"{os.path.getsize(path) / 1e3:.0f} kB |")
+    if len(stated) != 1:
+        raise MeasurementError(f"{folder}: the files state different sources or inductor forms: {sorted(stated)}")
+    source, form = stated.pop()
+    return "\n".join([f"Source, as each file states: {source}. Inductor form: {form}.", ""] + lines) + "\n"
 
 
 # ---- the runs: each configuration's verdict, from the report.json of its last run
@@ -530,8 +612,15 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending", help="the pending list (signoff/pending)")
     parser.add_argument("--config", action="append", help="a configuration (default: the three in signoff/)")
     parser.add_argument("--readme", help="the file with the headline block (default: README.md above doc/)")
+    parser.add_argument("--only", help="only these blocks of printed figures (keys with commas between them), the "
+                                       "rest of the datasheet and the README untouched")
+    parser.add_argument("--sim", action="store_true",
+                        help="with --only: read the folders of `signoff sim CONFIG BENCH` (one bench, the block's "
+                             "corners) instead of the sign-off run's")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     configs = args.config or CONFIGS
+    if args.only is not None or args.sim:
+        return main_only(args)
     try:
         if not os.path.isfile(args.datasheet):
             raise MeasurementError(f"{args.datasheet}: missing file")
@@ -543,6 +632,8 @@ def main(argv=None):
         optional += [(*block_markers(key), lambda key=key: figure_block(key, args.build, pending_keys))
                      for key in FIGURE_BLOCKS]
         optional += [(*block_markers(key), lambda key=key: report_block(key, args.build)) for key in REPORT_BLOCKS]
+        optional += [(TOUCHSTONE_BEGIN, TOUCHSTONE_END, lambda: touchstone_block(
+            os.path.join(os.path.dirname(os.path.abspath(args.datasheet)), "touchstone")))]
         present = [block for block in optional if block[0] in text]
         for begin, end, _ in present:
             replace_block(text, "", args.datasheet, begin, end)
@@ -573,6 +664,41 @@ def main(argv=None):
     if unmeasured:
         print(f"error: {args.datasheet} written, but these rows have no value and are not in {args.pending}: "
               f"{', '.join(unmeasured)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main_only(args):
+    """--only KEYS [--sim]: rewrite those blocks of printed figures alone, each from its runs; the datasheet is
+    untouched when any of them fails."""
+    try:
+        if args.only is None:
+            raise MeasurementError("--sim needs --only: the table of rows comes from the sign-off runs alone")
+        keys = [key.strip() for key in args.only.split(",") if key.strip()]
+        unknown = [key for key in keys if key not in FIGURE_BLOCKS and key != "touchstone"]
+        if unknown or not keys:
+            raise MeasurementError(f"--only: {', '.join(unknown) or 'no key'} is no block of printed figures "
+                                   f"(known: {', '.join(FIGURE_BLOCKS)}) nor touchstone")
+        if not os.path.isfile(args.datasheet):
+            raise MeasurementError(f"{args.datasheet}: missing file")
+        with open(args.datasheet, encoding="utf-8") as handle:
+            text = handle.read()
+
+        def markers(key):
+            return (TOUCHSTONE_BEGIN, TOUCHSTONE_END) if key == "touchstone" else block_markers(key)
+
+        for key in keys:
+            replace_block(text, "", args.datasheet, *markers(key))
+        pending_keys = read_pending(args.pending)
+        folder = os.path.join(os.path.dirname(os.path.abspath(args.datasheet)), "touchstone")
+        for key in keys:
+            block = (touchstone_block(folder) if key == "touchstone"
+                     else figure_block(key, args.build, pending_keys, sim=args.sim))
+            text = replace_block(text, block, args.datasheet, *markers(key))
+        with open(args.datasheet, "w", encoding="utf-8") as handle:
+            handle.write(text)
+    except MeasurementError as err:
+        print(f"error: {err}", file=sys.stderr)
         return 1
     return 0
 

@@ -391,6 +391,7 @@ def test_project_datasheet_and_readme_hold_their_blocks():
     sheet = (ROOT / "doc" / "datasheet.md").read_text()
     for key in ("runs", *datasheet.FIGURE_BLOCKS, *datasheet.REPORT_BLOCKS):
         assert sheet.count(datasheet.block_markers(key)[0]) == 1, key
+    assert sheet.count(datasheet.TOUCHSTONE_BEGIN) == 1 and sheet.count(datasheet.TOUCHSTONE_END) == 1
     assert (ROOT / "README.md").read_text().count(datasheet.block_markers("headline")[0]) == 1
 
 
@@ -426,3 +427,126 @@ def test_read_figures_of_a_post_step_bench_from_its_post_log_alone(tmp_path):
     assert read_figures(str(run), ("post.log",)) == {"iq_ma": 7.5}
     with pytest.raises(MeasurementError, match="printed again"):
         read_figures(str(run))
+
+
+# ---- blocks read from the folders of `signoff sim` (--only, --sim)
+
+def _sim_runs(tmp_path):
+    """tt and ss_hot folders of `signoff sim CONFIG tran` (build/signoff/case.sim.tran/spec/tran/CORNER)."""
+    base = (CASE / "tran_tt" / "post.log").read_text()
+    for corner, text in (("tt", base + "p1db_dbm = 7.041\n"),
+                         ("ss_hot", base.replace("431.66", "388.21") + "p1db_dbm = 4.3\n")):
+        run = tmp_path / "build" / "case.sim.tran" / "spec" / "tran" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+    return str(tmp_path / "build")
+
+
+def test_figure_block_from_signoff_sim_names_that_command(tmp_path):
+    build_dir = _sim_runs(tmp_path)
+    lines = datasheet.figure_block("powerup", build_dir, [], BLOCKS, sim=True).splitlines()
+    assert lines[0].startswith(f"Run: `signoff sim {CONFIG} tran --corner tt,ss_hot --samples 0` (one bench's run, "
+                               f"not the sign-off run;")
+    assert lines[4:] == ["| tt | 431.7 | 9.4 | 7.04 |", "| ss_hot | 388.2 | 9.4 | 4.30 |"]
+    with pytest.raises(MeasurementError, match="make the run first: signoff run"):
+        datasheet.figure_block("powerup", build_dir, [], BLOCKS)          # no sign-off run there
+
+
+def test_main_only_rewrites_its_block_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "FIGURE_BLOCKS", BLOCKS)
+    begin, end = datasheet.block_markers("powerup")
+    text = SKELETON + f"{begin}\nold figures\n{end}\n"
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(text)
+    build_dir = _sim_runs(tmp_path)
+    args = [str(sheet), "--build", build_dir, "--pending", PENDING]
+    assert datasheet.main(args + ["--only", "powerup"]) == 1                 # no sign-off run: untouched
+    assert sheet.read_text() == text
+    assert datasheet.main(args + ["--only", "powerup", "--sim"]) == 0
+    new = sheet.read_text()
+    assert new.startswith(SKELETON)                                         # the rows' block untouched
+    assert "| ss_hot | 388.2 | 9.4 | 4.30 |" in new and "old figures" not in new
+
+
+@pytest.mark.parametrize("more, words", [(["--sim"], "--sim needs --only"), (["--only", "headline"], "no block"),
+                                         (["--only", ""], "no key")])
+def test_main_only_refuses_what_it_cannot_write(tmp_path, capsys, more, words):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(SKELETON)
+    assert datasheet.main([str(sheet), "--build", str(tmp_path), "--pending", PENDING, *more]) == 1
+    assert words in capsys.readouterr().err
+    assert sheet.read_text() == SKELETON
+
+
+# ---- the project's blocks of the views, on post logs in the benches' names
+
+VIEW_LOGS = {
+    "sp": "rl_out_dm_db = 3.7249\nrl_out_dm_f0_db = 4.4119\nrl_out_cm_db = 8.6102\nrl_out_cm_f0_db = 8.6751\n"
+          "s12dd_max_db = -73.207\n",
+    "tran": "hd2_dm_dbc = -108.55\nhd3_dm_dbc = -43.379\nhd2_cm_dbc = -19.223\ntone_pav_dbm = -20.0\n"
+            "tone_pout_dbm = -5.2198\nviref_idle_v = 0.85218\niref_headroom_v = 0.94782\n",
+    "comp": "pav_max_dbm = -2.0\npout_max_dbm = 11.31\nvds_max_sweep_v = 1.93\nvgd_max_sweep_v = 1.41\n",
+}
+
+
+@pytest.mark.parametrize("key, row", [
+    ("output_match", "| tt | 3.72 | 4.41 | 8.61 | 8.68 | -73.21 |"),
+    ("harmonics", "| tt | -20.00 | -5.22 | -108.55 | -43.38 | -19.22 |"),
+    ("iref", "| tt | 0.85 | 0.95 |"),
+    ("largest_drive", "| tt | -2.00 | 11.31 | 1.93 | 1.41 |"),
+])
+def test_view_blocks_of_the_project(tmp_path, key, row):
+    _, bench, corners, columns = datasheet.FIGURE_BLOCKS[key]
+    for corner in corners:
+        run = tmp_path / "rebanto" / "spec" / bench / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(VIEW_LOGS[bench])
+    lines = datasheet.figure_block(key, str(tmp_path), []).splitlines()
+    assert lines[4] == row and len(lines) == 4 + len(corners)
+    assert lines[2].count(" | ") == len(columns)          # a pipe in a header is escaped, so the columns stand
+
+
+def test_dbc_rounds_to_hundredths():
+    assert datasheet.reading(-43.379, "dBc") == "-43.38 dBc"
+
+
+# ---- the Touchstone files' block (touchstone_block)
+
+def _touchstone_files(tmp_path):
+    import test_touchstone
+    build_dir = test_touchstone.make_build(tmp_path)
+    out = tmp_path / "doc" / "touchstone"
+    assert test_touchstone.run_main(build_dir, out) == 0
+    return out
+
+
+def test_touchstone_block_describes_each_file(tmp_path):
+    lines = datasheet.touchstone_block(str(_touchstone_files(tmp_path))).splitlines()
+    assert lines[0] == ("Source, as each file states: rebanto_core extracted from its layout; rebanto_input "
+                        "schematic. Inductor form: shunt loss with the winding capacitance of each part's least "
+                        "self-resonance (form 2 of cells/ind_q10.spice).")
+    assert lines[4].startswith("| tt | [rebanto_tt.s4p](touchstone/rebanto_tt.s4p) | `signoff run "
+                               "signoff/rebanto.toml, bench sp, corner tt` | tt, 1.8 V, 27 C | 64, 10.0 MHz to "
+                               "19.95 GHz | ")
+    assert lines[5].split(" | ")[3] == "ss, 1.62 V, 85 C, res low, cap high"
+    assert len(lines) == 4 + 4
+
+
+@pytest.mark.parametrize("damage, words", [("missing", "missing file; make the files first: make touchstone"),
+                                           ("no_run", "does not state its run"),
+                                           ("other_corner", "does not state its corner"),
+                                           ("garbled", "is not a number")])
+def test_touchstone_block_refuses_missing_or_garbled_files(tmp_path, damage, words):
+    out = _touchstone_files(tmp_path)
+    path = out / "rebanto_ss_cold.s4p"
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "no_run":
+        path.write_text(text.replace("! Run: ", "! Ran: "))
+    elif damage == "other_corner":
+        path.write_text(text.replace("corner ss_cold.", "corner ss_hot.", 1))
+    else:
+        path.write_text(text.replace("# HZ S RI R 50\n10000000 ", "# HZ S RI R 50\n10 MHz "))
+    with pytest.raises(MeasurementError, match=words):
+        datasheet.touchstone_block(str(out))
