@@ -37,8 +37,8 @@ COMP_SCHEDULE = ["f0_hz", "t_step_s", "n_steps", "t_settle_s", "p_ref_w"]
 IQ_NAMES = ["temp_c", "iq_a", "iref_a", "pdc_w"]
 IQ_SPAN_C = (-40.0, 85.0)                 # the temperature range of the iq_tracking row
 # source EMF and output, both differential; common-mode output; kick EMF; the output stage's current (its two drain
-# chokes)
-TRAN_NAMES = ["vs", "vo", "vc", "vk", "iout"]
+# chokes); the iref pin's voltage and the bench supply's
+TRAN_NAMES = ["vs", "vo", "vc", "vk", "iout", "viref", "vsup"]
 TRAN_SCHEDULE = ["f0_hz", "t_off_start", "t_off_end", "t_w1_start", "t_w1_end", "t_w2_start", "t_w2_end",
                  "t_kick", "kick_width", "kick_amp_v", "t_early_start", "t_early_end", "t_late_start", "t_late_end",
                  "t_quiet_start", "t_ramp"]
@@ -82,7 +82,7 @@ def load_sp(run_dir, form):
 
 def sp_form_figures(run_dir, form):
     """The sp figures of one inductor form, as a dict."""
-    f_log, sdd_log, scc_log, f_lin, sdd_lin, _ = load_sp(run_dir, form)
+    f_log, sdd_log, scc_log, f_lin, sdd_lin, scc_lin = load_sp(run_dir, form)
     lin = f"sp_{form}_lin.txt"
     log = f"sp_{form}_log.txt"
     gt_lin = sparams.transducer_gain_db(sdd_lin[:, 1, 0])
@@ -93,6 +93,15 @@ def sp_form_figures(run_dir, form):
     }
     _, rl_band = sparams.in_band(f_lin, sparams.return_loss_db(sdd_lin[:, 0, 0]), *BAND, lin)
     fig["rl_in_db"] = float(np.min(rl_band))
+    # the output's return loss in each mode (Sdd22 against 100 ohm, Scc22 against 25 ohm) and the reverse
+    # transmission |Sdd12|, over the wide band and at 2.45 GHz
+    for mode, s22 in (("dm", sdd_lin[:, 1, 1]), ("cm", scc_lin[:, 1, 1])):
+        rl_out = sparams.return_loss_db(s22, floor=True)
+        _, rl_band = sparams.in_band(f_lin, rl_out, *BAND_WIDE, lin)
+        fig[f"rl_out_{mode}_db"] = float(np.min(rl_band))
+        fig[f"rl_out_{mode}_f0_db"] = sparams.value_at(f_lin, rl_out, F0, lin)
+    _, s12_band = sparams.in_band(f_lin, sparams.magnitude_db(sdd_lin[:, 0, 1]), *BAND_WIDE, lin)
+    fig["s12dd_max_db"] = float(np.max(s12_band))
     for mode, s in (("dm", sdd_log), ("cm", scc_log)):
         mu = stability.mu(s)
         fig[f"mu_{mode}"], fig[f"f_mu_{mode}"] = stability.least(f_log, mu, *STABILITY_SPAN, log)
@@ -109,10 +118,18 @@ def _worse(per_form, key, lower_is_worse=True):
     return per_form[form][key], form
 
 
+# figures for the datasheet's views, each the worst of the forms: output return loss in both modes, least over
+# 2.30 to 2.60 GHz and at 2.45 GHz (lower is worse); the largest |Sdd12| over 2.30 to 2.60 GHz, dB (higher is worse)
+SP_VIEW_FIGURES = (("rl_out_dm_db", True), ("rl_out_dm_f0_db", True), ("rl_out_cm_db", True),
+                   ("rl_out_cm_f0_db", True), ("s12dd_max_db", False))
+
+
 def bench_sp(run_dir):
     per_form = {form: sp_form_figures(run_dir, form) for form in FORMS}
     figures = []
     for key, lower_is_worse in (("gt_db", True), ("flat_db", False), ("flat_wide_db", False), ("rl_in_db", True)):
+        figures.append((key, _worse(per_form, key, lower_is_worse)[0]))
+    for key, lower_is_worse in SP_VIEW_FIGURES:
         figures.append((key, _worse(per_form, key, lower_is_worse)[0]))
     for key in ("mu_dm", "mu_cm", "mu_dm_rf", "mu_cm_rf", "rezin_cm_min_ohm"):
         value, form = _worse(per_form, key)
@@ -121,6 +138,8 @@ def bench_sp(run_dir):
     for form in FORMS:
         for key in ("gt_db", "flat_db", "flat_wide_db", "rl_in_db", "mu_dm", "mu_cm", "mu_dm_rf", "mu_cm_rf",
                     "rezin_cm_min_ohm"):
+            figures.append((f"{key}_{form}", per_form[form][key]))
+        for key, _ in SP_VIEW_FIGURES:
             figures.append((f"{key}_{form}", per_form[form][key]))
         for key in ("mu_dm", "mu_cm"):
             figures.append((f"f_{key}_ghz_{form}", per_form[form][f"f_{key}"] / 1e9))
@@ -194,7 +213,7 @@ def comp_steps(run_dir):
 def comp_figures(steps):
     fig = tone.compression_figures(steps, COMP_POUT_DBM)
     order = ["gain_ss_db", "comp_db", "comp1_db", "p1db_dbm", "p1db_lower_bound_dbm", "pout_max_dbm", "pdc_mw",
-             "idd_ma", "vds_max_v", "vgd_max_v"]
+             "idd_ma", "vds_max_v", "vgd_max_v", "pav_max_dbm", "vds_max_sweep_v", "vgd_max_sweep_v"]
     return [(key, fig[key]) for key in order if key in fig]
 
 
@@ -264,6 +283,18 @@ def bench_iq(run_dir):
 # ---------------------------------------------------------------------------------------------------------------
 # tran
 
+TRAN_HARMONICS = ("hd2_dm_dbc", "hd3_dm_dbc", "hd2_cm_dbc", "tone_pav_dbm", "tone_pout_dbm")
+
+
+def iref_idle_figures(t, viref, vsup, window):
+    """The iref pin's compliance at idle: its mean voltage over the window (the quiet window: powered up, no tone,
+    the kick rung down), viref_idle_v, and the bench supply's margin above it, iref_headroom_v (the voltage left
+    across a reference source fed from that supply)."""
+    v_pin = tone.window_mean(t, viref, *window, "tran idle window viref")
+    v_sup = tone.window_mean(t, vsup, *window, "tran idle window vsup")
+    return [("viref_idle_v", v_pin), ("iref_headroom_v", v_sup - v_pin)]
+
+
 def bench_tran(run_dir):
     s = read_schedule(_path(run_dir, "tran_sched.txt"), TRAN_SCHEDULE)
     if not s["f0_hz"] > 0:
@@ -276,8 +307,9 @@ def bench_tran(run_dir):
         t, v["vs"], v["vo"], v["vc"], v["vk"], s["f0_hz"], (s["t_off_start"], s["t_off_end"]),
         (s["t_w1_start"], s["t_w1_end"]), (s["t_w2_start"], s["t_w2_end"]), kick)
     keys = ("residual_dbc", "drift_db", "quiet_dbc", "quiet_cm_dbc", "kick_decay_dm_db", "kick_decay_cm_db",
-            "settle_ns")
+            "settle_ns") + TRAN_HARMONICS
     checks = [(key, fig[key]) for key in keys if key in fig]
+    checks += iref_idle_figures(t, v["viref"], v["vsup"], (s["t_quiet_start"], s["t_off_end"]))
     try:
         checks.append(("t_powerup_ns", 1e9 * tone.powerup_time(t, v["iout"], s["t_ramp"],
                                                                (s["t_off_start"], s["t_off_end"]), kick)))

@@ -227,6 +227,16 @@ def peaks_up_to(steps, pout_target_dbm):
     return fig
 
 
+def sweep_peaks(steps):
+    """{"pav_max_dbm", "vds_max_sweep_v", "vgd_max_sweep_v"}: the largest available power of the sweep and the
+    output devices' largest drain-source and gate-drain voltages over every step, whatever its drive (the ratings
+    that the sweep's largest drive reaches)."""
+    steps = _sorted_steps(steps)
+    return {"pav_max_dbm": float(dbm(steps[-1].pav_w)),
+            "vds_max_sweep_v": float(max(s.vds_max for s in steps)),
+            "vgd_max_sweep_v": float(max(s.vgd_max for s in steps))}
+
+
 def compression_figures(steps, pout_target_dbm=3.0):
     """Figures of the compression sweep at pout_target_dbm output.
 
@@ -251,6 +261,7 @@ def compression_figures(steps, pout_target_dbm=3.0):
     fig["idd_ma"] = 1e3 * max(s.idd_a for s in steps[:j + 1])
     peaks = peaks_up_to(steps, pout_target_dbm)
     fig["vds_max_v"], fig["vgd_max_v"] = peaks["vds_max_v"], peaks["vgd_max_v"]
+    fig.update(sweep_peaks(steps))
 
     # 1 dB compression point: the first step whose gain is 1 dB below the small-signal gain, and the one before
     below = np.nonzero(gain <= gain[0] - 1.0)[0]
@@ -356,9 +367,9 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
     EMF. t_off, w1, w2: (start, end) of the tone-off window and the two measuring windows; kick: the kick and its
     windows (Kick), all inside the tone-off window. The quiet window runs from kick.quiet_start to the tone-off
     window's end, after the ring-down, and both modes are judged there. Returns (figures, failures): figures holds
-    gain_db, residual_dbc, drift_db, quiet_dbc, quiet_cm_dbc, kick_decay_dm_db, kick_decay_cm_db and settle_ns (a
-    figure is absent when it cannot be measured and another check has failed already); failures is a list of
-    reasons, empty when the gain figure may be printed.
+    gain_db, the harmonics of window 2 (harmonic_figures), residual_dbc, drift_db, quiet_dbc, quiet_cm_dbc,
+    kick_decay_dm_db, kick_decay_cm_db and settle_ns (a figure is absent when it cannot be measured and another
+    check has failed already); failures is a list of reasons, empty when the gain figure may be printed.
     """
     t = np.asarray(t, dtype=float)
     vs = np.asarray(vs, dtype=float)
@@ -388,6 +399,7 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
         raise MeasurementError("tran: no fundamental at vo or vs in a measuring window")
 
     fig = {"gain_db": float(10.0 * np.log10(output_power_w(o2.amplitude) / available_power_w(s2.amplitude)))}
+    fig.update(harmonic_figures(s2, o2, fit_tone(t, vc, f0, o2.t0, o2.t1, "tran window 2 vc")))
     # residual: rms of vo minus its whole fit (DC and harmonics 1..5), against the fundamental's rms
     residuals = [ratio_db(o.residual_rms, o.amplitude / np.sqrt(2.0)) for o in (o1, o2)]
     fig["residual_dbc"] = max(residuals)
@@ -419,6 +431,26 @@ def function_figures(t, vs, vo, vc, vk, f0, t_off, w1, w2, kick):
             raise
         failures.append(str(err))
     return fig, failures
+
+
+def harmonic_figures(source, out_dm, out_cm):
+    """The output's harmonics at the drive of one fit window, from the fits of the source EMF (source), the
+    differential output (out_dm) and the common-mode output (out_cm) over that window.
+
+    hd2_dm_dbc, hd3_dm_dbc: the differential output's second and third harmonic against its fundamental,
+    20 log10(|Vo_h| / |Vo_1|). hd2_cm_dbc: the common-mode output's second harmonic as a power against the
+    differential fundamental's: the common mode drives both 50 ohm halves of the load, 2 |Vc_2|^2 / (2 * 50), the
+    fundamental |Vo_1|^2 / (2 * 100), so the ratio is 20 log10(2 |Vc_2| / |Vo_1|). tone_pav_dbm and tone_pout_dbm
+    are the drive (available power) and the output power of the fundamental at which they are read.
+    """
+    if len(out_dm.phasors) < 3 or len(out_cm.phasors) < 2:
+        raise MeasurementError("tran: the fits hold fewer harmonics than the third")
+    fund = out_dm.amplitude
+    return {"hd2_dm_dbc": ratio_db(float(abs(out_dm.phasors[1])), fund),
+            "hd3_dm_dbc": ratio_db(float(abs(out_dm.phasors[2])), fund),
+            "hd2_cm_dbc": ratio_db(2.0 * float(abs(out_cm.phasors[1])), fund),
+            "tone_pav_dbm": float(dbm(available_power_w(source.amplitude))),
+            "tone_pout_dbm": float(dbm(output_power_w(fund)))}
 
 
 def settle_time(t, vs, vo, f0, t_off, w1, w2, vs_amplitude, vo_final):
