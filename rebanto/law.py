@@ -19,7 +19,10 @@ G(A) M(s) with s at the window's centre.
    long step (its best value given M, in closed form).
 2. The fast gain comes from the short steps, each window's g divided by M(s) at its centre: log |G| and arg G as
    polynomials of A^2 (of degree FAST_DEGREE) fitted over the steps' windows; sampled on a uniform grid of A from 0
-   to the largest drive of the run (the law's valid range) into the model's table.
+   to the largest drive of the run (the law's valid range) into the model's table. The output amplitude A |G(A)|
+   must rise with A: d(A |G|)/dA = |G| (1 + 2 A^2 L'(A^2)), L = log |G|, so the fit of L is held to
+   1 + 2 A^2 L'(A^2) >= MONO_MARGIN on a fine grid of the range, a linear constraint on its coefficients (a
+   least-squares fit under it when the free fit breaks it, as a hard knee of compression can).
 
 The law's two-tone intermodulation (used by the tests and the bench) comes from envelope_response, the law run on a
 complex envelope sampled at a step dt: the same equations as the model's complex-envelope variant, without the band.
@@ -29,7 +32,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
 
 from . import MeasurementError
 from . import tone
@@ -37,7 +40,9 @@ from . import tone
 R_SOURCE = 100.0            # ohm, differential source: P = A^2 / (8 R)
 WINDOW_CYCLES = 5           # cycles of the carrier in a gain window (2.04 ns at 2.45 GHz)
 SKIP_S = 4.0e-9             # the first 4 ns of each step (the band, the ring of the last step and the fast bias) are left out
-FAST_DEGREE = 4             # log|G| and arg G: polynomials of degree 4 in A^2
+FAST_DEGREE = 6             # log|G| and arg G: polynomials of degree 6 in A^2 (degree 4 left 0.07 dB at small signal at ff_cold)
+MONO_MARGIN = 0.02          # the least slope of A |G(A)| allowed to the fit, relative to |G(A)|
+MONO_GRID = 257             # points of the range at which that slope is held
 TABLE_POINTS = 33           # the model's table of G: 33 points from 0 to the largest drive
 TAU_BOUNDS_S = (0.2e-9, 2e-6)
 DB = 20.0 / math.log(10.0)  # dB per neper
@@ -218,6 +223,25 @@ class Fast:
         return a, np.abs(g), np.angle(g) - np.angle(g[0])
 
 
+def _monotone_lstsq(basis, y, scale, a_max, what):
+    """Coefficients c (of the scaled basis) of the least-squares fit of log |G| with the output amplitude's slope
+    held: 1 + 2 A^2 L'(A^2) >= MONO_MARGIN at MONO_GRID points from 0 to a_max."""
+    c, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    grid = np.linspace(0.0, a_max, MONO_GRID)
+    # 2 A^2 L'(A^2) = sum_i 2 i c_i A^(2i), linear in c
+    slope = np.stack([2.0 * i * grid ** (2 * i) for i in range(basis.shape[1])], axis=1) / scale
+    if np.min(1.0 + slope @ c) >= MONO_MARGIN:
+        return c
+    res = minimize(lambda x: float(np.sum((basis @ x - y) ** 2)), c,
+                   jac=lambda x: 2.0 * basis.T @ (basis @ x - y),
+                   constraints=[{"type": "ineq", "fun": lambda x: 1.0 + slope @ x - MONO_MARGIN,
+                                 "jac": lambda x: slope}],
+                   method="SLSQP", options={"maxiter": 1000, "ftol": 1e-15})
+    if not res.success or np.min(1.0 + slope @ res.x) < MONO_MARGIN - 1e-6:
+        raise MeasurementError(f"{what}: no fit of the fast gain with a rising output amplitude ({res.message})")
+    return res.x
+
+
 def fit_fast(win, steps, slow, what="model sweep"):
     """Fast from the short steps' windows, each divided by M(s) at its centre."""
     short = [k for k, st in enumerate(steps) if not st.long]
@@ -229,7 +253,7 @@ def fit_fast(win, steps, slow, what="model sweep"):
     lg = _log_g(corr)
     basis = np.stack([a ** (2 * i) for i in range(FAST_DEGREE + 1)], axis=1)
     scale = np.max(np.abs(basis), axis=0)
-    cm, *_ = np.linalg.lstsq(basis / scale, lg.real, rcond=None)
+    cm = _monotone_lstsq(basis / scale, lg.real, scale, float(np.max(a)), what)
     cp, *_ = np.linalg.lstsq(basis / scale, lg.imag, rcond=None)
     fast = Fast(mag_coef=cm / scale, ph_coef=cp / scale, a_max_v=float(np.max(win.a)), err_db=0.0, err_rad=0.0,
                 small_err_db=0.0)

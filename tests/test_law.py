@@ -139,6 +139,39 @@ def test_fast_table_is_a_monotone_describing_function(fitted):
     assert ph[0] == 0.0
 
 
+class HardKnee(KnownLaw):
+    """A hard knee of compression (a Rapp limiter of order 8, the output amplitude saturating at 1.45 V), where a
+    free polynomial of log |G| in A^2 lets the output amplitude fall past the knee."""
+    o_sat, order = 1.45, 8.0
+
+    def g(self, a):
+        a = np.asarray(a, dtype=float)
+        mag = self.g0 / (1.0 + (self.g0 * a / self.o_sat) ** (2 * self.order)) ** (1.0 / (2 * self.order))
+        return mag * np.exp(1j * self.p1 * a ** 2)
+
+
+def test_hard_knee_gives_a_monotone_table_where_the_free_fit_does_not():
+    known = HardKnee()
+    t, vs, vo, sched = synthetic_run(known)
+    steps = modelbench.sweep_steps(t, vs, sched)
+    win = law.window_gains(t, vs, vo, F0, steps)
+    slow = law.fit_slow(win, steps)
+    short = [k for k, st in enumerate(steps) if not st.long]
+    pick = np.isin(win.step, short)
+    a = win.a[pick]
+    y = np.log(np.abs(win.g[pick] / slow.m(law.slow_state(steps, slow.tau_s, win.t[pick]))))
+    basis = np.stack([a ** (2 * i) for i in range(law.FAST_DEGREE + 1)], axis=1)
+    free, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    grid = np.linspace(0.0, np.max(a), law.MONO_GRID)
+    free_out = grid * np.exp(np.stack([grid ** (2 * i) for i in range(law.FAST_DEGREE + 1)], axis=1) @ free)
+    assert np.min(np.diff(free_out)) < 0          # the case needs the constraint
+    fast = law.fit_fast(win, steps, slow)
+    a_tab, mag, _ = fast.table()
+    assert np.all(np.diff(a_tab * mag) > 0)
+    assert abs(fast.small_err_db) < 0.05
+    assert abs(fast.g(0.05)) == pytest.approx(abs(known.g(0.05)), rel=0.01)
+
+
 def test_slow_state_follows_the_schedule_exactly():
     steps = [law.Step(0.0, 10e-9, 1e-3, True), law.Step(10e-9, 30e-9, 0.0, True)]
     tau = 5e-9
