@@ -71,7 +71,7 @@ RUN := $(SIGNOFF_BUILD)/rebanto/spec
 RUN_NOTE := (signoff run $(CONFIG); make datasheet)
 DATASHEET_RUNS := $(RUN)/sp/tt $(RUN)/sp/ss_hot $(RUN)/sp/ss_cold $(RUN)/sp/ff_cold $(RUN)/comp/ss_hot $(RUN)/comp/tt \
   $(RUN)/iq/tt \
-  $(RUN)/model/tt $(RUN)/model/ss_hot
+  $(RUN)/model/tt $(RUN)/model/ss_hot $(RUN)/model/ss_cold $(RUN)/model/ff_cold
 datasheet:
 	@for d in $(DATASHEET_RUNS); do [ -d $$d ] || { echo "error: $$d is missing: make the sign-off run first," \
 	  "signoff run $(CONFIG) (make signoff runs all three configurations)"; exit 1; }; done
@@ -87,7 +87,7 @@ datasheet:
 	  $(RUN)/iq/tt
 	$(PYTHON) -m rebanto.plots model_vs_transistors doc/plots/model_vs_transistors.png \
 	  "Model (dashed) against transistors, extracted core (solid), model bench at tt and ss_hot $(RUN_NOTE)" \
-	  $(RUN)/model/tt $(RUN)/model/ss_hot
+	  $(RUN)/model/tt $(RUN)/model/ss_hot $(RUN)/model/ss_cold $(RUN)/model/ff_cold
 	@$(MAKE) --no-print-directory touchstone TOUCHSTONE_FROM=run
 	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)
 
@@ -166,15 +166,15 @@ model-params:
 # model-speed: both variants built with MODEL_PARAMS and driven by the same two-tone envelope, one run each; prints
 # each one's simulated time per wall second and their ratio (python3 -m rebanto.modelspeed).
 # model-example: the include example, model/examples/rebanto_example.sv, built and run.
-# MODEL_PARAMS is the synthetic law of the tests until model/corners/ holds the corners' files.
-MODEL_PARAMS ?= tests/cases/model/synthetic.svh
+# MODEL_PARAMS is a corner's parameter file, the typical corner's unless given.
+MODEL_PARAMS ?= model/corners/rebanto_tt.svh
 MODEL_EXAMPLE_DIR ?= build/model-example
 model-speed:
 	$(PYTHON) -m rebanto.modelspeed $(MODEL_PARAMS) build/model-speed
 
 model-example:
 	@mkdir -p $(MODEL_EXAMPLE_DIR)
-	verilator --binary --timing -j 1 -Itests/cases/model --top-module rebanto_example --Mdir $(MODEL_EXAMPLE_DIR) \
+	verilator --binary --timing -j 1 -Imodel/corners --top-module rebanto_example --Mdir $(MODEL_EXAMPLE_DIR) \
 	  model/rebanto_model.sv model/rebanto_env.sv model/examples/rebanto_example.sv > $(MODEL_EXAMPLE_DIR)/build.log
 	$(MODEL_EXAMPLE_DIR)/Vrebanto_example
 

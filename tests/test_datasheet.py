@@ -1,13 +1,14 @@
 """The datasheet's table of rows: worst values in both orders, min and max rows, samples, sources, rows with no
 value against the pending list, and garbled or missing inputs refused (the datasheet then untouched)."""
 
+import math
 import pathlib
 import shutil
 
 import pytest
 
 from conftest import CASES
-from rebanto import MeasurementError, datasheet
+from rebanto import MeasurementError, datasheet, modelparams
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = CASES / "datasheet"
@@ -178,30 +179,38 @@ def test_project_configurations_read():
 
 # ---- the model's table (model_lines), from the model bench's run folders
 
-def _model_run(root, corner, params=None, figures=None):
+SYNTHETIC_SVH = ROOT / "tests" / "cases" / "model" / "synthetic.svh"
+
+
+def _model_run(root, corner, figures=None):
     run = root / "rebanto" / "spec" / "model" / corner
     run.mkdir(parents=True)
-    p = dict(a1=3.0, a3=-4.0, a5=2.0, umax=0.6, f0=2.457e9, q=4.4, tau=26e-12)
-    p.update(params or {})
-    (run / "model_params.txt").write_text("# the model's plusargs\n" + "".join(f"{k} = {v!r}\n" for k, v in p.items()))
-    f = dict(gain_err_db=0.04, oip3_dbm=17.15, gt_ac_db=15.90, gt_model_db=15.94)
+    (run / "model_params.svh").write_text(SYNTHETIC_SVH.read_text())
+    f = dict(gt_model_db=15.94, gt_ac_fit_form_db=15.90, gain_err_db=0.04, form_offset_db=0.12,
+             law_small_err_db=-0.002, tau_ns=17.1, slow_gain_top_db=0.316, s_max_dbm=-3.7, oip3_dbm=13.18,
+             params_drift=0.0)
     f.update(figures or {})
     (run / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in f.items()))
 
 
 def test_model_lines_one_row_a_corner(tmp_path):
     for corner in datasheet.MODEL_CORNERS:
-        _model_run(tmp_path, corner, figures={"oip3_dbm": {"tt": 17.15, "ss_hot": 14.16}.get(corner, 16.0)})
+        _model_run(tmp_path, corner, figures={"oip3_dbm": {"tt": 13.18, "ss_hot": 11.56}.get(corner, 16.0)})
     lines = datasheet.model_lines(str(tmp_path)).splitlines()
-    assert lines[0].startswith("| corner | a1 |") and lines[1].startswith("|---|")
+    assert lines[0].startswith("| corner | f0 (GHz) |") and lines[1].startswith("|---|")
+    assert len(lines[0].split("|")) == len(lines[1].split("|")) == len(lines[2].split("|"))
     lines = lines[2:]
     assert [ln.split("|")[1].strip() for ln in lines] == list(datasheet.MODEL_CORNERS)
+    p = modelparams.read_params(str(SYNTHETIC_SVH))
     tt = [c.strip() for c in lines[0].split("|")[1:-1]]
-    assert tt == ["tt", "3", "-4", "2", "0.6", "2.4570", "4.400", "26.0", "15.94", "15.90", "17.15"]
-    assert lines[1].rstrip("|").split("|")[-1].strip() == "14.16"
+    a_dbm = 10 * math.log10(p["A_MAX_V"] ** 2 / 800 / 1e-3)
+    assert tt == ["tt", f"{p['F0_HZ'] / 1e9:.4f}", f"{p['Q']:.3f}", f"{p['DELAY_S'] * 1e12:.1f}",
+                  f"{p['A_MAX_V']:.4f} / {a_dbm:.1f}", "17.10", "0.316", "-3.7", "15.94", "15.90", "0.040",
+                  "0.12", "-0.002", "13.18", "0"]
+    assert lines[1].rstrip("|").split("|")[-2].strip() == "11.56"
 
 
-@pytest.mark.parametrize("damage", ["missing_corner", "missing_param", "garbled_figure", "twice"])
+@pytest.mark.parametrize("damage", ["missing_corner", "missing_param", "garbled_figure", "twice", "missing_figure"])
 def test_model_lines_refuse_damaged_runs(tmp_path, damage):
     for corner in datasheet.MODEL_CORNERS:
         if damage == "missing_corner" and corner == "ss_cold":
@@ -209,12 +218,16 @@ def test_model_lines_refuse_damaged_runs(tmp_path, damage):
         _model_run(tmp_path, corner)
     run = tmp_path / "rebanto" / "spec" / "model" / "tt"
     if damage == "missing_param":
-        text = (run / "model_params.txt").read_text()
-        (run / "model_params.txt").write_text("".join(ln + "\n" for ln in text.splitlines() if not ln.startswith("umax")))
+        text = (run / "model_params.svh").read_text()
+        (run / "model_params.svh").write_text("".join(ln + "\n" for ln in text.splitlines()
+                                                      if not ln.startswith(".TAU_S")))
     elif damage == "garbled_figure":
-        (run / "command.log").write_text((run / "command.log").read_text().replace("17.15", "17.1.5"))
+        (run / "command.log").write_text((run / "command.log").read_text().replace("13.18", "13.1.8"))
     elif damage == "twice":
         (run / "command.log").write_text((run / "command.log").read_text() + "oip3_dbm = 3\n")
+    elif damage == "missing_figure":
+        (run / "command.log").write_text("".join(ln + "\n" for ln in (run / "command.log").read_text().splitlines()
+                                                 if not ln.startswith("tau_ns")))
     with pytest.raises(MeasurementError):
         datasheet.model_lines(str(tmp_path))
 

@@ -7,21 +7,22 @@ import subprocess
 import pytest
 
 import model_law
-from rebanto import MeasurementError, modelspeed
+from rebanto import MeasurementError, modelparams, modelspeed
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_include_example_builds_and_runs(tmp_path):
-    """make model-example: both variants included with the synthetic file; a 0.1 V tone at FC_HZ held 700 ns gives
-    |G(0.1)| |M(0.1^2 / 800)| 0.1 V across the load in each."""
+    """make model-example: both variants included with the typical corner's file; a 0.1 V tone at FC_HZ held 700 ns
+    gives |G(0.1)| |M(0.1^2 / 800)| 0.1 V across the load in each."""
     proc = subprocess.run(["make", "--no-print-directory", "model-example", f"MODEL_EXAMPLE_DIR={tmp_path}"], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, proc.stderr[-2000:]
     pb = re.search(r"^rebanto_model: peak vo = ([0-9.]+) V$", proc.stdout, re.M)
     env = re.search(r"^rebanto_env: \|i_out \+ j q_out\| = ([0-9.]+) V, valid = 1$", proc.stdout, re.M)
     assert pb and env, proc.stdout
-    expected = abs(model_law.steady_gain(model_law.law(), 0.1)) * 0.1
+    expected = abs(model_law.steady_gain(modelparams.read_params(ROOT / "model" / "corners" / "rebanto_tt.svh"),
+                                            0.1)) * 0.1
     assert float(pb.group(1)) == pytest.approx(expected, rel=1e-3)
     assert float(env.group(1)) == pytest.approx(expected, rel=1e-3)
 

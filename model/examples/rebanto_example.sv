@@ -3,10 +3,10 @@
 // envelope (0.1 + j0 V) on a 1 ns clock. After 700 ns each prints its output amplitude across the 100 ohm load.
 //
 // Build and run (make model-example does this):
-//   $ verilator --binary --timing -Itests/cases/model --top-module rebanto_example \
+//   $ verilator --binary --timing -Imodel/corners --top-module rebanto_example \
 //     model/rebanto_model.sv model/rebanto_env.sv model/examples/rebanto_example.sv && obj_dir/Vrebanto_example
-// The parameter file here is the synthetic law of the tests (tests/cases/model/synthetic.svh), until the corners'
-// files are in model/corners/; a corner's file is included the same way, e.g. `include "rebanto_tt.svh".
+// The parameter file is the typical corner's, model/corners/rebanto_tt.svh; another corner's file is included the
+// same way, e.g. `include "rebanto_ss_hot.svh".
 
 module rebanto_example;
   timeunit 1ps;
@@ -18,7 +18,7 @@ module rebanto_example;
   // ---- passband: source EMF in, voltage across the load out, volts
   real vs = 0.0, vo;
   rebanto_model #(
-`include "synthetic.svh"
+`include "rebanto_tt.svh"
   ) u_driver_pb (.vs(vs), .vo(vo));
 
   always #1 vs = 0.1 * $cos(2.0 * PI * FC_HZ * $realtime * 1.0e-12);    // a new sample every 1 ps
@@ -27,7 +27,7 @@ module rebanto_example;
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, valid;
   real  i_in = 0.0, q_in = 0.0, i_out, q_out;
   rebanto_env #(
-`include "synthetic.svh"
+`include "rebanto_tt.svh"
     , .PLUSARG_PREFIX("env_")              // its own overrides: +env_TAU_S=... leaves u_driver_pb alone
   ) u_driver_env (.clk(clk), .rst_n(rst_n), .en(en), .i_in(i_in), .q_in(q_in), .i_out(i_out), .q_out(q_out),
                   .valid(valid));
