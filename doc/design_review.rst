@@ -332,39 +332,59 @@ Runs named below:
        about 20 ns) that the sweep's 5 ns steps do not reach.
      - High: transmitter simulations see too little IM3, and the stretch row reads met on a figure the transistors
        miss.
-     - Not built yet: a model with a fast gain and a slow gain factor of the filtered input power, fitted from
-       long drive steps; an own row oip3_agreement (the model's two-tone OIP3 within 1 dB of the transistors' at
-       every corner); make oip3-transistors at every corner.
-     - None yet; make oip3-transistors compares the two at tt.
-     - doc/oip3.md (generated; tt, extracted core and model).
+     - Circuit: the slow term is the drain feed node vdd_d (scratch runs holding each bias node in turn); three
+       ways of lowering its impedance were tried at ss_hot and none kept (a wider feed raises the drain peak past
+       the oxide limit, a board capacitor slows the node to about 0.47 us), design notes 31; the stretch rows oip3
+       and oip3_transistors stand missed at ss_hot on signoff/pending with their best figures. Model: the law
+       y = M(s) G(|u|) u (rebanto.law), M a slow gain of the available power through a first-order low-pass, G
+       the fast complex gain, both fitted from one sweep per corner whose three long steps each hold more than
+       three time constants (design notes 32); the own row oip3_agreement (benches/oip3/oip3.toml) and make
+       oip3-transistors at every corner.
+     - tests/test_law.py (a synthetic law of known memory: the time constant within 5 %, two-tone IM3 within
+       0.3 dB, a memoryless fit that the test tells apart; a hard knee; garbled or missing sweep data fails);
+       make oip3-transistors at the four corners.
+     - doc/oip3.md (generated; transistors, extracted core, and model, every corner); the datasheet's model
+       table (tau_ns, OIP3 of the model).
    * - M2
      - The model's parameters exist only under build/; the datasheet printed f0 in GHz, and +f0=2.4571 passes the
        model's range check and gives -190 dB; the plusargs q, f0 and tau are global, so one simulation holds one
        corner and their names clash with other models.
      - High: a unit slip gives a silent zero output in a transmitter simulation.
-     - Not built yet: module parameters with their units in their names, committed per-corner parameter files
-       written by the model bench and compared in CI, prefixed plusargs that only override, physical range checks.
-     - None yet.
-     - None yet.
+     - Module parameters with their units in their names (F0_HZ, TAU_S, ...), checked at elaboration against
+       physical ranges with a message that names the unit; one generated parameter file per corner,
+       model/corners/rebanto_CORNER.svh, written by the model bench (make model-params) and compared in CI with
+       the fresh fit (own row model_params_drift, at most 1 in units of each entry's tolerance, rebanto.modelparams);
+       plusargs only override, under a per-instance prefix (rebanto\_ by default).
+     - tests/test_modelparams.py and tests/test_model.py (write, read, compare in both orders; an f0 in GHz
+       refused; a plusarg without the prefix ignored); the planted fault ind_shunt_loss_slip, caught by
+       model_params_drift in the CI run.
+     - Datasheet, table of rows (model_params_drift) and the model table.
    * - M3
      - Under Verilator the passband model simulates 0.9 to 1.9 us a wall second, about 17 minutes per millisecond
        of transmission; it has no enable or reset and is live from t = 0, while the driver takes some hundreds of
        ns to bias (datasheet, Power-up).
      - Medium: too slow for transmitter simulations, and no start state.
-     - Not built yet: a complex-envelope variant of the same law with enable and reset; warm-up and valid range
-       stated.
-     - None yet.
-     - None yet.
+     - A complex-envelope variant (model/rebanto_env.sv: real I and Q in and out, a 1 ns clock, reset, enable, a
+       500 ns warm-up before valid) of the same law and the same parameter files; make model-speed prints the
+       simulated time per wall second of each variant and their ratio, measured in one run (design notes 33).
+     - tests/test_model_env.py (the two variants on one envelope: gain within 0.05 dB, two-tone IM3 within
+       0.3 dB; reset, enable and valid); tests/test_model_example.py (the include example builds and runs with the
+       typical corner's file); make model-speed.
+     - Datasheet, The behavioural model (speed figures with their run).
    * - M4
      - At tt the fitted quintic is 0.089 dB low at -25 dBm and 0.094 dB high at -14.5 dBm, and a1 reads 0.124 dB
        low (0.22 dB at ff_cold); model_agreement passes because this cancels the offset between the inductor
        forms. A known cubic fitted below its compression and held past its fitted drive gives a 1 dB compression
        amplitude of 0.78 V instead of 1.08 V.
      - Medium: the model's small-signal terms and its law past the fitted range are misplaced.
-     - Not built yet: a tabulated law with a stated range and a warning past it, like compared with like, and the
-       form offset printed.
-     - None yet.
-     - None yet.
+     - The fast gain is a monotone table of the describing function from 0 to the sweep's largest drive (its
+       stated valid range), held past it at the last output amplitude with one warning; the model is compared
+       with the transistors in the inductor form it was fitted in (the winding form), and the offset between the
+       forms and the law's small-signal error are printed as figures of their own (form_offset_db,
+       law_small_err_db).
+     - tests/test_law.py (a known law beyond its fitted range holds its output amplitude); tests/test_model.py
+       (the warning past the range, once); the model bench at every corner in the CI run.
+     - Datasheet, the model table (form offset, small-signal error, the row model_agreement).
    * - E1
      - Figures were repeated across the documents, and the copies disagreed: the power-up time as 280 ns against
        about 430 ns; the design notes gave the tran deck's step as 4 ps where it steps at 10 ps; the review
@@ -390,11 +410,15 @@ Runs named below:
        S22 or reverse isolation; no harmonic levels although the tran post fits them; no absolute maximum ratings
        and no iref compliance.
      - Medium: a user cannot simulate or protect the driver from the datasheet alone.
-     - Not built yet: Touchstone files of the four single-ended ports at each corner generated from the sp runs,
-       S22 and reverse isolation printed, the fitted harmonics printed, absolute maximum ratings and iref
-       compliance in the datasheet. The inductor requirements are D3's application table.
-     - None yet.
-     - None yet.
+     - make touchstone writes doc/touchstone/rebanto_CORNER.s4p (generated, headed by its run) from the sp
+       bench's runs; the sp post prints the output return loss in both modes and the largest reverse transmission
+       over the band; the tran post prints the harmonics it fits and the iref pin's voltage and headroom; the
+       datasheet gains Absolute maximum ratings (the 1.98 V supply among them, 30 mV past the 1.95 V to which the
+       kit documents its 1.8 V device models as valid), Reference current input, and RF views. The inductor
+       requirements are D3's application table.
+     - tests/test_touchstone.py, tests/test_post_sp.py, tests/test_tran.py, tests/test_comp.py (known answers,
+       either order of the forms or steps, garbled inputs fail); the sp, tran and comp benches in the CI run.
+     - Datasheet, Absolute maximum ratings, Reference current input, RF views.
    * - E3
      - The transient figures depend on the time step and on short settling: the two-tone gain at -14 dBm per tone
        read 15.17, 15.39 and 15.55 dB at 10, 2.5 and 1.25 ps; comp holds each drive step 12 ns with 5 ns of

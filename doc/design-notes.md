@@ -386,6 +386,28 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
 - Kept: the circuit as it is; the stretch row oip3_transistors stands missed at ss_hot with its best figure in
   doc/oip3.md and signoff/pending. The slow term stays in the model (y = M(s) G(|u|) u, design notes 32).
 
+## 32. The model read IM3 about 5 dB low without memory, and its first fit let the output fall at ff_cold (M1, M4)
+- Seen: (a) the memoryless odd law read OIP3 17.15 dBm at tt and 14.16 dBm at ss_hot against the transistors'
+  12.14 and 10.85 dBm (two tones, -20 dBm each, on the tree before design notes 31). (b) With the slow factor, the
+  law's fast gain as a polynomial of degree 4 of log |G| in A^2: the model bench at ff_cold stopped with "the
+  fitted describing function is not monotone: the output amplitude falls from table point 27 to 28", although the
+  run's own output amplitude rises (1.347, 1.400, 1.455 V at -5.5, -4 and -2.5 dBm available, each step's mean,
+  `signoff sim signoff/rebanto.toml model --samples 0 -j 4`); at degree 4 the small-signal error at ff_cold was
+  -0.071 dB.
+- Cause: (a) the driver's gain follows its own envelope through the drain feed (design notes 31) with a time
+  constant near 17 ns, well inside a 10 MHz beat; a law of the amplitude alone cannot give that IM3. (b) A smooth
+  polynomial cannot turn the hard knee of compression at ff_cold (the gain falls 2.5 dB over the last 4.5 dB of
+  drive) without overshooting past it.
+- Fix: (a) the law y = M(s) G(|u|) u of rebanto.law: M a slow gain of the available power through a first-order
+  low-pass, fitted from three long steps of 73.5 ns (more than 3.8 time constants at every corner), G from sixteen
+  short steps each divided by M at its window. The long steps at tt show a second, slower tail beside the 17 ns
+  term, which one time constant does not hold: the slow fit leaves 0.05 to 0.17 dB (slow_fit_err_db at the four
+  corners). (b) Degree 6, with the output amplitude's slope held positive over the whole range (a linear
+  constraint on the coefficients, used only where the free fit breaks it): ff_cold fits within 0.061 dB, its small
+  signal within 0.025 dB; tests/test_law.py holds a hard knee where the free fit falls. From that run (the model
+  bench at the four corners, extracted core, winding form): the model's OIP3 13.24, 11.69, 13.59 and 13.79 dBm at
+  tt, ss_hot, ss_cold and ff_cold; the transistors' in doc/oip3.md.
+
 ## 33. The behavioural model's two variants: tables that Verilator would not override, and the envelope band
 - Seen: (a) Verilator 5.046 refused an array parameter sized by another parameter, G_GAIN_VV [G_N], when both were
   overridden ("Assignment pattern with too many elements", a scratch build). (b) The envelope variant's band, the
@@ -399,7 +421,7 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
 - Fix: (a) the tables are arrays of 64 entries, written index-keyed with an unset default; G_N says how many are
   set, and the model checks that none past it is. (b) The envelope variant refuses Q below 1 (the passband variant
   takes Q from 0.3). (c) Stated in the envelope model (0.016 dB within +-10 MHz, 0.19 dB within +-50 MHz at the
-  worst fractional delay) and in doc/model-include.md; the agreement test holds the variants to the difference
+  worst fractional delay) and in the datasheet (The behavioural model); the agreement test holds the variants to the difference
   that the equations give, within 0.01 dB. Shown by: tests/test_model_env.py.
 
 ## Open, not yet a failure of a row
