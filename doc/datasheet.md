@@ -455,7 +455,10 @@ builds and runs it:
 It prints the passband output's peak and the envelope output's magnitude for the same 0.1 V tone at FC_HZ after
 700 ns; both equal |G(0.1 V) M(12.5 uW)| 0.1 V of the file (a test checks them). `make model-speed` runs both
 variants on the same envelope with the same file and prints each one's simulated time per wall second and their
-ratio.
+ratio. One run of it with the typical corner's file (`make model-speed`, Verilator 5, one thread each, on the
+eight-core machine that ran this tree's sign-off): the passband variant 1.61 us of simulated time per wall second,
+the envelope variant 1.42 ms, a ratio of 885; a millisecond of transmission takes about 0.7 s on the envelope
+variant against about 10 minutes on the passband one.
 
 ### Each corner's law
 
