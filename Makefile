@@ -1,7 +1,8 @@
 # Rebanto: build, simulate and sign off the 2.45 GHz differential PA driver.
 #   make sim     every bench at the typical corner, then the results table
 #   make test    the measurement package's tests
-#   make check   what CI runs: install, tests, then signoff run on every configuration, and the pending list
+#   make check   what CI runs: install, the pending list, then the tests and signoff run on every configuration
+#                side by side
 #   make layout  the drawn core, build/layout/rebanto_core.gds (layout/core.py; needs Magic on PATH, in CI too)
 #   make lvs-netlist  the core's schematic without its estimated wire loads, for LVS and extraction
 #   make layout-png   doc/layout.png from the built layout ($(PYTHON) with matplotlib and klayout)
@@ -24,7 +25,7 @@ SCHEMATIC_CONFIG := signoff/rebanto_schematic.toml
 BENCHES := sp kt comp iq tran loop model
 export MPLBACKEND := Agg
 
-.PHONY: setup sim test check signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
+.PHONY: setup sim test check check-tests check-rebanto check-schematic check-core signoff pending plots datasheet crossings convergence layout lvs-netlist layout-png signoff-core coupling \
   oip3-transistors model-params model-speed model-example touchstone
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -47,12 +48,24 @@ signoff: setup layout lvs-netlist
 pending:
 	@echo "Pending (signoff/pending):"; cat signoff/pending
 
-check: test layout lvs-netlist
+# check: the tests and the three sign-off runs side by side (each run's output printed whole when it ends), then the
+# coupling table; any failure fails it.
+check: setup layout lvs-netlist
 	@$(MAKE) --no-print-directory pending
-	signoff run $(CONFIG)
-	signoff run $(SCHEMATIC_CONFIG)
-	signoff run $(CORE_CONFIG)
+	@$(MAKE) --no-print-directory -j 4 --output-sync=target check-tests check-rebanto check-schematic check-core
 	@$(MAKE) --no-print-directory coupling
+
+check-tests:
+	$(PYTHON) -m pytest -q tests
+
+check-rebanto:
+	signoff run $(CONFIG)
+
+check-schematic:
+	signoff run $(SCHEMATIC_CONFIG)
+
+check-core:
+	signoff run $(CORE_CONFIG)
 
 # doc/sp_CORNER.png: GT and Mu of the sp bench, extracted core, from the last `make signoff` (or CI) run folders
 plots:

@@ -9,9 +9,9 @@ load; A the envelope amplitude of u (V peak) and P = A^2 / 800 its available pow
     M(s)   the slow gain factor, M(s) = exp((m1 + j p1) s + (m2 + j p2) s^2), printed in dB and rad:
            20 log10 |M| = (20 / ln 10) (m1 s + m2 s^2), arg M = p1 s + p2 s^2.
 
-The run (benches/model/sweep.sp) holds the drive at a list of levels, each for its own time. Each step is cut into
-windows of WINDOW_CYCLES whole carrier cycles, and the complex gain g = Y1 / U1 of each window is one sample of
-G(A) M(s) with s at the window's centre.
+Two runs (benches/model/sweep_short.sp and sweep_long.sp, each from the driver idle) hold the drive at a list of
+levels, each for its own time. Each step is cut into windows of WINDOW_CYCLES whole carrier cycles, and the complex
+gain g = Y1 / U1 of each window is one sample of G(A) M(s) with s at the window's centre, from its run's schedule.
 
 1. The slow factor and tau come from the long steps alone: within one long step A is fixed, so the ratio of two of
    its windows is M(s(t1)) / M(s(t2)), whatever G is. s(t) follows from the schedule and tau alone (exactly, for
@@ -63,7 +63,8 @@ class Step:
     long: bool          # a long step (held for the memory fit)
 
 
-def check_schedule(steps, what="schedule"):
+def check_schedule(steps, what="schedule", min_long=2):
+    """Steps back to back, finite, each of positive length and non-negative power, at least min_long of them long."""
     if len(steps) < 2:
         raise MeasurementError(f"{what}: {len(steps)} steps, at least two are needed")
     for k, st in enumerate(steps):
@@ -73,8 +74,8 @@ def check_schedule(steps, what="schedule"):
             raise MeasurementError(f"{what}: step {k} runs from {st.t0!r} to {st.t1!r} s at {st.p_w!r} W")
         if k and abs(st.t0 - steps[k - 1].t1) > 1e-12:
             raise MeasurementError(f"{what}: step {k} starts at {st.t0!r} s, not where step {k - 1} ends")
-    if sum(st.long for st in steps) < 2:
-        raise MeasurementError(f"{what}: fewer than two long steps: the slow factor cannot be fitted")
+    if sum(st.long for st in steps) < min_long:
+        raise MeasurementError(f"{what}: fewer than {min_long} long steps: the slow factor cannot be fitted")
 
 
 def slow_state(steps, tau, t):

@@ -2,9 +2,10 @@
 
 At one corner (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER; the corner's models and
 the cells, the core extracted from its layout) it
-  1. runs the transistors, the two decks side by side: the AC transducer gain of the whole driver over 2.30 to
-     2.60 GHz in all three inductor forms (benches/model/ac.sp), and a transient at 2.45 GHz of sixteen short
-     drive steps and three long ones (benches/model/sweep.sp, winding form: FIT_FORM);
+  1. runs the transistors, three decks side by side: the AC transducer gain of the whole driver over 2.30 to
+     2.60 GHz in all three inductor forms (benches/model/ac.sp), and two transients at 2.45 GHz, each from the
+     driver idle, of sixteen short drive steps (benches/model/sweep_short.sp) and of three long ones
+     (benches/model/sweep_long.sp), winding form: FIT_FORM;
   2. fits the law y = M(s) G(A) u (rebanto.law): the slow factor and its time constant from the long steps, the
      fast complex gain from the short ones; the band-pass and the delay from the AC gain and phase of the same
      inductor form; and writes the corner's parameter file, model_params.svh (rebanto.modelparams);
@@ -39,7 +40,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 CORNER_FILES = os.path.join(ROOT, "model", "corners")
 F0 = 2.45e9                      # Hz, the specification's frequency: the carrier of the law
-FIT_FORM = "winding"             # the inductor form of the sweep (alterparam lform=2 in benches/model/sweep.sp)
+FIT_FORM = "winding"             # the inductor form of the sweeps (alterparam lform=2 in benches/model/sweep_*.sp)
 SMALL_PAV_DBM = -30.0            # the model's small-signal gain is taken with one tone of this available power
 TWO_TONE = (2.445e9, 2.455e9)    # Hz, the two tones of the OIP3 run (all products on a 5 MHz grid)
 TWO_TONE_PAV_DBM = -20.0         # available power of each tone in the OIP3 run
@@ -126,11 +127,13 @@ def ac_figures(run_dir):
 
 
 def sweep_steps(t, vs, sched, what="model sweep"):
-    """The law's steps from the sweep's schedule: short steps then long ones, each at the available power of the
-    EMF fitted over its first window."""
+    """The law's steps from a sweep's schedule: its short steps then its long ones (either count may be 0), each
+    at the available power of the EMF fitted over its first window."""
     n_short, n_long = int(round(sched["n_short"])), int(round(sched["n_long"]))
-    if abs(sched["f0_hz"] - F0) > 1.0 or n_short < law.FAST_DEGREE + 2 or n_long < 2 \
-            or not sched["t_short_s"] > law.SKIP_S or not sched["t_long_s"] > sched["t_short_s"]:
+    if abs(sched["f0_hz"] - F0) > 1.0 or n_short < 0 or n_long < 0 or n_short + n_long < 2 \
+            or (n_short and not sched["t_short_s"] > law.SKIP_S) \
+            or (n_long and not sched["t_long_s"] > law.SKIP_S) \
+            or (n_short and n_long and not sched["t_long_s"] > sched["t_short_s"]):
         raise MeasurementError(f"{what}: schedule values out of range: {sched}")
     spans = [(k * sched["t_short_s"], (k + 1) * sched["t_short_s"], False) for k in range(n_short)]
     t_end = n_short * sched["t_short_s"]
@@ -140,8 +143,20 @@ def sweep_steps(t, vs, sched, what="model sweep"):
     for k, (a, b, long) in enumerate(spans):
         u1 = tone.fit_tone(t, vs, F0, a + law.SKIP_S, a + law.SKIP_S + span, f"{what} step {k} vs").phasors[0]
         steps.append(law.Step(a, b, float(law.available_power_w(abs(u1))), long))
-    law.check_schedule(steps, what)
+    law.check_schedule(steps, what, min_long=0)
     return steps
+
+
+def read_sweep(run_dir, name, n_short_min, n_long_min, what):
+    """(steps, windows, schedule) of one sweep deck's output NAME.txt and NAME_sched.txt in run_dir, with at least
+    the given counts of short and long steps."""
+    sched = read_schedule(os.path.join(run_dir, f"{name}_sched.txt"), SWEEP_SCHEDULE)
+    if int(round(sched["n_short"])) < n_short_min or int(round(sched["n_long"])) < n_long_min:
+        raise MeasurementError(f"{what}: {sched['n_short']:g} short and {sched['n_long']:g} long steps; at least "
+                               f"{n_short_min} and {n_long_min} are needed")
+    t, v = read_wrdata(os.path.join(run_dir, f"{name}.txt"), ["vs", "vo"])
+    steps = sweep_steps(t, v["vs"], sched, what)
+    return steps, law.window_gains(t, v["vs"], v["vo"], F0, steps, what), sched
 
 
 def pav_dbm(vs_amp):
@@ -152,22 +167,26 @@ def fit_corner(run_dir, header, netlist):
     """Steps 1 and 2 of the bench in run_dir: the transistor runs and the fit. Returns (params, figures, extra):
     the model's parameters, the fit's printed figures, and what the plots need."""
     ac_deck = write_deck(os.path.join(DECKS, "ac.sp"), header, netlist, os.path.join(run_dir, "model_ac.sp"))
-    sw_deck = write_deck(os.path.join(DECKS, "sweep.sp"), header, netlist, os.path.join(run_dir, "model_sweep.sp"))
-    run_ngspice([(ac_deck, [f"ac_{form}.txt" for form in FORMS]), (sw_deck, ["sweep.txt", "sweep_sched.txt"])],
-                run_dir)
+    short_deck = write_deck(os.path.join(DECKS, "sweep_short.sp"), header, netlist,
+                            os.path.join(run_dir, "model_sweep_short.sp"))
+    long_deck = write_deck(os.path.join(DECKS, "sweep_long.sp"), header, netlist,
+                           os.path.join(run_dir, "model_sweep_long.sp"))
+    run_ngspice([(ac_deck, [f"ac_{form}.txt" for form in FORMS]),
+                 (short_deck, ["sweep_short.txt", "sweep_short_sched.txt"]),
+                 (long_deck, ["sweep_long.txt", "sweep_long_sched.txt"])], run_dir)
     ac = ac_figures(run_dir)
     gt_form = {form: sparams.value_at(ac[form][0], ac[form][1], F0, f"ac_{form}.txt") for form in FORMS}
     f_ac, gt_ac, ph_ac = ac[FIT_FORM]
 
-    sched = read_schedule(os.path.join(run_dir, "sweep_sched.txt"), SWEEP_SCHEDULE)
-    t, v = read_wrdata(os.path.join(run_dir, "sweep.txt"), ["vs", "vo"])
-    steps = sweep_steps(t, v["vs"], sched)
-    win = law.window_gains(t, v["vs"], v["vo"], F0, steps)
-    slow = law.fit_slow(win, steps)
+    steps_long, win_long, sched = read_sweep(run_dir, "sweep_long", 0, 2, "model sweep, long steps")
+    steps, win, _ = read_sweep(run_dir, "sweep_short", law.FAST_DEGREE + 2, 0, "model sweep, short steps")
+    slow = law.fit_slow(win_long, steps_long, "model sweep, long steps")
     if sched["t_long_s"] < MIN_LONG_TAUS * slow.tau_s:
         raise MeasurementError(f"model sweep: the long steps hold {sched['t_long_s'] * 1e9:.1f} ns, fewer than "
                                f"{MIN_LONG_TAUS:g} of the fitted time constant {slow.tau_s * 1e9:.2f} ns")
-    fast = law.fit_fast(win, steps, slow)
+    # the slow state's range: the largest s of either run (the short run divides its windows by M there too)
+    slow.s_max_w = max(slow.s_max_w, float(np.max(law.slow_state(steps, slow.tau_s, win.t))))
+    fast = law.fit_fast(win, steps, slow, "model sweep, short steps")
     fitted = law.law_from_fit(fast, slow)
 
     band = fit.fit_band(f_ac, gt_ac)
@@ -208,7 +227,7 @@ def fit_corner(run_dir, header, netlist):
 def corner_header(corner):
     return [f"Corner {corner}: fitted by python3 -m rebanto.modelbench (bench model of signoff/rebanto.toml, "
             f"signoff run or signoff sim at {corner})",
-            "from the transistors' runs of that bench: benches/model/ac.sp and benches/model/sweep.sp, the drawn core",
+            "from the transistors' runs of that bench: benches/model/ac.sp, sweep_short.sp and sweep_long.sp, the drawn core",
             "extracted from its layout (C only), the input stage from its schematic, the winding inductor form.",
             "make model-params copies it here from the last sign-off run."]
 

@@ -40,9 +40,9 @@ class KnownLaw:
         return law.Law(a_max_v=a_max, gain_vv=np.abs(g), phase_rad=np.angle(g) - np.angle(g[0]), slow=slow)
 
 
-def synthetic_run(known, dt=1.0 / (F0 * 24)):
-    """(t, vs, vo, sched) of the sweep's schedule driven through the known law, sampled 24 times a cycle."""
-    levels = [(emf(p), T_SHORT, False) for p in SHORT_DBM] + [(emf(p), T_LONG, True) for p in LONG_DBM]
+def synthetic_run(known, dt=1.0 / (F0 * 24), short_dbm=SHORT_DBM, long_dbm=LONG_DBM):
+    """(t, vs, vo, sched) of a sweep's schedule driven through the known law from idle, sampled 24 times a cycle."""
+    levels = [(emf(p), T_SHORT, False) for p in short_dbm] + [(emf(p), T_LONG, True) for p in long_dbm]
     t_end = sum(d for _, d, _ in levels)
     t = np.arange(0.0, t_end, dt)
     amp = np.zeros_like(t)
@@ -55,7 +55,8 @@ def synthetic_run(known, dt=1.0 / (F0 * 24)):
     c = known.m(s) * known.g(amp)
     vs = amp * np.cos(2 * np.pi * F0 * t)
     vo = np.abs(c) * amp * np.cos(2 * np.pi * F0 * t + np.angle(c))
-    sched = {"f0_hz": F0, "n_short": 16, "t_short_s": T_SHORT, "n_long": 3, "t_long_s": T_LONG}
+    sched = {"f0_hz": F0, "n_short": len(short_dbm), "t_short_s": T_SHORT if short_dbm else 0.0,
+             "n_long": len(long_dbm), "t_long_s": T_LONG if long_dbm else 0.0}
     return t, vs, vo, sched
 
 
@@ -170,6 +171,31 @@ def test_hard_knee_gives_a_monotone_table_where_the_free_fit_does_not():
     assert np.all(np.diff(a_tab * mag) > 0)
     assert abs(fast.small_err_db) < 0.05
     assert abs(fast.g(0.05)) == pytest.approx(abs(known.g(0.05)), rel=0.01)
+
+
+def test_fit_from_two_runs_as_the_bench_makes_them(tmp_path):
+    """The bench's two decks: the short steps and the long steps each from idle, written as the decks write them
+    and read back by read_sweep; tau within 5 %, two-tone IM3 within 0.3 dB."""
+    known = KnownLaw()
+    for name, short, long in (("sweep_short", SHORT_DBM, []), ("sweep_long", [], LONG_DBM)):
+        t, vs, vo, sched = synthetic_run(known, short_dbm=short, long_dbm=long)
+        with open(tmp_path / f"{name}.txt", "w") as fh:
+            for row in zip(t, vs, t, vo):
+                fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+        with open(tmp_path / f"{name}_sched.txt", "w") as fh:
+            for k, key in enumerate(modelbench.SWEEP_SCHEDULE):
+                fh.write(f" {k} {sched[key]:.12e}\n")
+    steps_l, win_l, _ = modelbench.read_sweep(str(tmp_path), "sweep_long", 0, 2, "long")
+    steps_s, win_s, _ = modelbench.read_sweep(str(tmp_path), "sweep_short", law.FAST_DEGREE + 2, 0, "short")
+    slow = law.fit_slow(win_l, steps_l)
+    assert slow.tau_s == pytest.approx(known.tau, rel=0.05)
+    got = law.law_from_fit(law.fit_fast(win_s, steps_s, slow), slow)
+    a = emf(-20.0)
+    assert law.two_tone_im3(got, a, 10e6)[1] == pytest.approx(law.two_tone_im3(known.as_law(), a, 10e6)[1], abs=0.3)
+    with pytest.raises(MeasurementError, match="at least 0 and 4 are needed"):
+        modelbench.read_sweep(str(tmp_path), "sweep_long", 0, 4, "long")
+    with pytest.raises(MeasurementError, match="fewer than 2 long steps"):
+        law.fit_slow(win_s, steps_s)
 
 
 def test_slow_state_follows_the_schedule_exactly():

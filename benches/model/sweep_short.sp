@@ -1,12 +1,12 @@
-model_sweep: transient power sweep of the whole driver at 2.45 GHz and three long steps, for the model's law
+model_sweep_short: transient power sweep of the whole driver at 2.45 GHz, sixteen short steps, for the model's law
 * Run by the model bench (python3 -m rebanto.modelbench), which writes the corner's header and netlist includes
-* above this text. Sixteen short steps of available power, -25 to -2.5 dBm in 1.5 dB steps, each held 30 cycles
-* (12.2449 ns), give the fast gain G; then three long steps, -12, -4 and -30 dBm, each held 180 cycles
-* (73.4694 ns, three or more of the slow gain term's time constant, 20 ns at tt), give the slow factor M and its
-* time constant (rebanto.law). The bench fits the fundamental over windows of five whole cycles from 4 ns into
-* each step. The EMF amplitude of a step is sqrt(8 * 100 ohm * Pav) (V peak, differential); each change takes
-* 5 ps. Winding inductor form, as in every large-signal bench. Keep f0, the steps' counts and lengths equal to
-* the schedule written at the end.
+* above this text, beside benches/model/sweep_long.sp (the long steps, its own run so that the two go side by
+* side). Sixteen short steps of available power, -25 to -2.5 dBm in 1.5 dB steps, each held 30 cycles
+* (12.2449 ns), give the fast gain G (rebanto.law), each window divided by the slow factor at its time. The bench
+* fits the fundamental over windows of five whole cycles from 4 ns into each step. The EMF amplitude of a step is
+* sqrt(8 * 100 ohm * Pav) (V peak, differential); each change takes 5 ps. Winding inductor form, as in every
+* large-signal bench. Keep f0, the steps' counts and lengths equal to the schedule written at the end (no long
+* steps here: their count and length are 0).
 .include ../../cells/rebanto.spice
 .include ../fixture.sp
 .param f0=2.45g
@@ -27,10 +27,7 @@ Bep ep 0 V = 0.5*pwl(time,
 + 146.9438n, 0.39953, 159.1837n, 0.39953,
 + 159.1887n, 0.47484, 171.4286n, 0.47484,
 + 171.4336n, 0.56435, 183.6735n, 0.56435,
-+ 183.6785n, 0.67073, 195.9184n, 0.67073,
-+ 195.9234n, 0.22467, 269.3878n, 0.22467,
-+ 269.3928n, 0.56435, 342.8572n, 0.56435,
-+ 342.8622n, 0.02828, 416.3266n, 0.02828) * sin(2*3.141592653589793*f0*time)
++ 183.6785n, 0.67073, 195.9184n, 0.67073) * sin(2*3.141592653589793*f0*time)
 Ben en 0 V = -v(ep)
 * 100 ohm differential source and load, as two 50 ohm halves to ground
 Rsp ep inp 50
@@ -43,18 +40,18 @@ Xdut inp inn outp outn vdd vss iref rebanto
 set num_threads=1
 alterparam lform=2
 reset
-tran 2p 416.3266n 0 4p
+tran 2p 195.9184n 0 4p
 let vs = v(ep) - v(en)
 let vo = v(outp) - v(outn)
-wrdata sweep.txt vs vo
+wrdata sweep_short.txt vs vo
 * schedule: f0 (Hz), short steps (count, length in s), long steps (count, length in s)
 setplot new
 let sched = vector(5)
 let sched[0] = 2.45e9
 let sched[1] = 16
 let sched[2] = 12.2449e-9
-let sched[3] = 3
-let sched[4] = 73.4694e-9
-wrdata sweep_sched.txt sched
+let sched[3] = 0
+let sched[4] = 0
+wrdata sweep_short_sched.txt sched
 .endc
 .end

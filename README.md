@@ -44,7 +44,7 @@ datasheet's table of rows, which holds every row:
 
     make sim      # the layout, then every bench at the typical corner (extracted core; the model bench too),
                   # then the results table
-    make check    # the tests, the layout, then the three sign-off runs and the pending list
+    make check    # the layout and the pending list, then the tests and the three sign-off runs side by side
 
 `make check` is what CI runs: `.ci/run` installs what is missing and calls it. Each command installs the Python
 packages of `requirements.txt` on a fresh machine. The other targets (the datasheet, the crossing runs, the

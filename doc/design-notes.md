@@ -400,13 +400,16 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   drive) without overshooting past it.
 - Fix: (a) the law y = M(s) G(|u|) u of rebanto.law: M a slow gain of the available power through a first-order
   low-pass, fitted from three long steps of 73.5 ns (more than 3.8 time constants at every corner), G from sixteen
-  short steps each divided by M at its window. The long steps at tt show a second, slower tail beside the 17 ns
+  short steps each divided by M at its window; the two sets of steps run as two transients side by side, each
+  from the driver idle (one transient of both took 5 to 6 minutes a corner and made the planted fault's run,
+  which repeats the model bench at the four corners, about 6 minutes of CI). The long steps at tt show a second, slower tail beside the 17 ns
   term, which one time constant does not hold: the slow fit leaves 0.05 to 0.17 dB (slow_fit_err_db at the four
   corners). (b) Degree 6, with the output amplitude's slope held positive over the whole range (a linear
   constraint on the coefficients, used only where the free fit breaks it): ff_cold fits within 0.061 dB, its small
-  signal within 0.025 dB; tests/test_law.py holds a hard knee where the free fit falls. From that run (the model
-  bench at the four corners, extracted core, winding form): the model's OIP3 13.24, 11.69, 13.59 and 13.79 dBm at
-  tt, ss_hot, ss_cold and ff_cold; the transistors' in doc/oip3.md.
+  signal within 0.025 dB; tests/test_law.py holds a hard knee where the free fit falls. From the model bench
+  at the four corners (`signoff sim signoff/rebanto.toml model --samples 0 -j 4`, extracted core, winding form,
+  the two transients): the model's OIP3 13.16, 11.65, 13.44 and 13.70 dBm at tt, ss_hot, ss_cold and ff_cold; the
+  transistors' in doc/oip3.md.
 
 ## 33. The behavioural model's two variants: tables that Verilator would not override, and the envelope band
 - Seen: (a) Verilator 5.046 refused an array parameter sized by another parameter, G_GAIN_VV [G_N], when both were
