@@ -337,8 +337,8 @@ Runs named below:
        the oxide limit, a board capacitor slows the node to about 0.47 us), design notes 31; the stretch rows oip3
        and oip3_transistors stand missed at ss_hot on signoff/pending with their best figures. Model: the law
        y = M(s) G(|u|) u (rebanto.law), M a slow gain of the available power through a first-order low-pass, G
-       the fast complex gain, both fitted from one sweep per corner whose three long steps each hold more than
-       three time constants (design notes 32); the own row oip3_agreement (benches/oip3/oip3.toml) and make
+       the fast complex gain, both fitted in one run of the model bench per corner (two transients side by side,
+       short steps and long ones, each long step holding more than three time constants; design notes 32); the own row oip3_agreement (benches/oip3/oip3.toml) and make
        oip3-transistors at every corner.
      - tests/test_law.py (a synthetic law of known memory: the time constant within 5 %, two-tone IM3 within
        0.3 dB, a memoryless fit that the test tells apart; a hard knee; garbled or missing sweep data fails);
