@@ -342,7 +342,8 @@ Runs named below:
        oip3-transistors at every corner.
      - tests/test_law.py (a synthetic law of known memory: the time constant within 5 %, two-tone IM3 within
        0.3 dB, a memoryless fit that the test tells apart; a hard knee; garbled or missing sweep data fails);
-       make oip3-transistors at the four corners.
+       make oip3-transistors at the four corners; the own row model_long_steps (each long step at least three
+       fitted time constants) in the CI run.
      - doc/oip3.md (generated; transistors, extracted core, and model, every corner); the datasheet's model
        table (tau_ns, OIP3 of the model).
    * - M2

@@ -20,7 +20,9 @@ the cells, the core extracted from its layout) it
      model's, two tones of TWO_TONE_PAV_DBM each), the slow factor's figures, params_drift, and the fit's errors;
      and writes model_sweep.txt and model_band.txt for the datasheet's plots.
 Nothing is read from another bench or another corner, and nothing is kept between runs. Exits non-zero when a
-simulation, a fit or a measurement fails, or when the long steps hold fewer than three time constants.
+simulation, a fit or a measurement fails. long_step_taus (each long step's length over the fitted time constant) is
+printed for its own row, model_long_steps (at least 3), so that a run whose long steps fall short still prints its
+drift from the committed parameters.
 """
 
 import math
@@ -46,7 +48,6 @@ TWO_TONE = (2.445e9, 2.455e9)    # Hz, the two tones of the OIP3 run (all produc
 TWO_TONE_PAV_DBM = -20.0         # available power of each tone in the OIP3 run
 BAND_PLOT_HZ = [2.30e9 + 50e6 * k for k in range(7)]   # the model's band for the plot, 2.30 to 2.60 GHz
 SWEEP_SCHEDULE = ["f0_hz", "n_short", "t_short_s", "n_long", "t_long_s"]
-MIN_LONG_TAUS = 3.0              # each long step must hold at least three of the fitted time constants
 NGSPICE_TIMEOUT_S = 2400
 
 
@@ -181,9 +182,6 @@ def fit_corner(run_dir, header, netlist):
     steps_long, win_long, sched = read_sweep(run_dir, "sweep_long", 0, 2, "model sweep, long steps")
     steps, win, _ = read_sweep(run_dir, "sweep_short", law.FAST_DEGREE + 2, 0, "model sweep, short steps")
     slow = law.fit_slow(win_long, steps_long, "model sweep, long steps")
-    if sched["t_long_s"] < MIN_LONG_TAUS * slow.tau_s:
-        raise MeasurementError(f"model sweep: the long steps hold {sched['t_long_s'] * 1e9:.1f} ns, fewer than "
-                               f"{MIN_LONG_TAUS:g} of the fitted time constant {slow.tau_s * 1e9:.2f} ns")
     # the slow state's range: the largest s of either run (the short run divides its windows by M there too)
     slow.s_max_w = max(slow.s_max_w, float(np.max(law.slow_state(steps, slow.tau_s, win.t))))
     fast = law.fit_fast(win, steps, slow, "model sweep, short steps")

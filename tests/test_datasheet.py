@@ -171,7 +171,8 @@ def test_project_configurations_read():
     name, rows, extracted, schematic = datasheet.load_config("signoff/rebanto.toml")
     names = [row["name"] for row in rows]
     assert name == "rebanto" and extracted == ["rebanto_core"] and schematic == ["rebanto_input"]
-    assert names[:2] == ["function_tt", "function"] and names[-5:] == ["drain_peak", "gate_drain_peak", "bias_loop_pm", "em_ratio", "model_params_drift"]
+    assert names[:2] == ["function_tt", "function"] and names[-6:] == ["drain_peak", "gate_drain_peak", "bias_loop_pm", "em_ratio", "model_params_drift",
+                                                                    "model_long_steps"]
     assert datasheet.load_config("signoff/rebanto_core.toml")[2:] == (["rebanto_core"], [])
     assert datasheet.load_config("signoff/rebanto_schematic.toml")[2:] == ([], ["rebanto_input", "rebanto_core"])
     assert (ROOT / "doc" / "datasheet.md").read_text().count(datasheet.BEGIN) == 1

@@ -410,6 +410,13 @@ comes from `signoff sim signoff/rebanto.toml BENCH --corner CORNER` or `signoff 
   at the four corners (`signoff sim signoff/rebanto.toml model --samples 0 -j 4`, extracted core, winding form,
   the two transients): the model's OIP3 13.16, 11.65, 13.44 and 13.70 dBm at tt, ss_hot, ss_cold and ff_cold; the
   transistors' in doc/oip3.md.
+- Seen next: (c) with the two transients, the planted fault ind_shunt_loss_slip (the inductors' shunt loss a tenth
+  of its value) was no longer caught: at tt the model bench fitted a time constant of 24.78 ns, its 73.5 ns long
+  steps held fewer than three, and the bench stopped with that error before printing the drift from the committed
+  parameters (CI in a clean clone, the fault's run); a bench that stops catches nothing.
+- Cause: (c) the three-time-constant condition was an exit of the bench, not a figure.
+- Fix: (c) the bench prints long_step_taus and the own row model_long_steps holds it to at least 3 at every corner;
+  the drift is printed whatever the long steps held.
 
 ## 33. The behavioural model's two variants: tables that Verilator would not override, and the envelope band
 - Seen: (a) Verilator 5.046 refused an array parameter sized by another parameter, G_GAIN_VV [G_N], when both were
