@@ -99,7 +99,7 @@ datasheet:
 	  "Output-stage Iq against temperature, iq bench at tt; extracted core, schematic input stage $(RUN_NOTE)" \
 	  $(RUN)/iq/tt
 	$(PYTHON) -m rebanto.plots model_vs_transistors doc/plots/model_vs_transistors.png \
-	  "Model (dashed) against transistors, extracted core (solid), model bench at tt and ss_hot $(RUN_NOTE)" \
+	  "Model (dashed) against transistors, extracted core (solid), model bench at the four corners $(RUN_NOTE)" \
 	  $(RUN)/model/tt $(RUN)/model/ss_hot $(RUN)/model/ss_cold $(RUN)/model/ff_cold
 	@$(MAKE) --no-print-directory touchstone TOUCHSTONE_FROM=run
 	$(PYTHON) -m rebanto.datasheet doc/datasheet.md --build $(SIGNOFF_BUILD)

@@ -37,7 +37,7 @@ datasheet's table of rows, which holds every row:
 | compression | at most 1 dB | not run at tt | 0.77 dB (ss_hot) | extracted rebanto_core; schematic rebanto_input | met | signoff run signoff/rebanto.toml |
 | supply_power | at most 40 mW | 36.5 mW | 36.5 mW (tt) | schematic | met | signoff run signoff/rebanto_schematic.toml |
 | iq_tracking | at most 15 % | 4.5 % | 4.5 % (tt) | schematic | met | signoff run signoff/rebanto_schematic.toml |
-| model_agreement | at most 0.5 dB | 0.14 dB | 0.24 dB (ff_cold) | model | met | signoff run signoff/rebanto.toml |
+| model_agreement | at most 0.5 dB | 0.03 dB | 0.10 dB (ff_cold) | model | met | signoff run signoff/rebanto.toml |
 <!-- END headline -->
 
 ## Two commands
