@@ -60,13 +60,18 @@ def synthetic_run(known, dt=1.0 / (F0 * 24), short_dbm=SHORT_DBM, long_dbm=LONG_
     return t, vs, vo, sched
 
 
-@pytest.fixture(scope="module")
-def fitted():
-    known = KnownLaw()
+def slow_fit(known):
+    """(steps, windows, slow factor) of the known law's synthetic run, as the bench reads and fits them."""
     t, vs, vo, sched = synthetic_run(known)
     steps = modelbench.sweep_steps(t, vs, sched)
     win = law.window_gains(t, vs, vo, F0, steps)
-    slow = law.fit_slow(win, steps)
+    return steps, win, law.fit_slow(win, steps)
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    known = KnownLaw()
+    steps, win, slow = slow_fit(known)
     fast = law.fit_fast(win, steps, slow)
     return known, steps, slow, fast, law.law_from_fit(fast, slow)
 
@@ -153,10 +158,7 @@ class HardKnee(KnownLaw):
 
 def test_hard_knee_gives_a_monotone_table_where_the_free_fit_does_not():
     known = HardKnee()
-    t, vs, vo, sched = synthetic_run(known)
-    steps = modelbench.sweep_steps(t, vs, sched)
-    win = law.window_gains(t, vs, vo, F0, steps)
-    slow = law.fit_slow(win, steps)
+    steps, win, slow = slow_fit(known)
     short = [k for k, st in enumerate(steps) if not st.long]
     pick = np.isin(win.step, short)
     a = win.a[pick]
