@@ -297,9 +297,10 @@ Runs named below:
        windings, self-resonant near 3.5 GHz differentially); the datasheet stated no requirement for the parts.
      - High: stability shown against inductors that no part or drawn spiral matches.
      - ind_q10 has a third form with a winding capacitance set by each inductor's least self-resonance; sp and kt
-       keep the worst of the three forms; the datasheet's application table (Off-core inductors) gives each
-       inductor's value, tolerance, least Q and least self-resonance; a crossing holds the rows at the tolerance
-       limits.
+       keep the worst of the three forms, the large-signal benches run the third alone; the datasheet's
+       application table (Off-core inductors) gives each inductor's value, tolerance, Q (10, not a least: the
+       stability rows rest on the parts' loss), least self-resonance and DC resistance; a crossing holds the rows
+       at the tolerance limits.
      - sp and kt at every corner with three forms (CI run); the crossing at the tolerance limits (make crossings).
      - The rows' figures are in the datasheet (table of rows: mu_dm, mu_cm, kt; Off-core inductors); the crossing
        in doc/crossings.md.

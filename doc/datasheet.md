@@ -73,7 +73,7 @@ high C), ff_cold (ff, 1.98 V, -40 C, high R, low C); mismatch rows run ten fixed
 | process | ss | tt | ff (sf, fs in the crossing runs, doc/crossings.md) |
 | source and load | 100 ohm differential | | |
 | reference current | | 100 uA | |
-| off-core inductors | Q 10 at 2.45 GHz, as listed in Pins; the three forms (series loss, shunt loss, shunt loss with the winding capacitance of each part's least self-resonance) are simulated and the worst kept (Off-core inductors) | | |
+| off-core inductors | Q 10 at 2.45 GHz (Off-core inductors). The small-signal and stability figures take the worst of the three forms (series loss, shunt loss, shunt loss with the winding capacitance of each part's least self-resonance); the large-signal figures (comp, tran and model benches) are of the third form alone. | | |
 
 ## Absolute maximum ratings
 
@@ -129,22 +129,23 @@ Run: `signoff run signoff/rebanto.toml`, bench tran; source: extracted rebanto_c
 
 Application table: what each off-core inductor must be. Value and tolerance are the part's inductance at low
 frequency (as 0402 wire-wound chip parts state it, at 100 or 250 MHz); the least self-resonance is the lowest a
-part may have. The benches model each part three ways (cells/ind_q10.spice: series loss, shunt loss, shunt loss
-with the winding capacitance of a part at its least self-resonance) and keep the worst figure; a part whose
-self-resonance lies anywhere above the least is bracketed by them. Sources of the self-resonances: the SRF min
+part may have. The sp, kt and loop benches model each part three ways (cells/ind_q10.spice: series loss, shunt
+loss, shunt loss with the winding capacitance of a part at its least self-resonance) and keep the worst figure; a
+part whose self-resonance lies anywhere above the least is bracketed by them. The large-signal benches run the
+third, whose chokes have a real part's DC resistance. Sources of the self-resonances: the SRF min
 columns of the Delta Electronics wire-wound chip inductor 0402HM and 0402HR series tables (Range of Application)
 and of the Coilcraft 0402CS Series (1005) table.
 
-| inductor | pins | value | tolerance | least Q at 2.45 GHz | least self-resonance | DC current (each) |
-|---|---|---|---|---|---|---|
-| Lt, interstage tank (2) | dp, dn -> vdd_t | 6.8 nH | +-2 % | 10 | 6.0 GHz | about 2 mA (estimate: the input stage's tail, 2 mA a side, returns through it) |
-| Lc, drain chokes (2) | drp, drn -> vdd_d | 14 nH | +-5 % | 10 | 3.2 GHz | half the output stage's Iq at idle (Idle: iq_ma); at 3 dBm output up to half the supply current (Large signal; the em_ratio row takes each half as half of it) |
-| Llf, low-frequency returns (2) | lfp, lfn -> vss | 68 nH | +-5 % | 10 | 1.6 GHz | none (Rlf returns the AC-coupled outputs) |
+| inductor | pins | value | tolerance | Q at 2.45 GHz | least self-resonance | DC resistance | DC current (each) |
+|---|---|---|---|---|---|---|---|
+| Lt, interstage tank (2) | dp, dn -> vdd_t | 6.8 nH | +-2 % | 10 | 6.0 GHz | 0.52 ohm (w0 L / 200, the large-signal benches) | about 2 mA (estimate: the input stage's tail, 2 mA a side, returns through it) |
+| Lc, drain chokes (2) | drp, drn -> vdd_d | 14 nH | +-5 % | 10 | 3.2 GHz | 1.08 ohm (w0 L / 200, the large-signal benches): at most this; w0 L / 10 fails the compression row at ss_hot | half the output stage's Iq at idle (Idle: iq_ma); at 3 dBm output up to half the supply current (Large signal; the em_ratio row takes each half as half of it) |
+| Llf, low-frequency returns (2) | lfp, lfn -> vss | 68 nH | +-5 % | 10 | 1.6 GHz | 5.23 ohm (w0 L / 200, the large-signal benches) | none (Rlf returns the AC-coupled outputs) |
 
 The tank is the part that matters: its winding capacitance adds to the ~0.56 pF at dp and dn, and parts that
 self-resonate at 4.8 GHz (the least of another 0402 series of these values) move the band too far for the gain
-row at ss_hot (design notes 27). Every run uses Q 10 at 2.45 GHz; parts of higher Q (the series above state 25
-or more at 250 MHz) lose less and were not run, so how they move Mu and K_T is not shown. With every
+row at ss_hot (design notes 27). Every run uses Q 10 at 2.45 GHz. The stability rows rest on the parts' loss:
+parts of higher Q fail them (Mu below 1 at ff_cold), so each part must have Q 10 at 2.45 GHz. With every
 inductor at its tolerance limit, both signs, at ss_hot and ff_cold, sp and kt meet their rows on the extracted
 core (the crossing corners ss_hot_lhi, ss_hot_llo, ff_cold_lhi and ff_cold_llo of doc/crossings.md, which `make
 crossings` writes, with comp at each). The kit's own
@@ -343,8 +344,11 @@ Run: `signoff run signoff/rebanto.toml`, bench tran; source: extracted rebanto_c
 
 ## Large signal
 
-comp bench: a 2.45 GHz tone stepped by 1 dB from -20 to -2 dBm available; compression and the output devices'
-peak voltages at 3 dBm output, supply power at the step at or above 3 dBm output:
+comp bench, with the off-core inductors in the third form (shunt loss with the winding capacitance of each part's
+least self-resonance; Off-core inductors): a 2.45 GHz tone stepped by 1 dB from -20 to -2 dBm available;
+compression and the output devices' peak voltages at 3 dBm output, supply power at the step at or above 3 dBm
+output. With the series-loss form's DC resistance in the chokes (w0 L / 10) the compression at ss_hot exceeds
+1 dB and fails the row (design notes 6 and 28).
 
 <!-- BEGIN large_signal: generated by make datasheet (python3 -m rebanto.datasheet) from the sign-off run folders; do not edit -->
 Run: `signoff run signoff/rebanto.toml`, bench comp; source: extracted rebanto_core; schematic rebanto_input.
